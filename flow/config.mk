@@ -1,0 +1,48 @@
+# OpenROAD-flow-scripts configuration of the Jerit sequencer (rtl/jerit_seq.sv) on sky130hd.
+# Used by flow/run.sh: make -C $FLOW_HOME DESIGN_CONFIG=<this file> WORK_HOME=build/flow (absolute).
+# Paths count from this file's folder, so a copy of the project builds from its own sources.
+FLOW_DIR := $(patsubst %/,%,$(dir $(abspath $(lastword $(MAKEFILE_LIST)))))
+ROOT_DIR := $(patsubst %/,%,$(dir $(FLOW_DIR)))
+
+export DESIGN_NAME     = jerit_seq
+export DESIGN_NICKNAME = jerit_seq
+export PLATFORM        = sky130hd
+
+# The RTL as synth/seq.ys reads it: the kit-cell wrappers with JERIT_SKY130, through the slang frontend
+export VERILOG_FILES      = $(ROOT_DIR)/rtl/jerit_seq_cells.sv $(ROOT_DIR)/rtl/jerit_seq.sv
+export SYNTH_HDL_FRONTEND = slang
+export VERILOG_DEFINES    = -D JERIT_SKY130
+export SDC_FILE           = $(FLOW_DIR)/jerit_seq.sdc
+
+# Two Liberty corners, timed and repaired together: slow (ss, -40 C, 1.60 V) and fast (ff, 100 C, 1.95 V)
+SC_LIB_DIR = $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib
+export CORNERS        = slow fast
+export SLOW_LIB_FILES = $(SC_LIB_DIR)/sky130_fd_sc_hd__ss_n40C_1v60.lib
+export FAST_LIB_FILES = $(SC_LIB_DIR)/sky130_fd_sc_hd__ff_100C_1v95.lib
+
+# 57 cells, 660 um2 after synthesis: a 60 um square die, a core of 49.7 x 49.0 um (about 35% used
+# after repair), on the unithd site grid (0.46 x 2.72 um)
+export DIE_AREA  = 0 0 59.8 59.84
+export CORE_AREA = 5.06 5.44 54.74 54.4
+
+# The clock gates and the delay cells that the RTL instantiates keep their cell and size
+export PRE_FLOORPLAN_TCL = $(FLOW_DIR)/dont_touch.tcl
+
+# Repair hold to 50 ps beyond the derated fast corner, so that the sign-off timing, one corner at a
+# time with its own extraction, keeps a margin; setup to the slack itself
+export HOLD_SLACK_MARGIN  = 0.05
+export SETUP_SLACK_MARGIN = 0.0
+export TNS_END_PERCENT    = 100
+
+export NUM_CORES = 2
+
+# The tree is built without non-default rules: repair_timing after it stops with ODB-0445 otherwise
+export CTS_ARGS = -sink_clustering_enable -repair_clock_nets -apply_ndr none
+
+# Port buffers of the kit's plain buffer (left to itself, buffer_ports picked a clock-delay buffer)
+export BUFFER_PORTS_ARGS = -inputs -outputs -buffer_cell sky130_fd_sc_hd__buf_2
+
+# Timing is repaired once the tree exists, against port budgets from its mean arrival (flow/post_cts.tcl)
+export SKIP_CTS_REPAIR_TIMING = 1
+export JERIT_SDC    = $(FLOW_DIR)/jerit_seq.sdc
+export POST_CTS_TCL = $(FLOW_DIR)/post_cts.tcl

@@ -1,0 +1,369 @@
+// Self-checking bench of the Jerit sequencer (rtl/jerit_seq.sv, or its gate netlist build/seq/seq.v).
+// Prints "N passed, M failed" and ends with $fatal when a check fails.
+//   RTL:  iverilog -g2012 -o tb.vvp tests/seq/tb_seq.sv rtl/jerit_seq_cells.sv rtl/jerit_seq.sv
+//   gate: add -DGATE_LEVEL -DFUNCTIONAL -DUNIT_DELAY=#1 with build/seq/seq.v and the kit's Verilog models.
+// The RTL's delay elements carry the kit cells' typical delays, so the RTL run checks the delay
+// windows. The kit's functional models give every flop and latch 1 ns and every gate and delay cell
+// none: the gate run uses a 20 ns clock and checks order only (delay windows open down to 0).
+`timescale 1ns / 1ps
+
+module tb_seq;
+`ifdef GATE_LEVEL
+  localparam real T = 20.0;     // clock period
+  localparam real DQ = 1.0;     // flop and latch delay of the functional models
+  localparam real DK_MIN = 0.0, DV_MIN = 0.0, DD_MIN = 0.0;
+`else
+  localparam real T = 2.0;
+  localparam real DQ = 0.0;
+  localparam real DK_MIN = 0.3, DV_MIN = 0.9, DD_MIN = 0.5;
+`endif
+  localparam real DK_MAX = 0.5;  // SAE rise to MLEN fall
+  localparam real DV_MAX = 1.2;  // SAE rise to VALID rise (after the latches and the output stages)
+  localparam real DD_MAX = 1.0;  // headers off to DIS rise
+  localparam real TIN = 0.2;     // inputs change 200 ps after the rising edge
+  localparam real TOL = 0.05;    // a gate's delay in the RTL (zero) and in the functional models (zero)
+  localparam int SOFT = 4, WAKE = 14;
+
+  logic CLK = 1'b0, RST_N = 1'b1, PD = 1'b1, WE = 1'b0, SEARCH = 1'b0;
+  wire HDR_WK_N, HDR_N, DIS, ISO, CKW, CKK, WLEN, WREN, MLEN, MLPRE, SAE, VALID, READY, ERR;
+
+  jerit_seq dut (.*);
+
+  wire [13:0] outs = {HDR_WK_N, HDR_N, DIS, ISO, CKW, CKK, WLEN, WREN, MLEN, MLPRE, SAE, VALID, READY, ERR};
+  // outputs that a refused request must not change (the gated clocks and WLEN are counted apart)
+  wire [9:0] state = {HDR_WK_N, HDR_N, DIS, ISO, WREN, MLEN, MLPRE, SAE, VALID, READY};
+
+  int passed = 0, failed = 0;
+  task automatic check(input bit ok, input string what);
+    if (ok) passed++;
+    else begin
+      failed++;
+      $display("FAIL at %0.3f ns: %s", $realtime, what);
+    end
+  endtask
+
+  // ---- clock: runs while clk_run; a stop holds CLK low from the next falling edge ----
+  bit clk_run = 1'b1;
+  int ne = 0;                      // rising edges so far
+  realtime te [0:4095];            // time of each rising edge
+  initial forever begin
+    #(T / 2);
+    if (CLK) CLK = 1'b0;
+    else if (clk_run) begin
+      CLK = 1'b1;
+      ne = ne + 1;
+      te[ne] = $realtime;
+    end
+  end
+
+  // ---- time of the last rise and fall of each output, and pulse counts ----
+  `define TIMES(s) realtime s``_r = -1.0, s``_f = -1.0; \
+    always @(posedge s) s``_r = $realtime; \
+    always @(negedge s) s``_f = $realtime;
+  `TIMES(HDR_WK_N) `TIMES(HDR_N) `TIMES(DIS) `TIMES(ISO) `TIMES(CKW) `TIMES(CKK) `TIMES(WLEN)
+  `TIMES(WREN) `TIMES(MLEN) `TIMES(MLPRE) `TIMES(SAE) `TIMES(VALID) `TIMES(READY) `TIMES(ERR)
+  int n_ckw = 0, n_ckk = 0, n_cnt = 0, n_mlen = 0, n_wlen = 0;
+  always @(posedge CKW) n_ckw++;
+  always @(posedge CKK) n_ckk++;
+  always @(posedge MLEN) n_mlen++;
+  always @(posedge WLEN) n_wlen++;
+  always @(posedge dut.clk_cnt) n_cnt++;   // the wake counter's gated clock
+
+  // ---- properties watched the whole run ----
+  int v_wlen_clk = 0, v_wlen_wren = 0, v_gclk = 0, v_dis = 0, v_ml = 0, v_unknown = 0;
+  bit watch = 1'b0;                // set once reset has been applied
+  always @(posedge WLEN) begin
+    if (CLK) v_wlen_clk++;          // WLEN may rise only while CLK is low
+    if (!WREN) v_wlen_wren++;       // and only inside WREN
+  end
+  always @(negedge WREN) #0 if (WLEN) v_wlen_wren++;
+  always @(posedge CKW or posedge CKK) if (!CLK) v_gclk++;
+  always @(posedge DIS) if (watch && (!HDR_WK_N || !HDR_N)) v_dis++;   // DIS never meets a header on
+  always @(posedge MLEN) if (MLPRE) v_ml++;
+  always @(posedge CLK) if (watch) #(T / 4) if ($isunknown(outs)) v_unknown++;
+
+  // ---- stimulus helpers ----
+  // drive(we, se, pd): after the next rising edge (+TIN), set the inputs; they are sampled at the
+  // edge after that, whose number is ne + 1 when the task returns.
+  task automatic drive(input logic we, input logic se, input logic pd);
+    @(posedge CLK);
+    #(TIN);
+    WE = we;
+    SEARCH = se;
+    PD = pd;
+  endtask
+  task automatic idle(input int n);
+    repeat (n) drive(1'b0, 1'b0, PD);
+  endtask
+  // wait until frac periods after rising edge e
+  task automatic at(input int e, input real frac);
+    while (ne < e) @(posedge CLK);
+    if (te[e] + frac * T > $realtime) #(te[e] + frac * T - $realtime);
+  endtask
+  function automatic bit in_win(input real t, input real t0, input real lo, input real hi);
+    return (t >= t0 + lo - 1e-6) && (t <= t0 + hi + 1e-6);
+  endfunction
+
+  // OFF: headers open, clamp on, isolated, idle lines
+  task automatic check_off(input string when);
+    check(outs === {1'b1, 1'b1, 1'b1, 1'b1, 1'b0, 1'b0, 1'b0, 1'b0, 1'b0, 1'b1, 1'b0, 1'b0, 1'b0, 1'b0},
+          $sformatf("%s: OFF state (HDR_WK_N HDR_N DIS ISO CKW CKK WLEN WREN MLEN MLPRE SAE VALID READY ERR = %b)",
+                    when, outs));
+  endtask
+
+  // wake from OFF with PD low at the next sampled edge; checks the counts; returns w0
+  task automatic wake(output int w0, input string when);
+    int n0;
+    drive(1'b0, 1'b0, 1'b0);
+    w0 = ne + 1;
+    n0 = n_cnt;
+    at(w0 + WAKE, 0.75);
+    check(in_win(HDR_WK_N_f, te[w0], 0, DQ + TOL), $sformatf("%s: HDR_WK_N falls at w0", when));
+    check(in_win(DIS_f, te[w0], 0, DQ + TOL), $sformatf("%s: DIS falls at w0", when));
+    check(in_win(HDR_N_f, te[w0 + SOFT], 0, DQ + TOL), $sformatf("%s: HDR_N falls at w0+SOFT", when));
+    check(in_win(ISO_f, te[w0 + WAKE], 0, DQ + TOL), $sformatf("%s: ISO falls at w0+WAKE", when));
+    check(in_win(READY_r, te[w0 + WAKE], 0, DQ + TOL), $sformatf("%s: READY rises at w0+WAKE", when));
+    check(n_cnt - n0 == WAKE, $sformatf("%s: wake counter clocked %0d times (want %0d)", when, n_cnt - n0, WAKE));
+    check({HDR_WK_N, HDR_N, DIS, ISO, READY, ERR} === 6'b000010, $sformatf("%s: awake", when));
+  endtask
+
+  // a request refused at edge j: ERR for one cycle, nothing else changes (of the outputs in keep;
+  // a search in its second cycle goes on, so its lines are left out there)
+  localparam logic [9:0] ALL = '1, NOT_SEARCH = 10'b11111_00001;
+  task automatic refused(input logic we, input logic se, input string what, input logic [9:0] keep = ALL);
+    logic [9:0] prev;
+    int j, c_w, c_k, c_l;
+    drive(we, se, PD);
+    j = ne + 1;
+    at(j - 1, 0.75);
+    prev = state;
+    c_w = n_ckw; c_k = n_ckk; c_l = n_wlen;
+    drive(1'b0, 1'b0, PD);
+    at(j, 0.75);
+    check(ERR === 1'b1 && in_win(ERR_r, te[j], 0, DQ + TOL), $sformatf("%s: ERR after the edge", what));
+    check((state & keep) === (prev & keep), $sformatf("%s: nothing else changes (%b -> %b)", what, prev, state));
+    check(n_ckw == c_w && n_ckk == c_k && n_wlen == c_l, $sformatf("%s: no CKW, CKK or WLEN pulse", what));
+    at(j + 1, 0.75);
+    check(ERR === 1'b0, $sformatf("%s: ERR for one cycle only", what));
+  endtask
+
+  int w0, k, j, n, c0, c1, m0, n_cnt_ready;
+  initial begin
+    // ---------------- reset ----------------
+    #(0.1);
+    RST_N = 1'b0;
+    #(0.2);
+    watch = 1'b1;
+    idle(3);                              // clocked in reset with PD high
+    at(ne, 0.75);
+    check(!$isunknown(outs), "reset: no output X or Z");
+    check_off("reset");
+    RST_N = 1'b1;
+    idle(3);
+    at(ne, 0.75);
+    check_off("PD held after reset");
+    c0 = n_cnt;
+
+    // ---------------- requests before READY ----------------
+    refused(1'b1, 1'b0, "WE in OFF");
+    check(n_cnt == c0, "counter not clocked in OFF");
+
+    // ---------------- wake ----------------
+    wake(w0, "first wake");
+    // a request while waking: start a second power cycle and ask during the ramp
+    drive(1'b0, 1'b0, 1'b1);
+    n = ne + 1;
+    at(n, 0.1);
+    clk_run = 1'b0;                       // host stops CLK after the power-down edge
+    #(4 * T);
+    check_off("power-down from idle");
+    clk_run = 1'b1;
+    drive(1'b0, 1'b0, 1'b0);
+    w0 = ne + 1;
+    idle(2);
+    refused(1'b0, 1'b1, "SEARCH while waking");
+    refused(1'b1, 1'b0, "WE while waking");
+    at(w0 + WAKE, 0.75);
+    check(in_win(READY_r, te[w0 + WAKE], 0, DQ + TOL), "wake with refused requests: READY at w0+WAKE");
+    check(in_win(HDR_N_f, te[w0 + SOFT], 0, DQ + TOL), "wake with refused requests: HDR_N at w0+SOFT");
+
+    // ---------------- write ----------------
+    n_cnt_ready = n_cnt;                  // the wake counter's clock stays off while READY
+    c0 = n_ckw; c1 = n_ckk;
+    drive(1'b1, 1'b0, 1'b0);
+    k = ne + 1;
+    idle(2);
+    at(k + 2, 0.75);
+    check(in_win(WREN_r, te[k], 0, DQ + TOL), "write: WREN rises after edge k");
+    check(in_win(WLEN_r, te[k], T / 2, T / 2 + TOL), "write: WLEN rises at the falling edge of cycle k");
+    check(in_win(WLEN_f, te[k + 1], 0, TOL), "write: WLEN falls with edge k+1");
+    check(in_win(WREN_f, te[k + 1], 0, DQ + TOL) && WREN_f >= WLEN_f, "write: WREN falls after WLEN, at k+1");
+    check(WREN_r <= WLEN_r, "write: WREN rises before WLEN");
+    check(n_ckw - c0 == 1 && n_ckk == c1, "write: one CKW pulse, no CKK");
+    check(in_win(CKW_r, te[k], 0, TOL) && in_win(CKW_f, te[k], T / 2, T / 2 + TOL), "write: CKW is the high phase of edge k");
+    check(SAE === 1'b0 && MLEN === 1'b0 && MLPRE === 1'b1 && ERR === 1'b0, "write: search lines idle, no ERR");
+    // two writes back to back: WREN stays high, two WLEN and CKW pulses
+    c0 = n_ckw; m0 = n_wlen;
+    drive(1'b1, 1'b0, 1'b0);
+    k = ne + 1;
+    drive(1'b1, 1'b0, 1'b0);
+    idle(2);
+    at(k + 3, 0.5);
+    check(in_win(WREN_r, te[k], 0, DQ + TOL) && in_win(WREN_f, te[k + 2], 0, DQ + TOL),
+          "two writes: WREN high from k to k+2");
+    check(n_ckw - c0 == 2 && n_wlen - m0 == 2, "two writes: two CKW and two WLEN pulses");
+
+    // ---------------- search ----------------
+    c0 = n_ckw; c1 = n_ckk; m0 = n_mlen;
+    drive(1'b0, 1'b1, 1'b0);
+    k = ne + 1;
+    idle(3);
+    at(k + 3, 0.75);
+    check(in_win(MLPRE_f, te[k], 0, DQ + TOL), "search: MLPRE falls after edge k");
+    check(in_win(MLEN_r, te[k], 0, DQ + TOL), "search: MLEN rises after edge k");
+    check(in_win(SAE_r, te[k + 1], 0, DQ + TOL), "search: SAE rises after edge k+1");
+    check(in_win(SAE_r - MLEN_r, T, -TOL, TOL), $sformatf("search: SAE one period after MLEN (%0.3f ns)", SAE_r - MLEN_r));
+    check(in_win(MLEN_f, SAE_r, DK_MIN, DK_MAX), $sformatf("search: MLEN falls %0.3f ns after SAE", MLEN_f - SAE_r));
+    check(in_win(MLPRE_r, te[k + 1], T / 2, T / 2 + DQ + TOL), "search: MLPRE rises at the falling edge of cycle k+1");
+    check(in_win(VALID_r, SAE_r, DV_MIN, DV_MAX), $sformatf("search: VALID rises %0.3f ns after SAE", VALID_r - SAE_r));
+    check(VALID_r >= MLEN_f, "search: VALID after MLEN has fallen");
+    check(SAE === 1'b1 && VALID === 1'b1 && MLEN === 1'b0 && MLPRE === 1'b1, "search: SAE and VALID hold, lines idle");
+    check(n_ckk - c1 == 1 && n_ckw == c0, "search: one CKK pulse, no CKW");
+    check(in_win(CKK_r, te[k], 0, TOL) && in_win(CKK_f, te[k], T / 2, T / 2 + TOL), "search: CKK is the high phase of edge k");
+    check(n_mlen - m0 == 1, "search: one MLEN pulse");
+
+    // ---------------- refusals while READY, with a search's SAE held ----------------
+    refused(1'b1, 1'b1, "WE with SEARCH");
+    // a request in a search's second cycle
+    c0 = n_ckw; c1 = n_ckk;
+    drive(1'b0, 1'b1, 1'b0);
+    k = ne + 1;
+    refused(1'b1, 1'b0, "WE in a search's second cycle", NOT_SEARCH);   // sampled at k+1
+    check(in_win(SAE_r, te[k + 1], 0, DQ + TOL), "the search goes on: SAE at k+1");
+    drive(1'b0, 1'b1, 1'b0);
+    k = ne + 1;
+    drive(1'b0, 1'b1, 1'b0);                                 // SEARCH at k+1: refused
+    j = ne + 1;
+    drive(1'b0, 1'b0, 1'b0);
+    at(j, 0.75);
+    check(ERR === 1'b1, "SEARCH in a search's second cycle: ERR");
+    check(n_ckk - c1 == 2 && n_ckw == c0, "requests in a search's second cycle: no CKW or CKK pulse");
+
+    // ---------------- write after a search: SAE and VALID fall; no MLEN glitch ----------------
+    idle(1);
+    m0 = n_mlen;
+    drive(1'b1, 1'b0, 1'b0);
+    k = ne + 1;
+    idle(1);
+    at(k, 0.75);
+    check(in_win(SAE_f, te[k], 0, DQ + TOL) && SAE === 1'b0, "write after search: SAE falls at the accepting edge");
+    check(in_win(VALID_f, SAE_f, 0, TOL), "write after search: VALID falls with SAE");
+    check(n_mlen == m0, "write after search: no MLEN pulse");
+
+    // ---------------- two searches two cycles apart ----------------
+    drive(1'b0, 1'b1, 1'b0);
+    k = ne + 1;
+    drive(1'b0, 1'b0, 1'b0);
+    drive(1'b0, 1'b1, 1'b0);
+    idle(2);
+    at(k + 2, 0.25);
+    check(in_win(SAE_f, te[k + 2], 0, DQ + TOL), "back-to-back: SAE falls after edge k+2");
+    check(in_win(MLEN_r, te[k + 2], 0, DQ + TOL), "back-to-back: MLEN rises at once after edge k+2");
+    check(in_win(MLPRE_f, te[k + 2], 0, DQ + TOL), "back-to-back: MLPRE falls after edge k+2");
+    at(k + 3, 0.75);
+    check(in_win(SAE_r, te[k + 3], 0, DQ + TOL), "back-to-back: SAE rises after edge k+3");
+    check(in_win(MLEN_f, SAE_r, DK_MIN, DK_MAX), "back-to-back: MLEN cut after the second SAE");
+
+    check(n_cnt == n_cnt_ready, $sformatf("READY: wake counter not clocked (%0d pulses)", n_cnt - n_cnt_ready));
+
+    // ---------------- power-down after a write, CLK stopped after edge n ----------------
+    drive(1'b1, 1'b0, 1'b0);
+    drive(1'b0, 1'b0, 1'b1);
+    n = ne + 1;
+    at(n, 0.1);
+    clk_run = 1'b0;
+    #(3 * T);
+    check(ne == n, "power-down: no edge after n");
+    check(in_win(ISO_r, te[n], 0, DQ + TOL) && in_win(READY_f, te[n], 0, DQ + TOL), "power-down: ISO up, READY down at n");
+    check(in_win(HDR_WK_N_r, te[n], 0, DQ + TOL) && in_win(HDR_N_r, te[n], 0, DQ + TOL), "power-down: headers off at n");
+    check(in_win(WREN_f, te[n], 0, DQ + TOL), "power-down: WREN falls at n");
+    check(in_win(DIS_r, (HDR_N_r > HDR_WK_N_r) ? HDR_N_r : HDR_WK_N_r, DD_MIN, DD_MAX),
+          $sformatf("power-down: DIS %0.3f ns after the headers", DIS_r - HDR_N_r));
+    check_off("power-down after a write");
+
+    // ---------------- PD in a search's second cycle: taken at the next edge ----------------
+    clk_run = 1'b1;
+    wake(w0, "second wake");
+    drive(1'b0, 1'b1, 1'b0);
+    k = ne + 1;
+    drive(1'b0, 1'b0, 1'b1);             // PD at k+1 (busy)
+    drive(1'b0, 1'b0, 1'b0);             // and low again at k+2
+    at(k + 1, 0.75);
+    check(READY === 1'b1 && HDR_N === 1'b0 && SAE === 1'b1, "PD at a search's second edge: deferred");
+    at(k + 2, 0.1);
+    clk_run = 1'b0;
+    #(3 * T);
+    check(in_win(HDR_WK_N_r, te[k + 2], 0, DQ + TOL) && in_win(SAE_f, te[k + 2], 0, DQ + TOL),
+          "PD at a search's second edge: taken at k+2");
+    check(in_win(VALID_f, SAE_f, 0, TOL), "PD: VALID falls with SAE");
+    check_off("power-down after a search");
+
+    // ---------------- aborted wakes (weak header on; both on), then a full one ----------------
+    clk_run = 1'b1;
+    drive(1'b0, 1'b0, 1'b0);
+    w0 = ne + 1;
+    idle(1);
+    drive(1'b0, 1'b0, 1'b1);              // PD at w0+2: only the weak section is on
+    n = ne + 1;
+    at(n, 0.1);
+    clk_run = 1'b0;
+    #(3 * T);
+    check(in_win(HDR_WK_N_r, te[n], 0, DQ + TOL), "wake aborted in soft-start: HDR_WK_N off at n");
+    check(in_win(DIS_r, HDR_WK_N_r, DD_MIN, DD_MAX),
+          $sformatf("wake aborted in soft-start: DIS %0.3f ns after HDR_WK_N", DIS_r - HDR_WK_N_r));
+    check_off("wake aborted in soft-start");
+    clk_run = 1'b1;
+    drive(1'b0, 1'b0, 1'b0);
+    w0 = ne + 1;
+    idle(SOFT + 1);                       // main header on
+    drive(1'b0, 1'b0, 1'b1);
+    n = ne + 1;
+    at(n, 0.1);
+    clk_run = 1'b0;
+    #(3 * T);
+    check(in_win(DIS_r, HDR_N_r, DD_MIN, DD_MAX), "aborted wake: DIS after the headers");
+    check_off("aborted wake");
+    clk_run = 1'b1;
+    wake(w0, "wake after an aborted wake");
+
+    // ---------------- asynchronous reset with CLK stopped ----------------
+    drive(1'b0, 1'b1, 1'b0);
+    idle(2);
+    at(ne, 0.6);
+    clk_run = 1'b0;
+    check(SAE === 1'b1, "before reset: SAE held");
+    #(T);
+    RST_N = 1'b0;
+    #(3.0);
+    check_off("asynchronous reset");
+    PD = 1'b1;
+    #(T);
+    RST_N = 1'b1;
+
+    // ---------------- summary ----------------
+    check(v_wlen_clk == 0, $sformatf("WLEN never rises while CLK is high (%0d)", v_wlen_clk));
+    check(v_wlen_wren == 0, $sformatf("WLEN only inside WREN (%0d)", v_wlen_wren));
+    check(v_gclk == 0, $sformatf("CKW and CKK only in a high phase (%0d)", v_gclk));
+    check(v_dis == 0, $sformatf("DIS never rises with a header on (%0d)", v_dis));
+    check(v_ml == 0, $sformatf("MLEN never with MLPRE (%0d)", v_ml));
+    check(v_unknown == 0, $sformatf("no output X or Z after reset (%0d edges)", v_unknown));
+    $display("%0d passed, %0d failed", passed, failed);
+    if (failed != 0) $fatal(1, "tb_seq: %0d checks failed", failed);
+    $finish;
+  end
+
+  initial begin
+    #(20000 * T);
+    $fatal(1, "tb_seq: timeout");
+  end
+endmodule

@@ -1,0 +1,78 @@
+"""The production trim procedure of Jerit's match-line current.
+
+Run once per die at the tester's condition (the die's process, 1.8 V, 27 C), after READY: TRIM steps upward
+from 0, one search per code, and REP_MATCH of the replica word (a one-bit miss k times weaker than a cell's)
+is read only with VALID. The replica reads as a miss while I_ML < V_SENSE/(k*R_miss) and as a match above
+it. The procedure needs one clean miss-to-match transition at a code c_f >= GUARD and picks c_f - GUARD; the
+code is then frozen in the die's fuses (R4, R5).
+
+A die is rejected, never given code 15, when: the replica never reads as a match (no transition); it reads
+as a match at a code below GUARD (the guard cannot be kept); a code after the transition reads as a miss
+again (a non-monotonic step); or a reading is missing or not a flag (VALID never rose, a garbled record).
+"""
+
+import dataclasses
+import sys
+
+CODES = 16
+GUARD = 2  # codes backed off from the first false match: I_ML(c_f - 2) is 1/(1 + 2/(4 + c_f)) of the flip current
+
+
+@dataclasses.dataclass(frozen=True)
+class Trim:
+    code: int | None  # the frozen code, None for a rejected die
+    flip: int | None  # c_f, the first code read as a match, where there is one
+    reason: str       # why the die was rejected, or "" for a trimmed one
+
+    @property
+    def rejected(self):
+        return self.code is None
+
+
+def pick(readings, guard=GUARD):
+    """The trim decision from one reading a code, codes 0 to 15 in order.
+
+    Each reading is 1 (REP_MATCH high when VALID rose: a match), 0 (a miss), or None where VALID never rose.
+    """
+    if not isinstance(readings, (list, tuple)) or len(readings) != CODES:
+        return Trim(None, None, f"garbled: {CODES} readings are needed, one a code")
+    for code, value in enumerate(readings):
+        if value is None:
+            return Trim(None, None, f"no reading at code {code}: VALID never rose")
+        if isinstance(value, bool) or value not in (0, 1):
+            return Trim(None, None, f"garbled: reading {value!r} at code {code} is not a flag")
+    flip = next((code for code, value in enumerate(readings) if value == 1), None)
+    if flip is None:
+        return Trim(None, None, "no transition: the replica never read as a match")
+    if any(value == 0 for value in readings[flip:]):
+        back = next(code for code in range(flip, CODES) if readings[code] == 0)
+        return Trim(None, flip, f"flips back: a match at code {flip}, a miss again at code {back}")
+    if flip < guard:
+        return Trim(None, flip, f"transition at code {flip}, below the guard of {guard}")
+    return Trim(flip - guard, flip, "")
+
+
+def read_flags(text):
+    """Readings from text: one line a code, '1', '0' or '-' (no VALID). Anything else is garbled."""
+    readings = []
+    for line in text.split("\n"):
+        word = line.split("#")[0].strip()
+        if not word:
+            continue
+        readings.append({"1": 1, "0": 0, "-": None}.get(word, "garbled:" + word))
+    return readings
+
+
+def main(argv):
+    if len(argv) != 2:
+        raise SystemExit("usage: trim.py FLAGS_FILE (one line a code: 1, 0 or -)")
+    result = pick(read_flags(open(argv[1]).read()))
+    if result.rejected:
+        print(f"trim_rejected = 1\n# rejected: {result.reason}")
+        return 1
+    print(f"trim_code = {result.code}\ntrim_rejected = 0")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))

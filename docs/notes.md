@@ -1,0 +1,56 @@
+# Design notes: failures met, with cause and fix
+
+Each line: what failed, why, and what was changed. Newest last.
+
+## Core analog (netlist/ml_sa.sp, ml_bias.sp, ml_slice.sp, word_rep.sp)
+
+- **Sense amplifier decided in 450 ps (tt).** Cause: the pfet input pair sits under the latch pfets (a flipped
+  StrongARM), and with their bodies on VDDP both pfets in each branch lost about 0.2 V of gate drive to body effect
+  on top of SKY130's 0.9 V pfet threshold. Fix: the input pair's n-well on the tail node and each latch pfet's
+  n-well on its own source (three small wells); the decision then takes about 150 to 250 ps from the tail's turn-on.
+- **VREF sat at 0.66 V at tt**, above the plan's 0.3 to 0.6 V, from a plain nfet diode at 20 uA. Cause: a diode's
+  VGS is a threshold plus an overdrive, and the threshold alone is 0.5 to 0.65 V over the corners. Fix: VREF is the
+  difference of a strong-inversion diode's VGS and a weak-inversion follower's VGS (thresholds cancel): 0.48 V at tt.
+- **VBC came out at 0.14 V** from stacks of four series pfet units. Cause: the lower units of a series stack sit
+  with their sources well below their n-well (VDDP), so body effect added to each unit's VGS. Fix: stacks of three.
+- **The replica's weak stack at L 0.6 was about 2.6 times a cell's resistance, not 4.** Cause: the stack's
+  resistance does not scale with L at short lengths. Fix: L 0.93 from the sizing table (T-stack-tt-11, ratio 4.03).
+
+## Sequencer (rtl/jerit_seq.sv)
+
+- **MLEN ended only 0.30 ns after SAE at tt** with three dlymetal6s2s_1 cells: chained, each cell is about 0.09 ns,
+  not the Liberty's 0.13 ns. Fix: four cells (0.36 ns).
+- **The sequencer's outputs were 0.6 to 1.5 ns late in the margin fixture.** Cause: 80 fF of wire load (the
+  control lines across the 17 words) had been put on the sequencer's own outputs, which are size-1 kit cells; those
+  outputs only reach the neighbouring periphery blocks. Fix: 20 fF on the short hops (SAE_I, MLEN_I, MLPRE_I, CKW,
+  CKK, WLEN, WREN); the 80 fF stays on ctl_drv's outputs, which cross the words.
+
+## Benches and simulation
+
+- **A transistor run of the sequencer took 168 s for 53 ns** because `tran 5p` also caps ngspice's time step at
+  5 ps. Fix: `tran 20p` (within 6 ps of 10 ps on the sequencer's delays); the margin bench's trim scan, which only
+  reads flags, uses 50 ps.
+- **ngspice's `reset` restores the deck's `.temp`.** Cause: reset re-reads the netlist. Fix: the margin session
+  sets `option temp` after each reset, and checks the temperature that ngspice reports.
+- **The probe staircase needed VREF before the run** (an operating point, then another reset). Fix: the probe level
+  is VREF plus an offset, from a source that follows VREF.
+
+## Sizing (sizing/)
+
+- Fitting at W = 1 um and scaling to 0.42 um gave -15 to -29 % error on the compare stack: SKY130's narrow devices
+  do not scale with W/L. Fix: fit at the stack's own width (sweeps at W 0.42, 1 and 2 um).
+- One parameter set fitted to every bias region gave 12 to 27 % rms on L = 0.15 devices, because the model has no
+  drain-induced barrier lowering. Fix: an active set (section 5 procedure, at V_DS = VDD) and a triode set.
+- The pfet's subthreshold slope is n = 1.35 at pA currents but about 2.2 at 10 to 200 nA per square, so the
+  max-slope n_s overstates pfet gm/ID by up to 76 % there. Not fixed; visible in sizing/tables/gm_id.md.
+- An 8-times weaker stack needed L > 2 um at some corners. Fix: sweeps out to L = 4 um.
+
+## OpenROAD flow (flow/)
+
+- CTS stopped with ODB-0370 on a dont_touch clock gate. Fix: dont_touch only the six delay cells.
+- repair_timing after the clock tree stopped with ODB-0445. Fix: `CTS_ARGS ... -apply_ndr none`.
+- buffer_ports chose clkdlybuf4s15 for a port buffer. Fix: `-buffer_cell sky130_fd_sc_hd__buf_2`.
+- The SDC failed to load (`remove_from_collection` is not in OpenSTA). Fix: the ports listed explicitly.
+- Outputs failed by the clock tree's 1.1 to 1.3 ns latency when timed from the ideal edge. Fix: port budgets at the
+  clock's mean arrival, the SDC re-read after the tree (`POST_CTS_TCL`, `SKIP_CTS_REPAIR_TIMING = 1`).
+- run.sh had a bash parse error from an apostrophe inside `${VAR:?...}`. Fix: reworded.
