@@ -54,3 +54,18 @@ Each line: what failed, why, and what was changed. Newest last.
 - Outputs failed by the clock tree's 1.1 to 1.3 ns latency when timed from the ideal edge. Fix: port budgets at the
   clock's mean arrival, the SDC re-read after the tree (`POST_CTS_TCL`, `SKIP_CTS_REPAIR_TIMING = 1`).
 - run.sh had a bash parse error from an apostrophe inside `${VAR:?...}`. Fix: reworded.
+
+## Simulation cost of the whole macro (open)
+
+- **A whole-macro ngspice run needs 6.6 GB and did not finish its operating point in 15 minutes.** Causes found:
+  every SKY130 transistor instance carries its own copies of the kit's binned model cards (about 0.75 MB a
+  transistor, measured with 10 and 1,600 instances); one Newton iteration of the 46,372-equation macro takes
+  about 145 ms; and the operating point at reset, with the periphery powered down behind the header and VDDP
+  held at 0 by the clamp, does not converge directly, so ngspice falls back to gmin and source stepping. Tried
+  without success: KLU, `rshunt` of 1e12 and 1e10 ohm, `uic` (the power-on transient from all-zero nodes crawls),
+  VSS tied to the reference node. Not tried yet: starting the macro bench awake (the sequencer's flip-flop
+  outputs and VDDP from initial conditions), which the margin fixture suggests would converge at once. Standing:
+  the whole-macro benches run outside CI (bench/benches.toml) and their rows stand in signoff/pending.
+- **The margin bench's first cut took about 10 minutes a sample**, twice the plan's 2-minute budget: three netlist
+  expansions a session (source and two resets, about 25 s each with the kit's models), a 101 ns scan and a 69 ns
+  measurement. Fix so far: the scan at a 50 ps step. Standing: 60 samples do not fit CI; outside CI.
