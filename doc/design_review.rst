@@ -14,10 +14,12 @@ where it stands in this tree; the first review's findings R1 to R12 are in ``doc
    the clamp), not from an awake macro entering power-down; listed in ``signoff/pending``.
 
 2. **The write test need not overturn a stored value.** Words 0 and 1 started wherever the operating point left
-   them, so a cell that cannot be written could still pass. *Held for the plan.* Fixed: the macro bench starts
-   every cell of words 0 and 1 from the complement of the value written (``bench/stimulus.py``,
-   ``initial_conditions``), so every X and Y cell overturns, X one way and Y the other in each column, and the
-   post-processing checks every stored bit at the end of the run.
+   them, so a cell that cannot be written could still pass. *Held for the plan.* Built into the bench: the macro
+   bench starts every cell of words 0 and 1 from the complement of the value written (``bench/stimulus.py``,
+   ``initial_conditions``; ``tests/test_stimulus.py``), so every X and Y cell overturns, X one way and Y the
+   other in each column, and the post-processing checks every stored bit at the end of the run. Not yet shown:
+   no whole-macro run has completed (``signoff/pending``, function rows); the write driver's own deck flips all
+   32 held cells at sf_cold and tt (``bench/blocks/wr_drv_tb.sp``).
 
 3. **The macro and wake benches run at the mid-scale TRIM code, not the die's frozen code.** On an sf die the
    frozen code is low, so a macro bench at code 8 can pass while the product, at its frozen code, loses its
@@ -25,6 +27,7 @@ where it stands in this tree; the first review's findings R1 to R12 are in ``doc
    ``trim/trim.py`` per process at 1.8 V and 27 C and carrying the frozen code into those benches is listed in
    ``signoff/pending``.
 
-4. **A sample that the trim rejects could drop out of the margin rows.** *Held for the plan.* Fixed: a rejected
-   sample prints -1000 ps for both trimmed margins (``bench/margin.py``), so the rows pass only when every
-   sample trims and meets its limits.
+4. **A sample that the trim rejects could drop out of the margin rows.** *Held for the plan.* Built into the bench: a
+   rejected sample prints -1000 ps for both trimmed margins (``bench/margin.py``), so the rows pass only when
+   every sample trims and meets its limits. The margin rows stand in ``signoff/pending``: the bench runs
+   outside CI.
