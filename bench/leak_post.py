@@ -10,9 +10,7 @@ import measure  # noqa: E402
 
 
 def main():
-    folder = os.environ.get("SIGNOFF_DIR") or (sys.argv[1] if len(sys.argv) > 1 else None)
-    if not folder:
-        raise SystemExit("leak_post: no SIGNOFF_DIR and no folder given")
+    folder = measure.run_folder(sys.argv, "leak_post")
     vdd = float(os.environ.get("SIGNOFF_VDD", "1.8"))
     plan = json.load(open(os.path.join("build", "bench", "leak_plan.json")))
     wrong = macro_post.stored_errors(measure.read_measures(os.path.join(folder, "run.log")), plan, vdd)

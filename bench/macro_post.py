@@ -94,10 +94,8 @@ def figures(table, logged, plan, vdd):
 
 
 def main():
-    folder = os.environ.get("SIGNOFF_DIR") or (sys.argv[1] if len(sys.argv) > 1 else None)
+    folder = measure.run_folder(sys.argv, "macro_post")
     vdd = float(os.environ.get("SIGNOFF_VDD", "1.8"))
-    if not folder:
-        raise SystemExit("macro_post: no SIGNOFF_DIR and no folder given")
     plan = json.load(open(os.path.join("build", "bench", "macro_plan.json")))
     table = measure.read_table(os.path.join(folder, "macro.dat"))
     logged = measure.read_measures(os.path.join(folder, "run.log"))

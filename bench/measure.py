@@ -57,6 +57,15 @@ def read_measures(path):
     return found
 
 
+def run_folder(argv, what):
+    """The run's folder: $SIGNOFF_DIR, or the first argument when run by hand; neither raises."""
+    import os
+    folder = os.environ.get("SIGNOFF_DIR") or (argv[1] if len(argv) > 1 else None)
+    if not folder:
+        raise SystemExit(f"{what}: no SIGNOFF_DIR and no folder given")
+    return folder
+
+
 def column(table, name):
     try:
         return table[name.lower()]

@@ -43,9 +43,7 @@ def figures(table, logged, plan, vdd):
 
 
 def main():
-    folder = os.environ.get("SIGNOFF_DIR") or (sys.argv[1] if len(sys.argv) > 1 else None)
-    if not folder:
-        raise SystemExit("wake_post: no SIGNOFF_DIR and no folder given")
+    folder = measure.run_folder(sys.argv, "wake_post")
     vdd = float(os.environ.get("SIGNOFF_VDD", "1.8"))
     plan = json.load(open(os.path.join("build", "bench", "wake_plan.json")))
     values, lines = figures(measure.read_table(os.path.join(folder, "wake.dat")),
