@@ -7,7 +7,7 @@ Run times measured on this machine (8 cores, 24 GB), one ngspice thread a run, s
 |---|---|---|---|---|
 | seq (command) | Icarus: the sequencer's self-checking bench on the RTL and on the gate netlist's functional models | failures, unknown_outputs (seq_bench, seq_reset) | 0.4 s | yes |
 | flow (command) | the sequencer through the stock OpenROAD flow, sky130hd, slow and fast Liberty, 2 ns clock, 5 % derate | slacks, route_violations, derate_pct, period_ns (flow rows) | 1 min 51 s on 2 cores | yes |
-| macro (deck) | whole macro: reset, wake, two writes through the decoder and drivers, eight searches of tests/cases/macro_case.txt, a refused request | errors, search_ns, energy_pj, energy_total_pj, vref_kick_mv | no completed run: more than 40 CPU-minutes at tt, 6.6 GB (see below) | no (bench/benches.toml) |
+| macro (deck) | whole macro: reset, wake, two writes through the decoder and drivers, eight searches of tests/cases/macro_case.txt, a refused request | errors, search_ns, energy_pj, energy_total_pj, vref_kick_mv | no completed run: `signoff sim` at tt stopped at its 45-minute limit; 6.6 GB (see below) | no (bench/benches.toml) |
 | wake (deck) | whole macro from reset's power-down, CLK stopped, IREF off; at t0 CLK, IREF and PD restored, a search every two cycles | wake_ns, errors | no completed run (as macro) | no |
 | leak (deck) | whole macro in power-down at ff_hot, CLK stopped, IREF off | leak_ua, errors | no completed run (as macro) | no |
 | margin (command) | one ngspice session a mismatch sample: trim scan at 1.8 V and 27 C, then the margins at the corner | match_setup_ps, miss_hold_ps, untrimmed twins, trim_code, trim_rejected, vsense_a_mv, vsense_b_mv | one tt sample: about 10 minutes with the first-cut 10 ps step; scan phase 101 ns at 50 ps in about 3.3 minutes | no |

@@ -65,7 +65,9 @@ Each line: what failed, why, and what was changed. Newest last.
   without success: KLU, `rshunt` of 1e12 and 1e10 ohm, `uic` (the power-on transient from all-zero nodes crawls),
   VSS tied to the reference node. Not tried yet: starting the macro bench awake (the sequencer's flip-flop
   outputs and VDDP from initial conditions), which the margin fixture suggests would converge at once. Standing:
-  the whole-macro benches run outside CI (bench/benches.toml) and their rows stand in signoff/pending.
+  the whole-macro benches run outside CI (bench/benches.toml) and their rows stand in signoff/pending. A
+  `signoff sim bench/benches.toml macro --corner tt` reached its 45-minute limit (the bench's `minutes`, run
+  beside two other whole-macro runs) without a result.
 - **The margin bench's first cut took about 10 minutes a sample**, twice the plan's 2-minute budget: three netlist
   expansions a session (source and two resets, about 25 s each with the kit's models), a 101 ns scan and a 69 ns
   measurement. Fix so far: the scan at a 50 ps step. Standing: 60 samples do not fit CI; outside CI.
