@@ -71,3 +71,15 @@ Each line: what failed, why, and what was changed. Newest last.
 - **The margin bench's first cut took about 10 minutes a sample**, twice the plan's 2-minute budget: three netlist
   expansions a session (source and two resets, about 25 s each with the kit's models), a 101 ns scan and a 69 ns
   measurement. Fix so far: the scan at a 50 ps step. Standing: 60 samples do not fit CI; outside CI.
+
+## Slow corner (open)
+
+- **At ss_cold (1.62 V, -40 C) the first cut cannot finish a search in two 2 ns cycles.** Measured in the margin
+  fixture (`signoff sim bench/benches.toml margin --corner ss_cold --samples 2`, sample 1): SAE reaches the
+  latches 1.24 ns after the second edge (0.77 ns at tt), the pfet-input latch then resolves a matched line at
+  0.64 V against VREF 0.41 V only about 1.35 ns after SAE, VALID rises 1.9 ns after the second edge, and MLPRE
+  grounds the lines only after the next search's edge. Causes: SKY130's pfet threshold (about 1 V cold) leaves
+  the stacked pfets of the latch little drive at 1.62 V, and the sequencer's delay chains were sized at tt. Not
+  fixed: the latch needs more drive or another topology (an nfet pair on level-shifted inputs, or a preamplifier),
+  and the sequencer's timing a rework at the slow corner (as the flow's slack shows). The margin bench fails
+  loudly there (no staircase turn, no VALID in the slot), as it should.
