@@ -80,6 +80,8 @@ Each line: what failed, why, and what was changed. Newest last.
   0.64 V against VREF 0.41 V only about 1.35 ns after SAE, VALID rises 1.9 ns after the second edge, and MLPRE
   grounds the lines only after the next search's edge. Causes: SKY130's pfet threshold (about 1 V cold) leaves
   the stacked pfets of the latch little drive at 1.62 V, and the sequencer's delay chains were sized at tt. Not
-  fixed: the latch needs more drive or another topology (an nfet pair on level-shifted inputs, or a preamplifier),
+  fixed: the latch alone (a plain deck at ss, 1.62 V, -40 C, SAE through a two-inverter driver into 100 fF) decides
+  1.48 ns after SAE with ML at 0.64 V and 1.65 ns with ML at 0.45 V against VREF 0.41 V, against about 0.4 ns at tt;
+  it needs more drive or another topology (an nfet pair on level-shifted inputs, or a preamplifier),
   and the sequencer's timing a rework at the slow corner (as the flow's slack shows). The margin bench fails
   loudly there (no staircase turn, no VALID in the slot), as it should.
