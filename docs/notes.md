@@ -62,9 +62,10 @@ Each line: what failed, why, and what was changed. Newest last.
   transistor, measured with 10 and 1,600 instances); one Newton iteration of the 46,372-equation macro takes
   about 145 ms; and the operating point at reset, with the periphery powered down behind the header and VDDP
   held at 0 by the clamp, does not converge directly, so ngspice falls back to gmin and source stepping. Tried
-  without success: KLU, `rshunt` of 1e12 and 1e10 ohm, `uic` (the power-on transient from all-zero nodes crawls),
-  VSS tied to the reference node. Not tried yet: starting the macro bench awake (the sequencer's flip-flop
-  outputs and VDDP from initial conditions), which the margin fixture suggests would converge at once. Standing:
+  without a result within 5 to 15 minutes: KLU, `rshunt` of 1e12 and 1e10 ohm, `uic` (the power-on transient from
+  all-zero nodes crawls), VSS tied to the reference node, VDDP and the 52 registers' outputs from initial
+  conditions. Not tried yet: the sequencer's flip-flops in the awake state from initial conditions as well (the
+  margin fixture, periphery powered and sequencer reset, converges at once). Standing:
   the whole-macro benches run outside CI (bench/benches.toml) and their rows stand in signoff/pending. A
   `signoff sim bench/benches.toml macro --corner tt` reached its 45-minute limit (the bench's `minutes`, run
   beside two other whole-macro runs) without a result.
