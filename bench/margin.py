@@ -74,12 +74,7 @@ def deck(header, netlist, vdd):
         for s in range(1, SLOTS):
             changes.append((edge(slot_edge(s) - 1) + stimulus.SKEW, f"(floor(code{s}/{2 ** b})-2*floor(code{s}/{2 ** (b + 1)}))*vdd"))
         lines.append(pwl(f"TRIM{b}", f"H_TRIM{b}", changes))
-    clock = ["0 0"]
-    for k in range(last + 1):
-        t = edge(k)
-        clock += [f"{t - stimulus.EDGE / 2:.5g} 0", f"{t + stimulus.EDGE / 2:.5g} {{vdd}}",
-                  f"{t + stimulus.PERIOD / 2 - stimulus.EDGE / 2:.5g} {{vdd}}", f"{t + stimulus.PERIOD / 2 + stimulus.EDGE / 2:.5g} 0"]
-    lines.append(f"VCLK H_CLK 0 pwl({' '.join(clock)})")
+    lines.append(stimulus.clock_source(0, last))
     lines.append("XBCLK H_CLK 0 0 HVDD HVDD CLK sky130_fd_sc_hd__clkbuf_4")
     for name in ["RST_N", "PD", "SEARCH"] + [f"KEY{i}" for i in r] + [f"TRIM{b}" for b in range(4)]:
         lines.append(f"XB_{name} H_{name} 0 0 HVDD HVDD {name} sky130_fd_sc_hd__buf_1")

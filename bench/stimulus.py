@@ -193,14 +193,18 @@ def sources(plan, reset_cycles=1):
     else:
         lines.append(_pwl("RST_N", "H_RST_N", [(0.0, 0), (edge(reset_cycles - 1) + SKEW, 1)]))
         lines.append(_pwl("PD", "H_PD", [(0.0, 1), (edge(reset_cycles - 1) + SKEW, 0)]))
-    # The clock: high from each edge for half a period, through the whole run.
-    points = ["0 0"]
-    for k in range(plan.get("clock_from", 0), last + 1):
-        t = edge(k)
-        points += [f"{t - EDGE / 2:.4g} 0", f"{t + EDGE / 2:.4g} {{vdd}}",
-                   f"{t + PERIOD / 2 - EDGE / 2:.4g} {{vdd}}", f"{t + PERIOD / 2 + EDGE / 2:.4g} 0"]
-    lines.append(f"VCLK H_CLK 0 pwl({' '.join(points)})")
+    lines.append(clock_source(plan.get("clock_from", 0), last))
     return lines
+
+
+def clock_source(first, last):
+    """The host clock's PWL source: high from each edge first..last for half a period, 80 ps edges."""
+    points = ["0 0"]
+    for k in range(first, last + 1):
+        t = edge(k)
+        points += [f"{t - EDGE / 2:.6g} 0", f"{t + EDGE / 2:.6g} {{vdd}}",
+                   f"{t + PERIOD / 2 - EDGE / 2:.6g} {{vdd}}", f"{t + PERIOD / 2 + EDGE / 2:.6g} 0"]
+    return f"VCLK H_CLK 0 pwl({' '.join(points)})"
 
 
 def initial_conditions(plan, instance="xj"):
