@@ -1,7 +1,8 @@
 """Margin bench: the production trim and the current-race margins of one mismatch sample, in one ngspice session.
 
 1. At the tester's condition (1.8 V, 27 C, this sample's process and mismatch) the fixture wakes, then TRIM
-   steps from 0 to 15, one search a code, and REP_MATCH is read when VALID rises; trim/trim.py picks the code.
+   steps from 0 to 15, one search a code, and REP_MATCH is read with VALID (at the end of its window);
+   trim/trim.py picks the code.
 2. At the corner's supply and temperature (the same session and draw), with the frozen code: one search (slot
    0); with the untrimmed mid-scale code 8: one search (slot 1); then six searches (slots 2-7) in which probes
    (ideal switches and a source that follows VREF: instruments, open during the race) force word A's and word
@@ -15,7 +16,6 @@ rows pass only when every sample trims.
 """
 
 import os
-import re
 import sys
 
 HERE = os.path.dirname(os.path.abspath(__file__))
@@ -52,7 +52,7 @@ def deck(header, netlist, vdd):
     lines = [f"* margin bench session deck (written by bench/margin.py)", f'.include "{header}"', f'.include "{netlist}"',
              f'.include "{os.path.join(HERE, "margin_fixture.sp")}"']
     lines.append(".param " + " ".join(f"code{s}={MID}" for s in range(SLOTS)))
-    lines.append(".param " + " ".join(f"lev{s}=0" for s in range(SLOTS)) + " probe_on=0 tstop=10n")
+    lines.append(".param " + " ".join(f"lev{s}=0" for s in range(SLOTS)) + " probe_on=0")
     lines += ["VSUP VDD_S 0 {vdd}", "RVDD VDD_S VDD_A 1", "LVDD VDD_A VDD_P 0.5n", "CPVDD VDD_P 0 100p",
               "VSUPP VDDP_S 0 {vdd}", "RPER VDDP_S VDDP_A 1", "LPER VDDP_A VDDP_P 0.5n", "CPPER VDDP_P 0 100p",
               "VHOST HVDD 0 {vdd}", "IREF IREF 0 20u", "RIREF IREF 0 1meg", "CIREF IREF 0 1p"]
@@ -100,7 +100,6 @@ def deck(header, netlist, vdd):
             cell = f"xf.{word}.xb{i}"
             ic += [f"v({cell}.x)={{{x}*vdd}}", f"v({cell}.xb)={{{1 - x}*vdd}}", f"v({cell}.y)={{{y}*vdd}}", f"v({cell}.yb)={{{1 - y}*vdd}}"]
     lines += [".ic " + " ".join(ic[i:i + 8]) for i in range(0, len(ic), 8)]
-    lines.append(".tran 20p {tstop}")
     lines.append(".end")
     return "\n".join(lines) + "\n"
 
