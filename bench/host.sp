@@ -3,22 +3,22 @@
 * bench's stimulus file, nodes H_<pin>), a kit clock buffer, a kit buffer input on every output, and the
 * static mid-scale TRIM code 8. The bench adds IREF and its stimulus.
 * --- supplies: ideal sources, 1 ohm and 0.5 nH of package, 100 pF at each pin
-VSUP VDD_S 0 {vdd}
-RVDD VDD_S VDD_A 1
-LVDD VDD_A VDD_P 0.5n
+VSUP VDDA_S 0 {vdd}
+RVDDA VDDA_S VDDA_A 1
+LVDDA VDDA_A VDDA_P 0.5n
 VSUPP VDDPER_S 0 {vdd}
 VPER VDDPER_S VDDPER_M 0
 RPER VDDPER_M VDDPER_A 1
 LPER VDDPER_A VDDPER_P 0.5n
 RVSS VSS_P VSS_A 1
 LVSS VSS_A 0 0.5n
-CPVDD VDD_P VSS_P 100p
+CPVDDA VDDA_P VSS_P 100p
 CPPER VDDPER_P VSS_P 100p
 * the host's own supply for its buffers
 VHOST HVDD 0 {vdd}
-* power into VDDPER and into VDD, as voltages for the energy integrals (measurement probes, not circuit)
+* power into VDDPER and into VDDA, as voltages for the energy integrals (measurement probes, not circuit)
 BPPER PPER 0 v=v(VDDPER_S)*i(VPER)
-BPVDD PVDD 0 v=-v(VDD_S)*i(VSUP)
+BPVDD PVDDA 0 v=-v(VDDA_S)*i(VSUP)
 * --- TRIM: mid-scale code 8, static, through kit buffers like every host input
 VTRIM1 H_T1 0 {vdd}
 VTRIM0 H_T0 0 0
@@ -106,4 +106,4 @@ XL_VALID VALID 0 0 HVDD HVDD O_VALID sky130_fd_sc_hd__buf_1
 XL_READY READY 0 0 HVDD HVDD O_READY sky130_fd_sc_hd__buf_1
 XL_ERR ERR 0 0 HVDD HVDD O_ERR sky130_fd_sc_hd__buf_1
 * --- the macro
-XJ VDD_P VDDPER_P VSS_P CLK RST_N PD WE SEARCH ADDR0 ADDR1 ADDR2 ADDR3 DIN0 DIN1 DIN2 DIN3 DIN4 DIN5 DIN6 DIN7 DIN8 DIN9 DIN10 DIN11 DIN12 DIN13 DIN14 DIN15 MASK0 MASK1 MASK2 MASK3 MASK4 MASK5 MASK6 MASK7 MASK8 MASK9 MASK10 MASK11 MASK12 MASK13 MASK14 MASK15 KEY0 KEY1 KEY2 KEY3 KEY4 KEY5 KEY6 KEY7 KEY8 KEY9 KEY10 KEY11 KEY12 KEY13 KEY14 KEY15 TRIM0 TRIM1 TRIM2 TRIM3 IREF MATCH0 MATCH1 MATCH2 MATCH3 MATCH4 MATCH5 MATCH6 MATCH7 MATCH8 MATCH9 MATCH10 MATCH11 MATCH12 MATCH13 MATCH14 MATCH15 REP_MATCH VALID READY ERR jerit
+XJ VDDA_P VDDPER_P VSS_P CLK RST_N PD WE SEARCH ADDR0 ADDR1 ADDR2 ADDR3 DIN0 DIN1 DIN2 DIN3 DIN4 DIN5 DIN6 DIN7 DIN8 DIN9 DIN10 DIN11 DIN12 DIN13 DIN14 DIN15 MASK0 MASK1 MASK2 MASK3 MASK4 MASK5 MASK6 MASK7 MASK8 MASK9 MASK10 MASK11 MASK12 MASK13 MASK14 MASK15 KEY0 KEY1 KEY2 KEY3 KEY4 KEY5 KEY6 KEY7 KEY8 KEY9 KEY10 KEY11 KEY12 KEY13 KEY14 KEY15 TRIM0 TRIM1 TRIM2 TRIM3 IREF MATCH0 MATCH1 MATCH2 MATCH3 MATCH4 MATCH5 MATCH6 MATCH7 MATCH8 MATCH9 MATCH10 MATCH11 MATCH12 MATCH13 MATCH14 MATCH15 REP_MATCH VALID READY ERR jerit

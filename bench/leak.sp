@@ -1,6 +1,6 @@
 * Jerit leakage bench (fast corner, 1.98 V, 105 C): the macro in power-down as reset leaves it (header off, VDDP
 * discharged by the DIS clamp, ISO on), CLK held low, IREF off, the data of tests/cases/wake_case.txt in the
-* array. Figures: leak_ua, the mean of I(VDD) + I(VDDPER) from 20 ns to 30 ns, after the supply pins' package
+* array. Figures: leak_ua, the mean of I(VDDA) + I(VDDPER) from 20 ns to 30 ns, after the supply pins' package
 * and the initial conditions have settled; the stored bits at the end (bench/leak_post.py: errors).
 .include ../netlist/jerit.sp
 .include ../build/bench/leak_stim.sp

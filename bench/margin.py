@@ -53,7 +53,7 @@ def deck(header, netlist, vdd):
              f'.include "{os.path.join(HERE, "margin_fixture.sp")}"']
     lines.append(".param " + " ".join(f"code{s}={MID}" for s in range(SLOTS)))
     lines.append(".param " + " ".join(f"lev{s}=0" for s in range(SLOTS)) + " probe_on=0")
-    lines += ["VSUP VDD_S 0 {vdd}", "RVDD VDD_S VDD_A 1", "LVDD VDD_A VDD_P 0.5n", "CPVDD VDD_P 0 100p",
+    lines += ["VSUP VDDA_S 0 {vdd}", "RVDDA VDDA_S VDDA_A 1", "LVDDA VDDA_A VDDA_P 0.5n", "CPVDDA VDDA_P 0 100p",
               "VSUPP VDDP_S 0 {vdd}", "RPER VDDP_S VDDP_A 1", "LPER VDDP_A VDDP_P 0.5n", "CPPER VDDP_P 0 100p",
               "VHOST HVDD 0 {vdd}", "IREF IREF 0 20u", "RIREF IREF 0 1meg", "CIREF IREF 0 1p"]
     last = slot_edge(SLOTS) + 1
@@ -81,7 +81,7 @@ def deck(header, netlist, vdd):
     for name in ("VALID", "REP_MATCH", "MATCH_A", "MATCH_B"):
         lines.append(f"XL_{name} {name} 0 0 HVDD HVDD O_{name} sky130_fd_sc_hd__buf_1")
     lines.append("XF CLK RST_N PD SEARCH " + " ".join(f"KEY{i}" for i in r) + " TRIM0 TRIM1 TRIM2 TRIM3 IREF VALID REP_MATCH "
-                 "MATCH_A MATCH_B ML_A ML_B VDD_P VDDP_P 0 margin_fixture")
+                 "MATCH_A MATCH_B ML_A ML_B VDDA_P VDDP_P 0 margin_fixture")
     # Probes (measurement instruments, open while the race runs): ideal switches to staircase sources.
     probe = [(0, "0")]
     levels = [(0, "lev0")]

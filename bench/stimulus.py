@@ -249,7 +249,7 @@ def energy_measures(plan):
     for n, search in enumerate(plan["searches"]):
         start, stop = edge(search["edge"]), edge(search["edge"] + 2)
         lines.append(f".meas tran e_per_{n} integ v(PPER) from={start:.4g} to={stop:.4g}")
-        lines.append(f".meas tran e_vdd_{n} integ v(PVDD) from={start:.4g} to={stop:.4g}")
+        lines.append(f".meas tran e_vdd_{n} integ v(PVDDA) from={start:.4g} to={stop:.4g}")
     return lines
 
 

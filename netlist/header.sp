@@ -1,5 +1,5 @@
 * header: pfet header switch from VDDPER to the gated periphery rail VDDP, discharge clamp and
-* VDDP decoupling. Gates are driven by the sequencer's kit cells on VDD (active low for the pfets).
+* VDDP decoupling. Gates are driven by the sequencer's kit cells on VDDA (active low for the pfets).
 * Soft start: the weak section (HDR_WK_N) alone charges VDDP at its saturation current, ~3 mA at tt
 * into ~15 pF (decoupling + periphery): ramp ~8 ns, peak below 10 mA at the strongest corner.
 * Main section (HDR_N): 5% of 1.62 V at 15 mA is 5.4 ohm; pfet L 0.2 is 5.6 kohm.um in the linear

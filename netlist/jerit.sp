@@ -1,6 +1,6 @@
 * jerit: the 16-word by 16-bit ternary CAM macro, wiring the leaf blocks (one file each) with the estimated wire
 * loads of a 6 um by 4.5 um cell on the leaf ports: match line 12 fF, search line 10 fF, bit line 9 fF, word line
-* 12 fF, control lines across the 17 words 80 fF, the sequencer's short hops to the periphery 20 fF. VDD feeds the array, the sequencer and the output isolation (always on); VDDPER
+* 12 fF, control lines across the 17 words 80 fF, the sequencer's short hops to the periphery 20 fF. VDDA feeds the array, the sequencer and the output isolation (always on); VDDPER
 * feeds the periphery through the header onto VDDP. Benches include this file; it is not a listed cell.
 .include ../build/seq/seq.sp
 .include header.sp
@@ -12,9 +12,9 @@
 .include word.sp
 .include word_rep.sp
 .include out_iso.sp
-.subckt jerit VDD VDDPER VSS CLK RST_N PD WE SEARCH ADDR0 ADDR1 ADDR2 ADDR3 DIN0 DIN1 DIN2 DIN3 DIN4 DIN5 DIN6 DIN7 DIN8 DIN9 DIN10 DIN11 DIN12 DIN13 DIN14 DIN15 MASK0 MASK1 MASK2 MASK3 MASK4 MASK5 MASK6 MASK7 MASK8 MASK9 MASK10 MASK11 MASK12 MASK13 MASK14 MASK15 KEY0 KEY1 KEY2 KEY3 KEY4 KEY5 KEY6 KEY7 KEY8 KEY9 KEY10 KEY11 KEY12 KEY13 KEY14 KEY15 TRIM0 TRIM1 TRIM2 TRIM3 IREF MATCH0 MATCH1 MATCH2 MATCH3 MATCH4 MATCH5 MATCH6 MATCH7 MATCH8 MATCH9 MATCH10 MATCH11 MATCH12 MATCH13 MATCH14 MATCH15 REP_MATCH VALID READY ERR
-* sequencer (kit cells on VDD)
-XSEQ CLK RST_N PD WE SEARCH HDR_WK_N HDR_N DIS ISO CKW CKK WLEN WREN MLEN_I MLPRE_I SAE_I VALID_I READY_I ERR VDD VSS seq
+.subckt jerit VDDA VDDPER VSS CLK RST_N PD WE SEARCH ADDR0 ADDR1 ADDR2 ADDR3 DIN0 DIN1 DIN2 DIN3 DIN4 DIN5 DIN6 DIN7 DIN8 DIN9 DIN10 DIN11 DIN12 DIN13 DIN14 DIN15 MASK0 MASK1 MASK2 MASK3 MASK4 MASK5 MASK6 MASK7 MASK8 MASK9 MASK10 MASK11 MASK12 MASK13 MASK14 MASK15 KEY0 KEY1 KEY2 KEY3 KEY4 KEY5 KEY6 KEY7 KEY8 KEY9 KEY10 KEY11 KEY12 KEY13 KEY14 KEY15 TRIM0 TRIM1 TRIM2 TRIM3 IREF MATCH0 MATCH1 MATCH2 MATCH3 MATCH4 MATCH5 MATCH6 MATCH7 MATCH8 MATCH9 MATCH10 MATCH11 MATCH12 MATCH13 MATCH14 MATCH15 REP_MATCH VALID READY ERR
+* sequencer (kit cells on VDDA)
+XSEQ CLK RST_N PD WE SEARCH HDR_WK_N HDR_N DIS ISO CKW CKK WLEN WREN MLEN_I MLPRE_I SAE_I VALID_I READY_I ERR VDDA VSS seq
 * header: VDDPER to the gated periphery rail VDDP
 XHDR HDR_WK_N HDR_N DIS VDDPER VDDP VSS header
 * bias, sense reference and trim inverters
@@ -26,25 +26,25 @@ XDEC CKW ADDR0 ADDR1 ADDR2 ADDR3 WLEN WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL
 XWR CKW WREN DIN0 DIN1 DIN2 DIN3 DIN4 DIN5 DIN6 DIN7 DIN8 DIN9 DIN10 DIN11 DIN12 DIN13 DIN14 DIN15 MASK0 MASK1 MASK2 MASK3 MASK4 MASK5 MASK6 MASK7 MASK8 MASK9 MASK10 MASK11 MASK12 MASK13 MASK14 MASK15 BLX0 BLXB0 BLY0 BLYB0 BLX1 BLXB1 BLY1 BLYB1 BLX2 BLXB2 BLY2 BLYB2 BLX3 BLXB3 BLY3 BLYB3 BLX4 BLXB4 BLY4 BLYB4 BLX5 BLXB5 BLY5 BLYB5 BLX6 BLXB6 BLY6 BLYB6 BLX7 BLXB7 BLY7 BLYB7 BLX8 BLXB8 BLY8 BLYB8 BLX9 BLXB9 BLY9 BLYB9 BLX10 BLXB10 BLY10 BLYB10 BLX11 BLXB11 BLY11 BLYB11 BLX12 BLXB12 BLY12 BLYB12 BLX13 BLXB13 BLY13 BLYB13 BLX14 BLXB14 BLY14 BLYB14 BLX15 BLXB15 BLY15 BLYB15 VDDP VSS wr_drv
 XSL CKK KEY0 KEY1 KEY2 KEY3 KEY4 KEY5 KEY6 KEY7 KEY8 KEY9 KEY10 KEY11 KEY12 KEY13 KEY14 KEY15 SL0 SLB0 SL1 SLB1 SL2 SLB2 SL3 SLB3 SL4 SLB4 SL5 SLB5 SL6 SLB6 SL7 SLB7 SL8 SLB8 SL9 SLB9 SL10 SLB10 SL11 SLB11 SL12 SLB12 SL13 SLB13 SL14 SLB14 SL15 SLB15 VDDP VSS sl_drv
 * the 16 words and the trim replica
-XW0 WL0 BLX0 BLXB0 BLY0 BLYB0 BLX1 BLXB1 BLY1 BLYB1 BLX2 BLXB2 BLY2 BLYB2 BLX3 BLXB3 BLY3 BLYB3 BLX4 BLXB4 BLY4 BLYB4 BLX5 BLXB5 BLY5 BLYB5 BLX6 BLXB6 BLY6 BLYB6 BLX7 BLXB7 BLY7 BLYB7 BLX8 BLXB8 BLY8 BLYB8 BLX9 BLXB9 BLY9 BLYB9 BLX10 BLXB10 BLY10 BLYB10 BLX11 BLXB11 BLY11 BLYB11 BLX12 BLXB12 BLY12 BLYB12 BLX13 BLXB13 BLY13 BLYB13 BLX14 BLXB14 BLY14 BLYB14 BLX15 BLXB15 BLY15 BLYB15 SL0 SLB0 SL1 SLB1 SL2 SLB2 SL3 SLB3 SL4 SLB4 SL5 SLB5 SL6 SLB6 SL7 SLB7 SL8 SLB8 SL9 SLB9 SL10 SLB10 SL11 SLB11 SL12 SLB12 SL13 SLB13 SL14 SLB14 SL15 SLB15 ML0 MLENB MLPRE SAE VBP VBC VREF TRIMB0 TRIMB1 TRIMB2 TRIMB3 MI0 VDD VDDP VSS word
-XW1 WL1 BLX0 BLXB0 BLY0 BLYB0 BLX1 BLXB1 BLY1 BLYB1 BLX2 BLXB2 BLY2 BLYB2 BLX3 BLXB3 BLY3 BLYB3 BLX4 BLXB4 BLY4 BLYB4 BLX5 BLXB5 BLY5 BLYB5 BLX6 BLXB6 BLY6 BLYB6 BLX7 BLXB7 BLY7 BLYB7 BLX8 BLXB8 BLY8 BLYB8 BLX9 BLXB9 BLY9 BLYB9 BLX10 BLXB10 BLY10 BLYB10 BLX11 BLXB11 BLY11 BLYB11 BLX12 BLXB12 BLY12 BLYB12 BLX13 BLXB13 BLY13 BLYB13 BLX14 BLXB14 BLY14 BLYB14 BLX15 BLXB15 BLY15 BLYB15 SL0 SLB0 SL1 SLB1 SL2 SLB2 SL3 SLB3 SL4 SLB4 SL5 SLB5 SL6 SLB6 SL7 SLB7 SL8 SLB8 SL9 SLB9 SL10 SLB10 SL11 SLB11 SL12 SLB12 SL13 SLB13 SL14 SLB14 SL15 SLB15 ML1 MLENB MLPRE SAE VBP VBC VREF TRIMB0 TRIMB1 TRIMB2 TRIMB3 MI1 VDD VDDP VSS word
-XW2 WL2 BLX0 BLXB0 BLY0 BLYB0 BLX1 BLXB1 BLY1 BLYB1 BLX2 BLXB2 BLY2 BLYB2 BLX3 BLXB3 BLY3 BLYB3 BLX4 BLXB4 BLY4 BLYB4 BLX5 BLXB5 BLY5 BLYB5 BLX6 BLXB6 BLY6 BLYB6 BLX7 BLXB7 BLY7 BLYB7 BLX8 BLXB8 BLY8 BLYB8 BLX9 BLXB9 BLY9 BLYB9 BLX10 BLXB10 BLY10 BLYB10 BLX11 BLXB11 BLY11 BLYB11 BLX12 BLXB12 BLY12 BLYB12 BLX13 BLXB13 BLY13 BLYB13 BLX14 BLXB14 BLY14 BLYB14 BLX15 BLXB15 BLY15 BLYB15 SL0 SLB0 SL1 SLB1 SL2 SLB2 SL3 SLB3 SL4 SLB4 SL5 SLB5 SL6 SLB6 SL7 SLB7 SL8 SLB8 SL9 SLB9 SL10 SLB10 SL11 SLB11 SL12 SLB12 SL13 SLB13 SL14 SLB14 SL15 SLB15 ML2 MLENB MLPRE SAE VBP VBC VREF TRIMB0 TRIMB1 TRIMB2 TRIMB3 MI2 VDD VDDP VSS word
-XW3 WL3 BLX0 BLXB0 BLY0 BLYB0 BLX1 BLXB1 BLY1 BLYB1 BLX2 BLXB2 BLY2 BLYB2 BLX3 BLXB3 BLY3 BLYB3 BLX4 BLXB4 BLY4 BLYB4 BLX5 BLXB5 BLY5 BLYB5 BLX6 BLXB6 BLY6 BLYB6 BLX7 BLXB7 BLY7 BLYB7 BLX8 BLXB8 BLY8 BLYB8 BLX9 BLXB9 BLY9 BLYB9 BLX10 BLXB10 BLY10 BLYB10 BLX11 BLXB11 BLY11 BLYB11 BLX12 BLXB12 BLY12 BLYB12 BLX13 BLXB13 BLY13 BLYB13 BLX14 BLXB14 BLY14 BLYB14 BLX15 BLXB15 BLY15 BLYB15 SL0 SLB0 SL1 SLB1 SL2 SLB2 SL3 SLB3 SL4 SLB4 SL5 SLB5 SL6 SLB6 SL7 SLB7 SL8 SLB8 SL9 SLB9 SL10 SLB10 SL11 SLB11 SL12 SLB12 SL13 SLB13 SL14 SLB14 SL15 SLB15 ML3 MLENB MLPRE SAE VBP VBC VREF TRIMB0 TRIMB1 TRIMB2 TRIMB3 MI3 VDD VDDP VSS word
-XW4 WL4 BLX0 BLXB0 BLY0 BLYB0 BLX1 BLXB1 BLY1 BLYB1 BLX2 BLXB2 BLY2 BLYB2 BLX3 BLXB3 BLY3 BLYB3 BLX4 BLXB4 BLY4 BLYB4 BLX5 BLXB5 BLY5 BLYB5 BLX6 BLXB6 BLY6 BLYB6 BLX7 BLXB7 BLY7 BLYB7 BLX8 BLXB8 BLY8 BLYB8 BLX9 BLXB9 BLY9 BLYB9 BLX10 BLXB10 BLY10 BLYB10 BLX11 BLXB11 BLY11 BLYB11 BLX12 BLXB12 BLY12 BLYB12 BLX13 BLXB13 BLY13 BLYB13 BLX14 BLXB14 BLY14 BLYB14 BLX15 BLXB15 BLY15 BLYB15 SL0 SLB0 SL1 SLB1 SL2 SLB2 SL3 SLB3 SL4 SLB4 SL5 SLB5 SL6 SLB6 SL7 SLB7 SL8 SLB8 SL9 SLB9 SL10 SLB10 SL11 SLB11 SL12 SLB12 SL13 SLB13 SL14 SLB14 SL15 SLB15 ML4 MLENB MLPRE SAE VBP VBC VREF TRIMB0 TRIMB1 TRIMB2 TRIMB3 MI4 VDD VDDP VSS word
-XW5 WL5 BLX0 BLXB0 BLY0 BLYB0 BLX1 BLXB1 BLY1 BLYB1 BLX2 BLXB2 BLY2 BLYB2 BLX3 BLXB3 BLY3 BLYB3 BLX4 BLXB4 BLY4 BLYB4 BLX5 BLXB5 BLY5 BLYB5 BLX6 BLXB6 BLY6 BLYB6 BLX7 BLXB7 BLY7 BLYB7 BLX8 BLXB8 BLY8 BLYB8 BLX9 BLXB9 BLY9 BLYB9 BLX10 BLXB10 BLY10 BLYB10 BLX11 BLXB11 BLY11 BLYB11 BLX12 BLXB12 BLY12 BLYB12 BLX13 BLXB13 BLY13 BLYB13 BLX14 BLXB14 BLY14 BLYB14 BLX15 BLXB15 BLY15 BLYB15 SL0 SLB0 SL1 SLB1 SL2 SLB2 SL3 SLB3 SL4 SLB4 SL5 SLB5 SL6 SLB6 SL7 SLB7 SL8 SLB8 SL9 SLB9 SL10 SLB10 SL11 SLB11 SL12 SLB12 SL13 SLB13 SL14 SLB14 SL15 SLB15 ML5 MLENB MLPRE SAE VBP VBC VREF TRIMB0 TRIMB1 TRIMB2 TRIMB3 MI5 VDD VDDP VSS word
-XW6 WL6 BLX0 BLXB0 BLY0 BLYB0 BLX1 BLXB1 BLY1 BLYB1 BLX2 BLXB2 BLY2 BLYB2 BLX3 BLXB3 BLY3 BLYB3 BLX4 BLXB4 BLY4 BLYB4 BLX5 BLXB5 BLY5 BLYB5 BLX6 BLXB6 BLY6 BLYB6 BLX7 BLXB7 BLY7 BLYB7 BLX8 BLXB8 BLY8 BLYB8 BLX9 BLXB9 BLY9 BLYB9 BLX10 BLXB10 BLY10 BLYB10 BLX11 BLXB11 BLY11 BLYB11 BLX12 BLXB12 BLY12 BLYB12 BLX13 BLXB13 BLY13 BLYB13 BLX14 BLXB14 BLY14 BLYB14 BLX15 BLXB15 BLY15 BLYB15 SL0 SLB0 SL1 SLB1 SL2 SLB2 SL3 SLB3 SL4 SLB4 SL5 SLB5 SL6 SLB6 SL7 SLB7 SL8 SLB8 SL9 SLB9 SL10 SLB10 SL11 SLB11 SL12 SLB12 SL13 SLB13 SL14 SLB14 SL15 SLB15 ML6 MLENB MLPRE SAE VBP VBC VREF TRIMB0 TRIMB1 TRIMB2 TRIMB3 MI6 VDD VDDP VSS word
-XW7 WL7 BLX0 BLXB0 BLY0 BLYB0 BLX1 BLXB1 BLY1 BLYB1 BLX2 BLXB2 BLY2 BLYB2 BLX3 BLXB3 BLY3 BLYB3 BLX4 BLXB4 BLY4 BLYB4 BLX5 BLXB5 BLY5 BLYB5 BLX6 BLXB6 BLY6 BLYB6 BLX7 BLXB7 BLY7 BLYB7 BLX8 BLXB8 BLY8 BLYB8 BLX9 BLXB9 BLY9 BLYB9 BLX10 BLXB10 BLY10 BLYB10 BLX11 BLXB11 BLY11 BLYB11 BLX12 BLXB12 BLY12 BLYB12 BLX13 BLXB13 BLY13 BLYB13 BLX14 BLXB14 BLY14 BLYB14 BLX15 BLXB15 BLY15 BLYB15 SL0 SLB0 SL1 SLB1 SL2 SLB2 SL3 SLB3 SL4 SLB4 SL5 SLB5 SL6 SLB6 SL7 SLB7 SL8 SLB8 SL9 SLB9 SL10 SLB10 SL11 SLB11 SL12 SLB12 SL13 SLB13 SL14 SLB14 SL15 SLB15 ML7 MLENB MLPRE SAE VBP VBC VREF TRIMB0 TRIMB1 TRIMB2 TRIMB3 MI7 VDD VDDP VSS word
-XW8 WL8 BLX0 BLXB0 BLY0 BLYB0 BLX1 BLXB1 BLY1 BLYB1 BLX2 BLXB2 BLY2 BLYB2 BLX3 BLXB3 BLY3 BLYB3 BLX4 BLXB4 BLY4 BLYB4 BLX5 BLXB5 BLY5 BLYB5 BLX6 BLXB6 BLY6 BLYB6 BLX7 BLXB7 BLY7 BLYB7 BLX8 BLXB8 BLY8 BLYB8 BLX9 BLXB9 BLY9 BLYB9 BLX10 BLXB10 BLY10 BLYB10 BLX11 BLXB11 BLY11 BLYB11 BLX12 BLXB12 BLY12 BLYB12 BLX13 BLXB13 BLY13 BLYB13 BLX14 BLXB14 BLY14 BLYB14 BLX15 BLXB15 BLY15 BLYB15 SL0 SLB0 SL1 SLB1 SL2 SLB2 SL3 SLB3 SL4 SLB4 SL5 SLB5 SL6 SLB6 SL7 SLB7 SL8 SLB8 SL9 SLB9 SL10 SLB10 SL11 SLB11 SL12 SLB12 SL13 SLB13 SL14 SLB14 SL15 SLB15 ML8 MLENB MLPRE SAE VBP VBC VREF TRIMB0 TRIMB1 TRIMB2 TRIMB3 MI8 VDD VDDP VSS word
-XW9 WL9 BLX0 BLXB0 BLY0 BLYB0 BLX1 BLXB1 BLY1 BLYB1 BLX2 BLXB2 BLY2 BLYB2 BLX3 BLXB3 BLY3 BLYB3 BLX4 BLXB4 BLY4 BLYB4 BLX5 BLXB5 BLY5 BLYB5 BLX6 BLXB6 BLY6 BLYB6 BLX7 BLXB7 BLY7 BLYB7 BLX8 BLXB8 BLY8 BLYB8 BLX9 BLXB9 BLY9 BLYB9 BLX10 BLXB10 BLY10 BLYB10 BLX11 BLXB11 BLY11 BLYB11 BLX12 BLXB12 BLY12 BLYB12 BLX13 BLXB13 BLY13 BLYB13 BLX14 BLXB14 BLY14 BLYB14 BLX15 BLXB15 BLY15 BLYB15 SL0 SLB0 SL1 SLB1 SL2 SLB2 SL3 SLB3 SL4 SLB4 SL5 SLB5 SL6 SLB6 SL7 SLB7 SL8 SLB8 SL9 SLB9 SL10 SLB10 SL11 SLB11 SL12 SLB12 SL13 SLB13 SL14 SLB14 SL15 SLB15 ML9 MLENB MLPRE SAE VBP VBC VREF TRIMB0 TRIMB1 TRIMB2 TRIMB3 MI9 VDD VDDP VSS word
-XW10 WL10 BLX0 BLXB0 BLY0 BLYB0 BLX1 BLXB1 BLY1 BLYB1 BLX2 BLXB2 BLY2 BLYB2 BLX3 BLXB3 BLY3 BLYB3 BLX4 BLXB4 BLY4 BLYB4 BLX5 BLXB5 BLY5 BLYB5 BLX6 BLXB6 BLY6 BLYB6 BLX7 BLXB7 BLY7 BLYB7 BLX8 BLXB8 BLY8 BLYB8 BLX9 BLXB9 BLY9 BLYB9 BLX10 BLXB10 BLY10 BLYB10 BLX11 BLXB11 BLY11 BLYB11 BLX12 BLXB12 BLY12 BLYB12 BLX13 BLXB13 BLY13 BLYB13 BLX14 BLXB14 BLY14 BLYB14 BLX15 BLXB15 BLY15 BLYB15 SL0 SLB0 SL1 SLB1 SL2 SLB2 SL3 SLB3 SL4 SLB4 SL5 SLB5 SL6 SLB6 SL7 SLB7 SL8 SLB8 SL9 SLB9 SL10 SLB10 SL11 SLB11 SL12 SLB12 SL13 SLB13 SL14 SLB14 SL15 SLB15 ML10 MLENB MLPRE SAE VBP VBC VREF TRIMB0 TRIMB1 TRIMB2 TRIMB3 MI10 VDD VDDP VSS word
-XW11 WL11 BLX0 BLXB0 BLY0 BLYB0 BLX1 BLXB1 BLY1 BLYB1 BLX2 BLXB2 BLY2 BLYB2 BLX3 BLXB3 BLY3 BLYB3 BLX4 BLXB4 BLY4 BLYB4 BLX5 BLXB5 BLY5 BLYB5 BLX6 BLXB6 BLY6 BLYB6 BLX7 BLXB7 BLY7 BLYB7 BLX8 BLXB8 BLY8 BLYB8 BLX9 BLXB9 BLY9 BLYB9 BLX10 BLXB10 BLY10 BLYB10 BLX11 BLXB11 BLY11 BLYB11 BLX12 BLXB12 BLY12 BLYB12 BLX13 BLXB13 BLY13 BLYB13 BLX14 BLXB14 BLY14 BLYB14 BLX15 BLXB15 BLY15 BLYB15 SL0 SLB0 SL1 SLB1 SL2 SLB2 SL3 SLB3 SL4 SLB4 SL5 SLB5 SL6 SLB6 SL7 SLB7 SL8 SLB8 SL9 SLB9 SL10 SLB10 SL11 SLB11 SL12 SLB12 SL13 SLB13 SL14 SLB14 SL15 SLB15 ML11 MLENB MLPRE SAE VBP VBC VREF TRIMB0 TRIMB1 TRIMB2 TRIMB3 MI11 VDD VDDP VSS word
-XW12 WL12 BLX0 BLXB0 BLY0 BLYB0 BLX1 BLXB1 BLY1 BLYB1 BLX2 BLXB2 BLY2 BLYB2 BLX3 BLXB3 BLY3 BLYB3 BLX4 BLXB4 BLY4 BLYB4 BLX5 BLXB5 BLY5 BLYB5 BLX6 BLXB6 BLY6 BLYB6 BLX7 BLXB7 BLY7 BLYB7 BLX8 BLXB8 BLY8 BLYB8 BLX9 BLXB9 BLY9 BLYB9 BLX10 BLXB10 BLY10 BLYB10 BLX11 BLXB11 BLY11 BLYB11 BLX12 BLXB12 BLY12 BLYB12 BLX13 BLXB13 BLY13 BLYB13 BLX14 BLXB14 BLY14 BLYB14 BLX15 BLXB15 BLY15 BLYB15 SL0 SLB0 SL1 SLB1 SL2 SLB2 SL3 SLB3 SL4 SLB4 SL5 SLB5 SL6 SLB6 SL7 SLB7 SL8 SLB8 SL9 SLB9 SL10 SLB10 SL11 SLB11 SL12 SLB12 SL13 SLB13 SL14 SLB14 SL15 SLB15 ML12 MLENB MLPRE SAE VBP VBC VREF TRIMB0 TRIMB1 TRIMB2 TRIMB3 MI12 VDD VDDP VSS word
-XW13 WL13 BLX0 BLXB0 BLY0 BLYB0 BLX1 BLXB1 BLY1 BLYB1 BLX2 BLXB2 BLY2 BLYB2 BLX3 BLXB3 BLY3 BLYB3 BLX4 BLXB4 BLY4 BLYB4 BLX5 BLXB5 BLY5 BLYB5 BLX6 BLXB6 BLY6 BLYB6 BLX7 BLXB7 BLY7 BLYB7 BLX8 BLXB8 BLY8 BLYB8 BLX9 BLXB9 BLY9 BLYB9 BLX10 BLXB10 BLY10 BLYB10 BLX11 BLXB11 BLY11 BLYB11 BLX12 BLXB12 BLY12 BLYB12 BLX13 BLXB13 BLY13 BLYB13 BLX14 BLXB14 BLY14 BLYB14 BLX15 BLXB15 BLY15 BLYB15 SL0 SLB0 SL1 SLB1 SL2 SLB2 SL3 SLB3 SL4 SLB4 SL5 SLB5 SL6 SLB6 SL7 SLB7 SL8 SLB8 SL9 SLB9 SL10 SLB10 SL11 SLB11 SL12 SLB12 SL13 SLB13 SL14 SLB14 SL15 SLB15 ML13 MLENB MLPRE SAE VBP VBC VREF TRIMB0 TRIMB1 TRIMB2 TRIMB3 MI13 VDD VDDP VSS word
-XW14 WL14 BLX0 BLXB0 BLY0 BLYB0 BLX1 BLXB1 BLY1 BLYB1 BLX2 BLXB2 BLY2 BLYB2 BLX3 BLXB3 BLY3 BLYB3 BLX4 BLXB4 BLY4 BLYB4 BLX5 BLXB5 BLY5 BLYB5 BLX6 BLXB6 BLY6 BLYB6 BLX7 BLXB7 BLY7 BLYB7 BLX8 BLXB8 BLY8 BLYB8 BLX9 BLXB9 BLY9 BLYB9 BLX10 BLXB10 BLY10 BLYB10 BLX11 BLXB11 BLY11 BLYB11 BLX12 BLXB12 BLY12 BLYB12 BLX13 BLXB13 BLY13 BLYB13 BLX14 BLXB14 BLY14 BLYB14 BLX15 BLXB15 BLY15 BLYB15 SL0 SLB0 SL1 SLB1 SL2 SLB2 SL3 SLB3 SL4 SLB4 SL5 SLB5 SL6 SLB6 SL7 SLB7 SL8 SLB8 SL9 SLB9 SL10 SLB10 SL11 SLB11 SL12 SLB12 SL13 SLB13 SL14 SLB14 SL15 SLB15 ML14 MLENB MLPRE SAE VBP VBC VREF TRIMB0 TRIMB1 TRIMB2 TRIMB3 MI14 VDD VDDP VSS word
-XW15 WL15 BLX0 BLXB0 BLY0 BLYB0 BLX1 BLXB1 BLY1 BLYB1 BLX2 BLXB2 BLY2 BLYB2 BLX3 BLXB3 BLY3 BLYB3 BLX4 BLXB4 BLY4 BLYB4 BLX5 BLXB5 BLY5 BLYB5 BLX6 BLXB6 BLY6 BLYB6 BLX7 BLXB7 BLY7 BLYB7 BLX8 BLXB8 BLY8 BLYB8 BLX9 BLXB9 BLY9 BLYB9 BLX10 BLXB10 BLY10 BLYB10 BLX11 BLXB11 BLY11 BLYB11 BLX12 BLXB12 BLY12 BLYB12 BLX13 BLXB13 BLY13 BLYB13 BLX14 BLXB14 BLY14 BLYB14 BLX15 BLXB15 BLY15 BLYB15 SL0 SLB0 SL1 SLB1 SL2 SLB2 SL3 SLB3 SL4 SLB4 SL5 SLB5 SL6 SLB6 SL7 SLB7 SL8 SLB8 SL9 SLB9 SL10 SLB10 SL11 SLB11 SL12 SLB12 SL13 SLB13 SL14 SLB14 SL15 SLB15 ML15 MLENB MLPRE SAE VBP VBC VREF TRIMB0 TRIMB1 TRIMB2 TRIMB3 MI15 VDD VDDP VSS word
+XW0 WL0 BLX0 BLXB0 BLY0 BLYB0 BLX1 BLXB1 BLY1 BLYB1 BLX2 BLXB2 BLY2 BLYB2 BLX3 BLXB3 BLY3 BLYB3 BLX4 BLXB4 BLY4 BLYB4 BLX5 BLXB5 BLY5 BLYB5 BLX6 BLXB6 BLY6 BLYB6 BLX7 BLXB7 BLY7 BLYB7 BLX8 BLXB8 BLY8 BLYB8 BLX9 BLXB9 BLY9 BLYB9 BLX10 BLXB10 BLY10 BLYB10 BLX11 BLXB11 BLY11 BLYB11 BLX12 BLXB12 BLY12 BLYB12 BLX13 BLXB13 BLY13 BLYB13 BLX14 BLXB14 BLY14 BLYB14 BLX15 BLXB15 BLY15 BLYB15 SL0 SLB0 SL1 SLB1 SL2 SLB2 SL3 SLB3 SL4 SLB4 SL5 SLB5 SL6 SLB6 SL7 SLB7 SL8 SLB8 SL9 SLB9 SL10 SLB10 SL11 SLB11 SL12 SLB12 SL13 SLB13 SL14 SLB14 SL15 SLB15 ML0 MLENB MLPRE SAE VBP VBC VREF TRIMB0 TRIMB1 TRIMB2 TRIMB3 MI0 VDDA VDDP VSS word
+XW1 WL1 BLX0 BLXB0 BLY0 BLYB0 BLX1 BLXB1 BLY1 BLYB1 BLX2 BLXB2 BLY2 BLYB2 BLX3 BLXB3 BLY3 BLYB3 BLX4 BLXB4 BLY4 BLYB4 BLX5 BLXB5 BLY5 BLYB5 BLX6 BLXB6 BLY6 BLYB6 BLX7 BLXB7 BLY7 BLYB7 BLX8 BLXB8 BLY8 BLYB8 BLX9 BLXB9 BLY9 BLYB9 BLX10 BLXB10 BLY10 BLYB10 BLX11 BLXB11 BLY11 BLYB11 BLX12 BLXB12 BLY12 BLYB12 BLX13 BLXB13 BLY13 BLYB13 BLX14 BLXB14 BLY14 BLYB14 BLX15 BLXB15 BLY15 BLYB15 SL0 SLB0 SL1 SLB1 SL2 SLB2 SL3 SLB3 SL4 SLB4 SL5 SLB5 SL6 SLB6 SL7 SLB7 SL8 SLB8 SL9 SLB9 SL10 SLB10 SL11 SLB11 SL12 SLB12 SL13 SLB13 SL14 SLB14 SL15 SLB15 ML1 MLENB MLPRE SAE VBP VBC VREF TRIMB0 TRIMB1 TRIMB2 TRIMB3 MI1 VDDA VDDP VSS word
+XW2 WL2 BLX0 BLXB0 BLY0 BLYB0 BLX1 BLXB1 BLY1 BLYB1 BLX2 BLXB2 BLY2 BLYB2 BLX3 BLXB3 BLY3 BLYB3 BLX4 BLXB4 BLY4 BLYB4 BLX5 BLXB5 BLY5 BLYB5 BLX6 BLXB6 BLY6 BLYB6 BLX7 BLXB7 BLY7 BLYB7 BLX8 BLXB8 BLY8 BLYB8 BLX9 BLXB9 BLY9 BLYB9 BLX10 BLXB10 BLY10 BLYB10 BLX11 BLXB11 BLY11 BLYB11 BLX12 BLXB12 BLY12 BLYB12 BLX13 BLXB13 BLY13 BLYB13 BLX14 BLXB14 BLY14 BLYB14 BLX15 BLXB15 BLY15 BLYB15 SL0 SLB0 SL1 SLB1 SL2 SLB2 SL3 SLB3 SL4 SLB4 SL5 SLB5 SL6 SLB6 SL7 SLB7 SL8 SLB8 SL9 SLB9 SL10 SLB10 SL11 SLB11 SL12 SLB12 SL13 SLB13 SL14 SLB14 SL15 SLB15 ML2 MLENB MLPRE SAE VBP VBC VREF TRIMB0 TRIMB1 TRIMB2 TRIMB3 MI2 VDDA VDDP VSS word
+XW3 WL3 BLX0 BLXB0 BLY0 BLYB0 BLX1 BLXB1 BLY1 BLYB1 BLX2 BLXB2 BLY2 BLYB2 BLX3 BLXB3 BLY3 BLYB3 BLX4 BLXB4 BLY4 BLYB4 BLX5 BLXB5 BLY5 BLYB5 BLX6 BLXB6 BLY6 BLYB6 BLX7 BLXB7 BLY7 BLYB7 BLX8 BLXB8 BLY8 BLYB8 BLX9 BLXB9 BLY9 BLYB9 BLX10 BLXB10 BLY10 BLYB10 BLX11 BLXB11 BLY11 BLYB11 BLX12 BLXB12 BLY12 BLYB12 BLX13 BLXB13 BLY13 BLYB13 BLX14 BLXB14 BLY14 BLYB14 BLX15 BLXB15 BLY15 BLYB15 SL0 SLB0 SL1 SLB1 SL2 SLB2 SL3 SLB3 SL4 SLB4 SL5 SLB5 SL6 SLB6 SL7 SLB7 SL8 SLB8 SL9 SLB9 SL10 SLB10 SL11 SLB11 SL12 SLB12 SL13 SLB13 SL14 SLB14 SL15 SLB15 ML3 MLENB MLPRE SAE VBP VBC VREF TRIMB0 TRIMB1 TRIMB2 TRIMB3 MI3 VDDA VDDP VSS word
+XW4 WL4 BLX0 BLXB0 BLY0 BLYB0 BLX1 BLXB1 BLY1 BLYB1 BLX2 BLXB2 BLY2 BLYB2 BLX3 BLXB3 BLY3 BLYB3 BLX4 BLXB4 BLY4 BLYB4 BLX5 BLXB5 BLY5 BLYB5 BLX6 BLXB6 BLY6 BLYB6 BLX7 BLXB7 BLY7 BLYB7 BLX8 BLXB8 BLY8 BLYB8 BLX9 BLXB9 BLY9 BLYB9 BLX10 BLXB10 BLY10 BLYB10 BLX11 BLXB11 BLY11 BLYB11 BLX12 BLXB12 BLY12 BLYB12 BLX13 BLXB13 BLY13 BLYB13 BLX14 BLXB14 BLY14 BLYB14 BLX15 BLXB15 BLY15 BLYB15 SL0 SLB0 SL1 SLB1 SL2 SLB2 SL3 SLB3 SL4 SLB4 SL5 SLB5 SL6 SLB6 SL7 SLB7 SL8 SLB8 SL9 SLB9 SL10 SLB10 SL11 SLB11 SL12 SLB12 SL13 SLB13 SL14 SLB14 SL15 SLB15 ML4 MLENB MLPRE SAE VBP VBC VREF TRIMB0 TRIMB1 TRIMB2 TRIMB3 MI4 VDDA VDDP VSS word
+XW5 WL5 BLX0 BLXB0 BLY0 BLYB0 BLX1 BLXB1 BLY1 BLYB1 BLX2 BLXB2 BLY2 BLYB2 BLX3 BLXB3 BLY3 BLYB3 BLX4 BLXB4 BLY4 BLYB4 BLX5 BLXB5 BLY5 BLYB5 BLX6 BLXB6 BLY6 BLYB6 BLX7 BLXB7 BLY7 BLYB7 BLX8 BLXB8 BLY8 BLYB8 BLX9 BLXB9 BLY9 BLYB9 BLX10 BLXB10 BLY10 BLYB10 BLX11 BLXB11 BLY11 BLYB11 BLX12 BLXB12 BLY12 BLYB12 BLX13 BLXB13 BLY13 BLYB13 BLX14 BLXB14 BLY14 BLYB14 BLX15 BLXB15 BLY15 BLYB15 SL0 SLB0 SL1 SLB1 SL2 SLB2 SL3 SLB3 SL4 SLB4 SL5 SLB5 SL6 SLB6 SL7 SLB7 SL8 SLB8 SL9 SLB9 SL10 SLB10 SL11 SLB11 SL12 SLB12 SL13 SLB13 SL14 SLB14 SL15 SLB15 ML5 MLENB MLPRE SAE VBP VBC VREF TRIMB0 TRIMB1 TRIMB2 TRIMB3 MI5 VDDA VDDP VSS word
+XW6 WL6 BLX0 BLXB0 BLY0 BLYB0 BLX1 BLXB1 BLY1 BLYB1 BLX2 BLXB2 BLY2 BLYB2 BLX3 BLXB3 BLY3 BLYB3 BLX4 BLXB4 BLY4 BLYB4 BLX5 BLXB5 BLY5 BLYB5 BLX6 BLXB6 BLY6 BLYB6 BLX7 BLXB7 BLY7 BLYB7 BLX8 BLXB8 BLY8 BLYB8 BLX9 BLXB9 BLY9 BLYB9 BLX10 BLXB10 BLY10 BLYB10 BLX11 BLXB11 BLY11 BLYB11 BLX12 BLXB12 BLY12 BLYB12 BLX13 BLXB13 BLY13 BLYB13 BLX14 BLXB14 BLY14 BLYB14 BLX15 BLXB15 BLY15 BLYB15 SL0 SLB0 SL1 SLB1 SL2 SLB2 SL3 SLB3 SL4 SLB4 SL5 SLB5 SL6 SLB6 SL7 SLB7 SL8 SLB8 SL9 SLB9 SL10 SLB10 SL11 SLB11 SL12 SLB12 SL13 SLB13 SL14 SLB14 SL15 SLB15 ML6 MLENB MLPRE SAE VBP VBC VREF TRIMB0 TRIMB1 TRIMB2 TRIMB3 MI6 VDDA VDDP VSS word
+XW7 WL7 BLX0 BLXB0 BLY0 BLYB0 BLX1 BLXB1 BLY1 BLYB1 BLX2 BLXB2 BLY2 BLYB2 BLX3 BLXB3 BLY3 BLYB3 BLX4 BLXB4 BLY4 BLYB4 BLX5 BLXB5 BLY5 BLYB5 BLX6 BLXB6 BLY6 BLYB6 BLX7 BLXB7 BLY7 BLYB7 BLX8 BLXB8 BLY8 BLYB8 BLX9 BLXB9 BLY9 BLYB9 BLX10 BLXB10 BLY10 BLYB10 BLX11 BLXB11 BLY11 BLYB11 BLX12 BLXB12 BLY12 BLYB12 BLX13 BLXB13 BLY13 BLYB13 BLX14 BLXB14 BLY14 BLYB14 BLX15 BLXB15 BLY15 BLYB15 SL0 SLB0 SL1 SLB1 SL2 SLB2 SL3 SLB3 SL4 SLB4 SL5 SLB5 SL6 SLB6 SL7 SLB7 SL8 SLB8 SL9 SLB9 SL10 SLB10 SL11 SLB11 SL12 SLB12 SL13 SLB13 SL14 SLB14 SL15 SLB15 ML7 MLENB MLPRE SAE VBP VBC VREF TRIMB0 TRIMB1 TRIMB2 TRIMB3 MI7 VDDA VDDP VSS word
+XW8 WL8 BLX0 BLXB0 BLY0 BLYB0 BLX1 BLXB1 BLY1 BLYB1 BLX2 BLXB2 BLY2 BLYB2 BLX3 BLXB3 BLY3 BLYB3 BLX4 BLXB4 BLY4 BLYB4 BLX5 BLXB5 BLY5 BLYB5 BLX6 BLXB6 BLY6 BLYB6 BLX7 BLXB7 BLY7 BLYB7 BLX8 BLXB8 BLY8 BLYB8 BLX9 BLXB9 BLY9 BLYB9 BLX10 BLXB10 BLY10 BLYB10 BLX11 BLXB11 BLY11 BLYB11 BLX12 BLXB12 BLY12 BLYB12 BLX13 BLXB13 BLY13 BLYB13 BLX14 BLXB14 BLY14 BLYB14 BLX15 BLXB15 BLY15 BLYB15 SL0 SLB0 SL1 SLB1 SL2 SLB2 SL3 SLB3 SL4 SLB4 SL5 SLB5 SL6 SLB6 SL7 SLB7 SL8 SLB8 SL9 SLB9 SL10 SLB10 SL11 SLB11 SL12 SLB12 SL13 SLB13 SL14 SLB14 SL15 SLB15 ML8 MLENB MLPRE SAE VBP VBC VREF TRIMB0 TRIMB1 TRIMB2 TRIMB3 MI8 VDDA VDDP VSS word
+XW9 WL9 BLX0 BLXB0 BLY0 BLYB0 BLX1 BLXB1 BLY1 BLYB1 BLX2 BLXB2 BLY2 BLYB2 BLX3 BLXB3 BLY3 BLYB3 BLX4 BLXB4 BLY4 BLYB4 BLX5 BLXB5 BLY5 BLYB5 BLX6 BLXB6 BLY6 BLYB6 BLX7 BLXB7 BLY7 BLYB7 BLX8 BLXB8 BLY8 BLYB8 BLX9 BLXB9 BLY9 BLYB9 BLX10 BLXB10 BLY10 BLYB10 BLX11 BLXB11 BLY11 BLYB11 BLX12 BLXB12 BLY12 BLYB12 BLX13 BLXB13 BLY13 BLYB13 BLX14 BLXB14 BLY14 BLYB14 BLX15 BLXB15 BLY15 BLYB15 SL0 SLB0 SL1 SLB1 SL2 SLB2 SL3 SLB3 SL4 SLB4 SL5 SLB5 SL6 SLB6 SL7 SLB7 SL8 SLB8 SL9 SLB9 SL10 SLB10 SL11 SLB11 SL12 SLB12 SL13 SLB13 SL14 SLB14 SL15 SLB15 ML9 MLENB MLPRE SAE VBP VBC VREF TRIMB0 TRIMB1 TRIMB2 TRIMB3 MI9 VDDA VDDP VSS word
+XW10 WL10 BLX0 BLXB0 BLY0 BLYB0 BLX1 BLXB1 BLY1 BLYB1 BLX2 BLXB2 BLY2 BLYB2 BLX3 BLXB3 BLY3 BLYB3 BLX4 BLXB4 BLY4 BLYB4 BLX5 BLXB5 BLY5 BLYB5 BLX6 BLXB6 BLY6 BLYB6 BLX7 BLXB7 BLY7 BLYB7 BLX8 BLXB8 BLY8 BLYB8 BLX9 BLXB9 BLY9 BLYB9 BLX10 BLXB10 BLY10 BLYB10 BLX11 BLXB11 BLY11 BLYB11 BLX12 BLXB12 BLY12 BLYB12 BLX13 BLXB13 BLY13 BLYB13 BLX14 BLXB14 BLY14 BLYB14 BLX15 BLXB15 BLY15 BLYB15 SL0 SLB0 SL1 SLB1 SL2 SLB2 SL3 SLB3 SL4 SLB4 SL5 SLB5 SL6 SLB6 SL7 SLB7 SL8 SLB8 SL9 SLB9 SL10 SLB10 SL11 SLB11 SL12 SLB12 SL13 SLB13 SL14 SLB14 SL15 SLB15 ML10 MLENB MLPRE SAE VBP VBC VREF TRIMB0 TRIMB1 TRIMB2 TRIMB3 MI10 VDDA VDDP VSS word
+XW11 WL11 BLX0 BLXB0 BLY0 BLYB0 BLX1 BLXB1 BLY1 BLYB1 BLX2 BLXB2 BLY2 BLYB2 BLX3 BLXB3 BLY3 BLYB3 BLX4 BLXB4 BLY4 BLYB4 BLX5 BLXB5 BLY5 BLYB5 BLX6 BLXB6 BLY6 BLYB6 BLX7 BLXB7 BLY7 BLYB7 BLX8 BLXB8 BLY8 BLYB8 BLX9 BLXB9 BLY9 BLYB9 BLX10 BLXB10 BLY10 BLYB10 BLX11 BLXB11 BLY11 BLYB11 BLX12 BLXB12 BLY12 BLYB12 BLX13 BLXB13 BLY13 BLYB13 BLX14 BLXB14 BLY14 BLYB14 BLX15 BLXB15 BLY15 BLYB15 SL0 SLB0 SL1 SLB1 SL2 SLB2 SL3 SLB3 SL4 SLB4 SL5 SLB5 SL6 SLB6 SL7 SLB7 SL8 SLB8 SL9 SLB9 SL10 SLB10 SL11 SLB11 SL12 SLB12 SL13 SLB13 SL14 SLB14 SL15 SLB15 ML11 MLENB MLPRE SAE VBP VBC VREF TRIMB0 TRIMB1 TRIMB2 TRIMB3 MI11 VDDA VDDP VSS word
+XW12 WL12 BLX0 BLXB0 BLY0 BLYB0 BLX1 BLXB1 BLY1 BLYB1 BLX2 BLXB2 BLY2 BLYB2 BLX3 BLXB3 BLY3 BLYB3 BLX4 BLXB4 BLY4 BLYB4 BLX5 BLXB5 BLY5 BLYB5 BLX6 BLXB6 BLY6 BLYB6 BLX7 BLXB7 BLY7 BLYB7 BLX8 BLXB8 BLY8 BLYB8 BLX9 BLXB9 BLY9 BLYB9 BLX10 BLXB10 BLY10 BLYB10 BLX11 BLXB11 BLY11 BLYB11 BLX12 BLXB12 BLY12 BLYB12 BLX13 BLXB13 BLY13 BLYB13 BLX14 BLXB14 BLY14 BLYB14 BLX15 BLXB15 BLY15 BLYB15 SL0 SLB0 SL1 SLB1 SL2 SLB2 SL3 SLB3 SL4 SLB4 SL5 SLB5 SL6 SLB6 SL7 SLB7 SL8 SLB8 SL9 SLB9 SL10 SLB10 SL11 SLB11 SL12 SLB12 SL13 SLB13 SL14 SLB14 SL15 SLB15 ML12 MLENB MLPRE SAE VBP VBC VREF TRIMB0 TRIMB1 TRIMB2 TRIMB3 MI12 VDDA VDDP VSS word
+XW13 WL13 BLX0 BLXB0 BLY0 BLYB0 BLX1 BLXB1 BLY1 BLYB1 BLX2 BLXB2 BLY2 BLYB2 BLX3 BLXB3 BLY3 BLYB3 BLX4 BLXB4 BLY4 BLYB4 BLX5 BLXB5 BLY5 BLYB5 BLX6 BLXB6 BLY6 BLYB6 BLX7 BLXB7 BLY7 BLYB7 BLX8 BLXB8 BLY8 BLYB8 BLX9 BLXB9 BLY9 BLYB9 BLX10 BLXB10 BLY10 BLYB10 BLX11 BLXB11 BLY11 BLYB11 BLX12 BLXB12 BLY12 BLYB12 BLX13 BLXB13 BLY13 BLYB13 BLX14 BLXB14 BLY14 BLYB14 BLX15 BLXB15 BLY15 BLYB15 SL0 SLB0 SL1 SLB1 SL2 SLB2 SL3 SLB3 SL4 SLB4 SL5 SLB5 SL6 SLB6 SL7 SLB7 SL8 SLB8 SL9 SLB9 SL10 SLB10 SL11 SLB11 SL12 SLB12 SL13 SLB13 SL14 SLB14 SL15 SLB15 ML13 MLENB MLPRE SAE VBP VBC VREF TRIMB0 TRIMB1 TRIMB2 TRIMB3 MI13 VDDA VDDP VSS word
+XW14 WL14 BLX0 BLXB0 BLY0 BLYB0 BLX1 BLXB1 BLY1 BLYB1 BLX2 BLXB2 BLY2 BLYB2 BLX3 BLXB3 BLY3 BLYB3 BLX4 BLXB4 BLY4 BLYB4 BLX5 BLXB5 BLY5 BLYB5 BLX6 BLXB6 BLY6 BLYB6 BLX7 BLXB7 BLY7 BLYB7 BLX8 BLXB8 BLY8 BLYB8 BLX9 BLXB9 BLY9 BLYB9 BLX10 BLXB10 BLY10 BLYB10 BLX11 BLXB11 BLY11 BLYB11 BLX12 BLXB12 BLY12 BLYB12 BLX13 BLXB13 BLY13 BLYB13 BLX14 BLXB14 BLY14 BLYB14 BLX15 BLXB15 BLY15 BLYB15 SL0 SLB0 SL1 SLB1 SL2 SLB2 SL3 SLB3 SL4 SLB4 SL5 SLB5 SL6 SLB6 SL7 SLB7 SL8 SLB8 SL9 SLB9 SL10 SLB10 SL11 SLB11 SL12 SLB12 SL13 SLB13 SL14 SLB14 SL15 SLB15 ML14 MLENB MLPRE SAE VBP VBC VREF TRIMB0 TRIMB1 TRIMB2 TRIMB3 MI14 VDDA VDDP VSS word
+XW15 WL15 BLX0 BLXB0 BLY0 BLYB0 BLX1 BLXB1 BLY1 BLYB1 BLX2 BLXB2 BLY2 BLYB2 BLX3 BLXB3 BLY3 BLYB3 BLX4 BLXB4 BLY4 BLYB4 BLX5 BLXB5 BLY5 BLYB5 BLX6 BLXB6 BLY6 BLYB6 BLX7 BLXB7 BLY7 BLYB7 BLX8 BLXB8 BLY8 BLYB8 BLX9 BLXB9 BLY9 BLYB9 BLX10 BLXB10 BLY10 BLYB10 BLX11 BLXB11 BLY11 BLYB11 BLX12 BLXB12 BLY12 BLYB12 BLX13 BLXB13 BLY13 BLYB13 BLX14 BLXB14 BLY14 BLYB14 BLX15 BLXB15 BLY15 BLYB15 SL0 SLB0 SL1 SLB1 SL2 SLB2 SL3 SLB3 SL4 SLB4 SL5 SLB5 SL6 SLB6 SL7 SLB7 SL8 SLB8 SL9 SLB9 SL10 SLB10 SL11 SLB11 SL12 SLB12 SL13 SLB13 SL14 SLB14 SL15 SLB15 ML15 MLENB MLPRE SAE VBP VBC VREF TRIMB0 TRIMB1 TRIMB2 TRIMB3 MI15 VDDA VDDP VSS word
 XREP MLR MLENB MLPRE SAE VBP VBC VREF TRIMB0 TRIMB1 TRIMB2 TRIMB3 RMI VDDP VSS word_rep
-* output isolation (VDD)
-XISO ISO MI0 MI1 MI2 MI3 MI4 MI5 MI6 MI7 MI8 MI9 MI10 MI11 MI12 MI13 MI14 MI15 RMI VALID_I READY_I MATCH0 MATCH1 MATCH2 MATCH3 MATCH4 MATCH5 MATCH6 MATCH7 MATCH8 MATCH9 MATCH10 MATCH11 MATCH12 MATCH13 MATCH14 MATCH15 REP_MATCH VALID READY VDD VSS out_iso
+* output isolation (VDDA)
+XISO ISO MI0 MI1 MI2 MI3 MI4 MI5 MI6 MI7 MI8 MI9 MI10 MI11 MI12 MI13 MI14 MI15 RMI VALID_I READY_I MATCH0 MATCH1 MATCH2 MATCH3 MATCH4 MATCH5 MATCH6 MATCH7 MATCH8 MATCH9 MATCH10 MATCH11 MATCH12 MATCH13 MATCH14 MATCH15 REP_MATCH VALID READY VDDA VSS out_iso
 * --- estimated wire loads (the sequencer's outputs reach the neighbouring periphery blocks: 20 fF)
 CML0 ML0 VSS 12f
 CML1 ML1 VSS 12f

@@ -1,5 +1,5 @@
 // Jerit sequencer: power gating, wake-up count, write and search timing of the TCAM macro.
-// On the always-on rail VDD, built from sky130_fd_sc_hd cells (synth/seq.ys); the clock gate and the
+// On the always-on rail VDDA, built from sky130_fd_sc_hd cells (synth/seq.ys); the clock gate and the
 // delay elements are kit cells instantiated through rtl/jerit_seq_cells.sv.
 //
 // CLK is 500 MHz; every input is sampled at the rising edge. RST_N is asynchronous and puts the macro

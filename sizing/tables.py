@@ -120,25 +120,25 @@ def check_deck(plan, corner):
     """One ngspice deck per corner: stacks swept over V_DS, delay devices over the load swing, pfet units
     diode-connected and fed 0.9-3.1 uA from one swept reference through current-controlled sources."""
     lines = spice.deck_header(f"sizing.tables checks at {corner.name}", corner)
-    lines += [f"vdd vdd 0 {corner.vdd}", "vml ml 0 0"]
+    lines += [f"vsup vsup 0 {corner.vdd}", "vml ml 0 0"]
     for s, length in enumerate(plan["stack_l"]):
         lines.append(f"vs{s} ml t{s} 0")
-        lines.append(spice.mos_line(f"st{s}", f"t{s}", "vdd", f"m{s}", "0", "nfet", STACK_W, length,
+        lines.append(spice.mos_line(f"st{s}", f"t{s}", "vsup", f"m{s}", "0", "nfet", STACK_W, length,
                                     drain="end", source="shared"))
-        lines.append(spice.mos_line(f"sb{s}", f"m{s}", "vdd", "0", "0", "nfet", STACK_W, length,
+        lines.append(spice.mos_line(f"sb{s}", f"m{s}", "vsup", "0", "0", "nfet", STACK_W, length,
                                     drain="shared", source="end"))
-    # nfet drains at node dn, pfet drains at dp = vdd - dn: both see the same |V_DS| as vdl is swept
-    lines += [f"vdl dn 0 {corner.vdd}", "edp dp 0 vdd dn 1"]
+    # nfet drains at node dn, pfet drains at dp = vsup - dn: both see the same |V_DS| as vdl is swept
+    lines += [f"vdl dn 0 {corner.vdd}", "edp dp 0 vsup dn 1"]
     for j, (dev, w) in enumerate(plan["delay"]):
         if dev == "nfet":
             lines.append(f"vy{j} dn dy{j} 0")
-            lines.append(spice.mos_line(f"y{j}", f"dy{j}", "vdd", "0", "0", "nfet", w, DELAY_L))
+            lines.append(spice.mos_line(f"y{j}", f"dy{j}", "vsup", "0", "0", "nfet", w, DELAY_L))
         else:
             lines.append(f"vy{j} dy{j} dp 0")
-            lines.append(spice.mos_line(f"y{j}", f"dy{j}", "0", "vdd", "vdd", "pfet", w, DELAY_L))
+            lines.append(spice.mos_line(f"y{j}", f"dy{j}", "0", "vsup", "vsup", "pfet", w, DELAY_L))
     lines += ["iref 0 nref dc 1u", "vref nref 0 0"]
     for u, (w, length) in enumerate(plan["units"]):
-        lines.append(spice.mos_line(f"u{u}", f"du{u}", f"du{u}", "vdd", "vdd", "pfet", w, length))
+        lines.append(spice.mos_line(f"u{u}", f"du{u}", f"du{u}", "vsup", "vsup", "pfet", w, length))
         lines.append(f"fu{u} du{u} 0 vref 1")
     lines += spice.control_open()
     files = check_files(plan)

@@ -9,7 +9,7 @@ with a message and a non-zero exit: a cell missing from the kit's SPICE, an unco
 a port driven by a constant or tied to another port, a garbled or truncated JSON file.
 
 usage: yosys2spice.py NETLIST.json --cells KIT.spice --top MODULE [--name SUBCKT]
-                      [--ports "P1 P2 ..."] [--power VDD] [--ground VSS] -o OUT.sp
+                      [--ports "P1 P2 ..."] [--power VDDA] [--ground VSS] -o OUT.sp
 """
 
 import argparse
@@ -85,7 +85,7 @@ def load_module(path, top):
     return mod
 
 
-def convert(mod, cells, name, port_order=None, power="VDD", ground="VSS"):
+def convert(mod, cells, name, port_order=None, power="VDDA", ground="VSS"):
     """Return (lines, n_cells, n_devices) of the subcircuit."""
     # ---- ports ----
     node = {}  # bit id -> node name
@@ -201,7 +201,7 @@ def main(argv=None):
     ap.add_argument("--top", required=True)
     ap.add_argument("--name", help="subcircuit name (default: the module name)")
     ap.add_argument("--ports", help="port order, space separated; must name every module port")
-    ap.add_argument("--power", default="VDD")
+    ap.add_argument("--power", default="VDDA")
     ap.add_argument("--ground", default="VSS")
     ap.add_argument("-o", "--output", required=True)
     a = ap.parse_args(argv)

@@ -8,7 +8,7 @@
 *   40 ns     search-like load pulse, 15 mA peak (0.3 ns up, 0.3 ns down): droop
 *   45-52 ns  15 mA DC load: static drop
 *   55 ns     both sections off; 56 ns DIS on: discharge time (90% to 10%)
-* A second copy, held off with VDDP forced to VDD plus a small AC signal, gives C(VDDP).
+* A second copy, held off with VDDP forced to VDDA plus a small AC signal, gives C(VDDP).
 .include ../../netlist/header.sp
 .param tr=80p
 VSUP vsup 0 {vdd}
@@ -23,7 +23,7 @@ Rdis dis_s dis 500
 XDUT hdr_wk_n hdr_n dis vddper vddp vss header
 CPER vddp 0 5p
 ILOAD vddp 0 PWL(0 0 40n 0 40.3n 15m 40.6n 0 45n 0 45.2n 15m 52n 15m 52.2n 0)
-* AC copy: off (gates at VDD, DIS low), VDDP at VDD + AC
+* AC copy: off (gates at VDDA, DIS low), VDDP at VDDA + AC
 VAC vddp2 0 DC {vdd} AC 1
 VG2 g2 0 {vdd}
 XAC g2 g2 0 vsup vddp2 vss header

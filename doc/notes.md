@@ -86,3 +86,14 @@ Each line: what failed, why, and what was changed. Newest last.
   it needs more drive or another topology (an nfet pair on level-shifted inputs, or a preamplifier),
   and the sequencer's timing a rework at the slow corner (as the flow's slack shows). The margin bench fails
   loudly there (no staircase turn, no VALID in the slot), as it should.
+
+## Rails
+
+- **The array's pull-ups hung on an undriven node `{vdd}` in every whole-macro deck.** signoff's header defines
+  `.param vdd`, and ngspice substitutes a parameter for a node of the same name on long subcircuit calls (from
+  about the 99th node on); `word` had its array rail VDD at port 110. tests/test_rails.py, run on the tree before
+  the rename (stand-in device models, `listing expand`), found 1,024 elements with a node in braces in
+  bench/macro.sp and in bench/wake.sp (both pull-up pfets of each of the 16 words' 512 6T cells, source and body
+  on `{vdd}`), 128 in the margin fixture (its two words), and none in the seven block
+  decks, whose calls are short. Fix: the array rail is VDDA everywhere (netlists, benches, fixtures, the
+  sequencer's generated subcircuit); no net is named vdd in any case. The test now passes on every deck.
