@@ -1,9 +1,11 @@
-* Jerit macro bench: the whole macro on transistors writes words 0 and 1 through its decoder and write drivers,
-* starts words 2-15 from initial conditions, and runs the eight searches of tests/cases/macro_case.txt.
+* Jerit macro bench: the whole macro on transistors starts awake (the sequencer's flip-flops, the input registers
+* and the array's cells set by 20 uA current pulses that end at 200 ps), writes words 0 and 1 through its decoder
+* and write drivers, each from the complement of its data, and runs the requests of tests/cases/macro_case.txt:
+* eight searches and a request refused in a search's second cycle.
 * Host: kit buffers (sky130_fd_sc_hd__buf_1) driven by PWL sources with 80 ps edges that change 200 ps after each
 * sampling edge; the clock through a kit clock buffer (clkbuf_4); each output loads a kit buffer input. Supply pins
 * through 1 ohm and 0.5 nH with 100 pF at the pin; IREF sunk by a 20 uA source with 1 Mohm and 1 pF. TRIM is the
-* mid-scale code 8 (the production trim runs in the margin bench).
+* mid-scale code 8: the frozen code of the production trim per process is not carried here yet.
 * Figures (bench/macro_post.py reads macro.dat): errors (wrong flags and wrong stored bits), search_ns (worst
 * search-line edge to valid flag), energy_pj (mean VDDPER energy of the eight searches), energy_total_pj (the
 * same with VDDA), vref_kick_mv (largest VREF excursion while the latches fire).

@@ -9,7 +9,12 @@ Run as `python3 bench/stimulus.py CASE OUT.sp OUT.json`; the deck includes OUT.s
 """
 
 import json
+import os
+import re
 import sys
+
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+import states  # noqa: E402
 
 PERIOD = 2e-9          # 500 MHz bench clock
 FIRST_EDGE = 1e-9      # the first rising CLK edge
@@ -88,34 +93,88 @@ def read_case(path):
     return words, searches, refused
 
 
+IDLE_EDGES = 1          # the macro bench: edges before the first request, while the pulses' states settle
+
+
+def read_program(path):
+    """The macro bench's case: {word: pattern} held from the start, and the requests in order, each
+    ("write", word, pattern), ("search", key) or ("refuse", word, pattern) (a write in the previous search's
+    second cycle, which must be refused)."""
+    held, program = {}, []
+    try:
+        lines = open(path).read().split("\n")
+    except OSError as error:
+        raise CaseError(f"cannot read {path}: {error}") from None
+    for number, line in enumerate(lines, 1):
+        words = line.split("#")[0].split()
+        if not words:
+            continue
+        what = f"{path}:{number}"
+        if words[0] in ("hold", "write", "refuse") and len(words) == 3:
+            index = int(words[1]) if words[1].isdigit() else -1
+            if not 0 <= index < WORDS:
+                raise CaseError(f"{what}: word {words[1]!r} is out of range")
+            pattern = parse_pattern(words[2], what)
+            if words[0] == "hold":
+                if index in held:
+                    raise CaseError(f"{what}: word {index} is held twice")
+                held[index] = pattern
+            elif words[0] == "refuse" and (not program or program[-1][0] != "search"):
+                raise CaseError(f"{what}: a refused request follows a search")
+            else:
+                program.append((words[0], index, pattern))
+        elif words[0] == "search" and len(words) == 2:
+            key = parse_pattern(words[1], what)
+            if set(key) - set("01"):
+                raise CaseError(f"{what}: a key has only 0 and 1")
+            program.append(("search", key))
+        else:
+            raise CaseError(f"{what}: cannot read {line.strip()!r}")
+    written = {op[1] for op in program if op[0] == "write"}
+    if held.keys() & written or sorted(held.keys() | written) != list(range(WORDS)):
+        raise CaseError(f"{path}: every word 0 to {WORDS - 1} is either held or written, not both")
+    if not any(op[0] == "search" for op in program):
+        raise CaseError(f"{path}: no search")
+    return held, program
+
+
+def complement(pattern):
+    """The ternary complement: every X and Y cell the other way (0 and 1 swap, as do x and n)."""
+    return "".join({"0": "1", "1": "0", "x": "n", "n": "x"}[c] for c in pattern)
+
+
 def schedule(path):
-    """The host's requests cycle by cycle and the reference answers, as a dictionary (also written as JSON)."""
-    words, searches, refused = read_case(path)
-    first = 1 + WAKE_CYCLES + WAIT_CYCLES
-    cycles = {}  # edge index: {input: value}
-    k = first
-    writes = []
-    for index in range(WORDS):
-        mode, pattern = words[index]
-        if mode == "write":
-            cycles[k] = {"WE": 1, "SEARCH": 0, "ADDR": index, "DATA": pattern}
-            writes.append({"edge": k, "word": index})
+    """The macro bench's requests cycle by cycle, the reference answers and the starting states, as a dictionary
+    (also written as JSON). The macro starts awake; a write takes one cycle and a search two."""
+    held, program = read_program(path)
+    stored = dict(held)
+    start = dict(held)
+    for op in program:
+        if op[0] == "write" and op[1] not in start:
+            start[op[1]] = complement(op[2])      # a written word starts from the complement of its first data
+    cycles, searches, writes, k = {}, [], [], IDLE_EDGES
+    for op in program:
+        if op[0] == "write":
+            cycles[k] = {"WE": 1, "SEARCH": 0, "ADDR": op[1], "DATA": op[2]}
+            writes.append({"edge": k, "word": op[1], "from": stored.get(op[1], start[op[1]])})
+            stored[op[1]] = op[2]
             k += 1
-    found = []
-    for number, key in enumerate(searches):
-        cycles[k] = {"WE": 0, "SEARCH": 1, "KEY": key}
-        found.append({"edge": k, "time": edge(k), "key": key,
-                      "expected": [int(matches(words[w][1], key)) for w in range(WORDS)]})
-        for after, word, pattern in refused:
-            if after == number + 1:
-                cycles[k + 1] = {"WE": 1, "SEARCH": 0, "ADDR": word, "DATA": pattern}
-                found[-1]["refused_at"] = k + 1
-        k += 2
+        elif op[0] == "search":
+            previous = searches[-1]["key"] if searches else None
+            cycles[k] = {"WE": 0, "SEARCH": 1, "KEY": op[1]}
+            searches.append({"edge": k, "time": edge(k), "key": op[1],
+                             "full_switch": previous is not None and all(a != b for a, b in zip(op[1], previous)),
+                             "expected": [int(matches(stored[w], op[1])) for w in range(WORDS)]})
+            k += 2
+        else:  # refused: requested in the second cycle of the search just scheduled
+            cycles[k - 1] = {"WE": 1, "SEARCH": 0, "ADDR": op[1], "DATA": op[2]}
+            searches[-1]["refused_at"] = k - 1
+    full = [n for n, search in enumerate(searches) if search["full_switch"]]
+    if not full:
+        raise CaseError(f"{path}: no search switches every search-line pair (the energy figure's search)")
     return {"period": PERIOD, "first_edge": FIRST_EDGE, "cycles": {str(c): v for c, v in cycles.items()},
-            "searches": found, "writes": writes, "end_edge": k + 1,
-            "stored": {str(w): words[w][1] for w in range(WORDS)},
-            "ic": {str(w): words[w][1] for w in range(WORDS) if words[w][0] == "ic"},
-            "written": {str(w): words[w][1] for w in range(WORDS) if words[w][0] == "write"}}
+            "searches": searches, "writes": writes, "end_edge": k, "energy_search": full[0],
+            "start": {str(w): start[w] for w in range(WORDS)}, "stored": {str(w): stored[w] for w in range(WORDS)}}
 
 
 WAKE_T0_EDGE = 2     # the wake bench: CLK is held low before this edge's half period, then runs
@@ -162,7 +221,7 @@ def _pwl(name, node, levels, vdd="vdd"):
     return f"V{name} {node} 0 pwl({' '.join(points)})"
 
 
-def sources(plan, reset_cycles=1):
+def sources(plan):
     """PWL lines for every host input of the macro (the deck buffers each one).
 
     The value sampled at edge k is applied from 200 ps after edge k-1 until 200 ps after edge k. WE and
@@ -173,7 +232,7 @@ def sources(plan, reset_cycles=1):
     held = dict.fromkeys(names, 0)
     levels = {name: [] for name in names}
     last = int(plan["end_edge"])
-    for k in range(plan.get("clock_from", 1), last + 1):
+    for k in range(plan.get("clock_from", 0), last + 1):
         request = plan["cycles"].get(str(k), {})
         held["WE"], held["SEARCH"] = request.get("WE", 0), request.get("SEARCH", 0)
         if "ADDR" in request:
@@ -190,9 +249,8 @@ def sources(plan, reset_cycles=1):
     if "t0" in plan:  # the wake bench: reset at the start, powered down with CLK stopped until t0
         lines.append(_pwl("RST_N", "H_RST_N", [(0.0, 0), (0.3e-9, 1)]))
         lines.append(_pwl("PD", "H_PD", [(0.0, 1), (plan["t0"], 0)]))
-    else:
-        lines.append(_pwl("RST_N", "H_RST_N", [(0.0, 0), (edge(reset_cycles - 1) + SKEW, 1)]))
-        lines.append(_pwl("PD", "H_PD", [(0.0, 1), (edge(reset_cycles - 1) + SKEW, 0)]))
+    else:  # the macro bench starts awake: reset released and PD low throughout
+        lines += ["VRST_N H_RST_N 0 {vdd}", "VPD H_PD 0 0"]
     lines.append(clock_source(plan.get("clock_from", 0), last))
     return lines
 
@@ -220,6 +278,36 @@ def initial_conditions(plan, instance="xj"):
                 values += [f"v({cell}.x)={{{x}*vdd}}", f"v({cell}.xb)={{{1 - x}*vdd}}",
                            f"v({cell}.y)={{{y}*vdd}}", f"v({cell}.yb)={{{1 - y}*vdd}}"]
     return [".ic " + " ".join(values[i:i + 8]) for i in range(0, len(values), 8)]
+
+
+# The sequencer's flip-flops in the awake, idle state (READY high, both header sections on, nothing in flight),
+# by the net that each drives; every other flop of rtl/jerit_seq.sv idles at 0.
+AWAKE = {"hdr_wk_n": 0, "hdr_n": 0, "ready": 1}
+SEQ_FLOPS = {"hdr_wk_n", "hdr_n", "ready", "pd_pend_q", "cnt_q_0", "cnt_q_1", "cnt_q_2", "cnt_q_3", "s1_q", "sae",
+             "wren", "err", "s2n_q"}
+
+
+def start_pulses(start, instance="xj"):
+    """The current pulses that start the macro awake: the sequencer idle and awake, every input register at 0,
+    and each word holding its starting pattern ({word: pattern})."""
+    tree = states.subcircuits(states.netlist_files())
+    lines = []
+    flops = states.instances(tree, "jerit", instance, [cell for cell in states.LEAVES if cell.startswith("sky130")])
+    found = {nodes[-1] for _, _, nodes in flops}
+    if found != SEQ_FLOPS:
+        raise CaseError(f"the sequencer's flip-flops drive {sorted(found)}, not the known {sorted(SEQ_FLOPS)}")
+    for n, (path, cell, nodes) in enumerate(flops):
+        lines += states.latch_pulses(path, cell, AWAKE.get(nodes[-1], 0), f"f{n}")
+    for n, (path, cell, _) in enumerate(states.instances(tree, "jerit", instance, ["reg_bit"])):
+        lines += states.latch_pulses(path, cell, 0, f"r{n}")
+    cells = states.instances(tree, "jerit", instance, ["tcam_cell"])
+    if len(cells) != WORDS * BITS:
+        raise CaseError(f"the macro has {len(cells)} tcam_cells, not {WORDS * BITS}")
+    for path, _, _ in cells:
+        word, bit = map(int, re.fullmatch(rf"{instance}\.xw(\d+)\.xb(\d+)", path).groups())
+        x, y = cell_state(start[str(word)][BITS - 1 - bit])
+        lines += states.cell_pulses(path, x, y, f"w{word}_{bit}")
+    return lines
 
 
 def static_sources():
@@ -265,12 +353,14 @@ def main(argv):
         json.dump(plan, open(argv[3], "w"), indent=1)
         return
     stop = edge(int(plan["end_edge"]))
-    text = [f"* Generated by bench/stimulus.py from {argv[1]}: host sources, initial conditions, measures.",
-            f".param tstop={stop:.4g}", *sources(plan), *initial_conditions(plan), *stored_measures(plan)]
     if "t0" in plan:
-        text.append(f".param t0={plan['t0']:.4g}")
+        text = [f"* Generated by bench/stimulus.py from {argv[1]}: host sources, initial conditions, measures.",
+                f".param tstop={stop:.4g}", *sources(plan), *initial_conditions(plan), *stored_measures(plan),
+                f".param t0={plan['t0']:.4g}"]
     else:
-        text += energy_measures(plan)
+        text = [f"* Generated by bench/stimulus.py from {argv[1]}: host sources, the starting states' current pulses,",
+                "* measures.", f".param tstop={stop:.4g}", *sources(plan), *start_pulses(plan["start"]),
+                *stored_measures(plan), *energy_measures(plan)]
     open(argv[2], "w").write("\n".join(text) + "\n")
     json.dump(plan, open(argv[3], "w"), indent=1)
 
