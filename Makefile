@@ -2,12 +2,13 @@
 #   make            the sequencer's gate netlist and the benches' stimulus files
 #   make demo       the macro bench at the typical corner: the eight searches' flags and times
 #   make check      unit tests, then `signoff run` whole on signoff/jerit.toml, then the pending list
-#   make macro, wake, leak, margin   the whole-macro benches at their corners and the margin bench (hours; outside CI)
 #   make sizing     refit the velocity-saturation model and rewrite sizing/tables (ngspice, about a minute)
 PYTHON ?= .venv/bin/python
 BENCH := build/bench
+# benches signoff runs at once: a whole-macro ngspice run needs about 7 GB (.ci/run sets it from free memory)
+JOBS ?= 1
 
-.PHONY: all seq stim test signoff check demo macro wake leak margin sizing clean
+.PHONY: all seq stim test signoff check demo sizing clean
 all: seq stim
 
 seq:
@@ -32,30 +33,14 @@ test: all
 	$(MAKE) -f synth/Makefile PYTHON=$(PYTHON) test
 
 signoff: all
-	signoff run signoff/jerit.toml
+	signoff run signoff/jerit.toml -j $(JOBS)
 
 check: test
-	status=0; signoff run signoff/jerit.toml || status=$$?; \
+	status=0; signoff run signoff/jerit.toml -j $(JOBS) || status=$$?; \
 	echo "--- signoff/pending (unmet rows and parts not yet built)"; cat signoff/pending; exit $$status
 
 demo: all
-	signoff sim bench/benches.toml macro --corner tt
-
-# The whole-macro benches and the margin bench, outside CI (bench/benches.toml): 6.6 GB and over 40 minutes a
-# whole-macro run on this machine; at most three at once.
-macro: all
-	for c in tt ss_cold ff_hot sf_cold fs_hot; do signoff sim bench/benches.toml macro --corner $$c; done
-
-wake: all
-	for c in tt ss_cold ff_hot sf_cold fs_hot; do signoff sim bench/benches.toml wake --corner $$c; done
-
-leak: all
-	signoff sim bench/benches.toml leak --corner ff_hot
-
-# The margin bench: 30 one-session mismatch samples at ss_cold and at ff_hot.
-margin: all
-	signoff sim bench/benches.toml margin --corner ss_cold
-	signoff sim bench/benches.toml margin --corner ff_hot
+	signoff sim signoff/jerit.toml macro --corner tt
 
 sizing:
 	$(PYTHON) -m sizing.fit --out build/sizing --tables sizing/tables

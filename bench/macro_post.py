@@ -1,12 +1,15 @@
 """Figures of the macro bench from its waveform (macro.dat) and log (run.log) in $SIGNOFF_DIR.
 
-errors: wrong match flags of the eight searches (each word, against the ternary reference of
-bench/stimulus.py), a request refused wrongly or accepted wrongly (ERR), a request made while READY was low,
-and wrong stored bits at the end of the run (every X and Y cell of the 16 words).
+errors: wrong match flags of the searches (each word, against the ternary reference of bench/stimulus.py), an
+accepted search whose VALID never rose, a flag that moves after VALID, a request refused wrongly or accepted
+wrongly (ERR), a request made while READY was low, and wrong stored bits at the end of the run (every X and Y
+cell of the 16 words).
 search_ns: the worst, over the searches, of the time from the first search-line edge after the accepting CLK
 edge to the valid match flags (the later of VALID rising and the last flag edge).
-energy_pj: mean energy drawn from VDDPER over each search's two cycles; energy_total_pj adds VDD.
-vref_kick_mv: the largest VREF excursion in the 0.5 ns after sense enable rises, against its value just before.
+energy_pj: the energy drawn from VDDPER (which also feeds the reference current) over the two cycles of the search
+that switches every search-line pair (the plan's energy_search); energy_total_pj adds VDDA for that search.
+vref_kick_mv: the largest, over the searches, VREF excursion in the 0.5 ns after that search's sense enable
+rises, against its value just before.
 """
 
 import json
@@ -34,19 +37,23 @@ def stored_errors(logged, plan, vdd):
 
 
 def figures(table, logged, plan, vdd):
+    """The macro bench's figures and a line a search (and a line for each error)."""
     times = measure.column(table, "time")
     half = vdd / 2
     period = plan["period"]
     edge = lambda k: plan["first_edge"] + k * period
-    errors, worst, energies, totals, kicks, lines = 0, 0.0, [], [], [], []
+    errors, worst, kicks, lines = 0, 0.0, [], []
     ready = measure.column(table, "v(ready)")
     err = measure.column(table, "v(err)")
+    valid_wave = measure.column(table, "v(valid)")
+    vref = measure.column(table, "v(xj.vref)")
+    sae_wave = measure.column(table, "v(xj.sae)")
     refused = {s["refused_at"] for s in plan["searches"] if "refused_at" in s}
     for k in map(int, plan["cycles"]):
         if measure.value_at(times, ready, edge(k)) < half:
             errors += 1
             lines.append(f"request at edge {k} while READY was low")
-    for k in range(1 + stimulus.WAKE_CYCLES + stimulus.WAIT_CYCLES, int(plan["end_edge"])):
+    for k in range(int(plan["end_edge"])):
         high = measure.value_at(times, err, edge(k) + 0.9 * period) > half
         if high != (k in refused):
             errors += 1
@@ -57,7 +64,7 @@ def figures(table, logged, plan, vdd):
         sl = [measure.crossing(times, measure.column(table, f"v(xj.{side}{i})"), half, start, stop)
               for i in range(stimulus.BITS) for side in ("sl", "slb")]
         sl = [t for t in sl if t is not None]
-        valid = measure.crossing(times, measure.column(table, "v(valid)"), half, sense, stop + 0.2e-9, +1)
+        valid = measure.crossing(times, valid_wave, half, sense, stop + 0.2e-9, +1)
         flags, last = [], None
         for w in range(stimulus.WORDS):
             wave = measure.column(table, f"v(match{w})")
@@ -72,25 +79,31 @@ def figures(table, logged, plan, vdd):
         errors += len(wrong)
         if not sl or valid is None:
             errors += 1
-            lines.append(f"search {n}: " + ("no search line moved" if not sl else "VALID never rose"))
+            lines.append(f"search {n}: " + ("no search line moved" if not sl else "accepted, but VALID never rose"))
             worst = max(worst, 2 * period)
         else:
             worst = max(worst, max(valid, last or valid) - min(sl))
-        energies.append(logged[f"e_per_{n}"])
-        totals.append(logged[f"e_per_{n}"] + logged[f"e_vdd_{n}"])
-        vref = measure.column(table, "v(xj.vref)")
-        sae = measure.crossing(times, measure.column(table, "v(xj.sae)"), half, sense, stop, +1)
+        sae = measure.crossing(times, sae_wave, half, sense, stop, +1)
         if sae is None:
             raise measure.MeasureError(f"search {n}: sense enable never rose")
         kicks.append(measure.extreme_deviation(times, vref, sae, sae + 0.5e-9, measure.value_at(times, vref, sae - 20e-12)))
         lines.append(f"search {n} key {search['key']}: flags {''.join(map(str, flags))} expected "
                      f"{''.join(map(str, search['expected']))}" + (f" wrong {wrong}" if wrong else "")
-                     + (f", {1e9 * (max(valid, last or valid) - min(sl)):.3f} ns" if sl and valid else ""))
+                     + (f", {1e9 * (max(valid, last or valid) - min(sl)):.3f} ns" if sl and valid else "")
+                     + f", VREF kick {1e3 * kicks[-1]:.1f} mV")
     wrong = stored_errors(logged, plan, vdd)
     errors += len(wrong)
     lines += wrong
-    return {"errors": errors, "search_ns": worst * 1e9, "energy_pj": 1e12 * sum(energies) / len(energies),
-            "energy_total_pj": 1e12 * sum(totals) / len(totals), "vref_kick_mv": 1e3 * max(kicks)}, lines
+    if not isinstance(plan.get("energy_search"), int) or not 0 <= plan["energy_search"] < len(plan["searches"]):
+        raise measure.MeasureError("the plan names no search for the energy figure")
+    n = plan["energy_search"]
+    missing = [name for name in (f"e_per_{n}", f"e_vdd_{n}") if name not in logged]
+    if missing:
+        raise measure.MeasureError(f"the log has no energy measure {missing[0]}")
+    per, total = logged[f"e_per_{n}"], logged[f"e_per_{n}"] + logged[f"e_vdd_{n}"]
+    lines.append(f"energy of search {n} (every search-line pair switches): {1e12 * per:.3f} pJ from VDDPER")
+    return {"errors": errors, "search_ns": worst * 1e9, "energy_pj": 1e12 * per, "energy_total_pj": 1e12 * total,
+            "vref_kick_mv": 1e3 * max(kicks)}, lines
 
 
 def main():

@@ -321,14 +321,16 @@ def static_sources():
 
 
 def stored_measures(plan, instance="xj", at=None):
-    """One measure a storage node at the end of the run: the X and Y cells of every word."""
+    """One measure a storage node at the end of the run, the X and Y cells of every word, and the .save of those
+    nodes (a measure reads only a saved vector)."""
     end = at if at is not None else edge(int(plan["end_edge"])) - 0.1e-9
-    lines = []
+    lines, nodes = [], []
     for w in range(WORDS):
         for i in range(BITS):
             for node in ("x", "y"):
-                lines.append(f".meas tran s{node}_{w}_{i} find v({instance}.xw{w}.xb{i}.{node}) at={end:.4g}")
-    return lines
+                nodes.append(f"v({instance}.xw{w}.xb{i}.{node})")
+                lines.append(f".meas tran s{node}_{w}_{i} find {nodes[-1]} at={end:.4g}")
+    return [".save " + " ".join(nodes[i:i + 16]) for i in range(0, len(nodes), 16)] + lines
 
 
 def energy_measures(plan):

@@ -1,4 +1,4 @@
-"""The macro and wake post-processing on synthetic waveforms with known answers."""
+"""The wake post-processing on synthetic waveforms with known answers (the macro's: tests/test_macro_post.py)."""
 
 import os
 import sys
@@ -52,52 +52,6 @@ def logged(p, wrong=()):
                 x = 1 - x
             found[f"sx_{w}_{i}"], found[f"sy_{w}_{i}"] = x * VDD, y * VDD
     return found
-
-
-def test_macro_figures_known_answer():
-    expected = [1] + [0] * 15
-    p = plan(expected)
-    values, _ = macro_post.figures(waves(p, expected), logged(p), p, VDD)
-    assert values["errors"] == 0
-    # first SL edge at edge + 0.5 ns, VALID at edge + 2 + 1.0 ns: 2.5 ns
-    assert values["search_ns"] == pytest.approx(2.5, abs=0.02)
-    assert values["energy_pj"] == pytest.approx(3.0) and values["energy_total_pj"] == pytest.approx(4.0)
-    assert values["vref_kick_mv"] == pytest.approx(12, abs=0.5)
-
-
-def test_macro_figures_count_wrong_flags_and_bits():
-    expected = [1] + [0] * 15
-    p = plan(expected)
-    flags = [0, 1] + [0] * 14                     # two flags wrong
-    values, _ = macro_post.figures(waves(p, flags), logged(p, wrong=[(3, 7)]), p, VDD)
-    assert values["errors"] == 3
-
-
-def test_a_flag_after_valid_is_an_error_and_sets_the_time():
-    expected = [1] + [0] * 15
-    p = plan(expected)
-    values, _ = macro_post.figures(waves(p, expected, valid_at=0.6e-9, flag_at=0.9e-9), logged(p), p, VDD)
-    assert values["errors"] == 1
-    assert values["search_ns"] == pytest.approx(2.4, abs=0.02)     # the later flag edge, not VALID
-
-
-def test_err_must_follow_the_refused_request_only():
-    expected = [1] + [0] * 15
-    p = plan(expected)
-    p["searches"][0]["refused_at"] = 21
-    ok, _ = macro_post.figures(waves(p, expected, err_edges=(21,)), logged(p), p, VDD)
-    missing, _ = macro_post.figures(waves(p, expected), logged(p), p, VDD)
-    spurious, _ = macro_post.figures(waves(p, expected, err_edges=(21, 22)), logged(p), p, VDD)
-    assert (ok["errors"], missing["errors"], spurious["errors"]) == (0, 1, 1)
-
-
-def test_missing_stored_measure_fails():
-    expected = [1] + [0] * 15
-    p = plan(expected)
-    found = logged(p)
-    del found["sx_5_5"]
-    with pytest.raises(measure.MeasureError):
-        macro_post.figures(waves(p, expected), found, p, VDD)
 
 
 def test_wake_time_known_answer():

@@ -1,6 +1,6 @@
 """The sizing fitter recovers known parameters from model-made sweeps; its readers fail on bad input.
 
-Default run: no ngspice. SIZING_NGSPICE=1 also runs the kit sweep test at the end (about 10 s).
+The last test sweeps the kit's nfet in ngspice (about 10 s); where ngspice is missing it fails.
 """
 
 import os
@@ -191,10 +191,10 @@ def test_run_deck_fails_without_output(tmp_path, monkeypatch, script):
         spice.run_deck(str(tmp_path / "run"), ["* stand-in", ".end"], ["idvg_vds0050.txt"])
 
 
-# ---------------------------------------------------------------- on demand: the kit
+# ---------------------------------------------------------------- the kit
 
-@pytest.mark.skipif(os.environ.get("SIZING_NGSPICE") != "1", reason="kit sweep: set SIZING_NGSPICE=1")
 def test_kit_nfet_sweep_fits_at_tt(tmp_path):
+    assert shutil.which("ngspice"), "ngspice is not installed"
     lines, files = fit.sweep_deck("nfet", TT)
     spice.run_deck(str(tmp_path), lines, files)
     sweeps = fit.load_sweeps(str(tmp_path), "nfet", TT)
