@@ -14,9 +14,15 @@ all: seq stim
 seq:
 	$(MAKE) -f synth/Makefile PYTHON=$(PYTHON) all
 
+build/seq/seq.sp: $(wildcard rtl/*.sv) synth/seq.ys tools/yosys2spice.py
+	$(MAKE) -f synth/Makefile PYTHON=$(PYTHON) all
+
 stim: $(BENCH)/macro_stim.sp $(BENCH)/wake_stim.sp $(BENCH)/leak_stim.sp
 
-$(BENCH)/macro_stim.sp: tests/cases/macro_case.txt bench/stimulus.py
+# the starting states' pulses name nodes inside the netlists, so the stimulus follows them
+NETLISTS := $(wildcard netlist/*.sp) build/seq/seq.sp bench/states.py
+
+$(BENCH)/macro_stim.sp: tests/cases/macro_case.txt bench/stimulus.py $(NETLISTS)
 	mkdir -p $(BENCH)
 	$(PYTHON) bench/stimulus.py $< $@ $(BENCH)/macro_plan.json macro
 

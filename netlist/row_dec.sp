@@ -8,8 +8,9 @@
 * Function: WL_i = 1 while WLEN = 1 for the row i that the registered address selects; every other WL at VSS.
 * Predecode: P0B_j = NAND(A1 literal, A0 literal), P1B_k = NAND(A3 literal, A2 literal), j,k in 0..3.
 * DEC_i = NOR(P0B_(i mod 4), P1B_(i div 4)); WL_i = INV(NAND(DEC_i, WLEN)).
-* The decode settles from the ADDR register before WLEN rises; WLEN reaches each row's NAND directly, so WL
-* rises two stages after WLEN. WLEN low (it comes from the always-on sequencer) keeps every NAND output at VDDP
+* The decode settles from the ADDR register before WLEN rises. WLEN comes from a kit cell of the sequencer
+* across 20 fF of wire, so a two-inverter buffer (WLE) drives the 16 rows' NAND inputs (~110 fF); WL rises four
+* stages (0.27 ns at tt, bench/blocks/row_dec_tb.sp) after WLEN. WLEN low (it comes from the always-on sequencer) keeps every NAND output at VDDP
 * and every word-line nfet on: word lines stay at VSS while WLEN is low and while VDDP ramps (the NAND output
 * follows VDDP, the driver's nfet holds WL).
 * WL load: 64 access-nfet gates (W 0.42 L 0.15, ~45 fF) + 12 fF wire.
@@ -60,6 +61,11 @@ XCB1N CKB CKW VSS VSS sky130_fd_pr__nfet_01v8 l=0.15 w=0.84 ad=0.2436 as=0.2436 
 XCB1P CKB CKW VDDP VDDP sky130_fd_pr__pfet_01v8 l=0.15 w=1.68 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ 2x n
 XCB2N CK CKB VSS VSS sky130_fd_pr__nfet_01v8 l=0.15 w=0.84 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ CK: 4 x 2.3 um of reg_bit's CK gates (~15 fF)
 XCB2P CK CKB VDDP VDDP sky130_fd_pr__pfet_01v8 l=0.15 w=1.68 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ 2x n
+* ---------------- WLEN buffer: WLE reaches the 16 rows' NAND inputs (16 x 3.5 um of gate, ~90 fF, + wire) ----------------
+XWE1N WLB WLEN VSS VSS sky130_fd_pr__nfet_01v8 l=0.15 w=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ ~5 fF on the sequencer's kit cell (a drive-1 cell took over 1 ns into the rows' ~110 fF)
+XWE1P WLB WLEN VDDP VDDP sky130_fd_pr__pfet_01v8 l=0.15 w=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 2x n
+XWE2N WLE WLB VSS VSS sky130_fd_pr__nfet_01v8 l=0.15 w=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ ~110 fF: FO ~7 from a 15 fF input, FO ~5 into it
+XWE2P WLE WLB VDDP VDDP sky130_fd_pr__pfet_01v8 l=0.15 w=8 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 2x n
 * ---------------- ADDR register ----------------
 XA0 A0 CK CKB RA0 RAB0 VDDP VSS row_dec_abit
 XA1 A1 CK CKB RA1 RAB1 VDDP VSS row_dec_abit
@@ -74,21 +80,21 @@ XP10 RAB3 RAB2 P1B0 VDDP VSS row_dec_pre
 XP11 RAB3 RA2 P1B1 VDDP VSS row_dec_pre
 XP12 RA3 RAB2 P1B2 VDDP VSS row_dec_pre
 XP13 RA3 RA2 P1B3 VDDP VSS row_dec_pre
-* ---------------- 16 rows: WL_i from P0B_(i mod 4) and P1B_(i div 4) ----------------
-XR0 P0B0 P1B0 WLEN WL0 VDDP VSS row_dec_wl
-XR1 P0B1 P1B0 WLEN WL1 VDDP VSS row_dec_wl
-XR2 P0B2 P1B0 WLEN WL2 VDDP VSS row_dec_wl
-XR3 P0B3 P1B0 WLEN WL3 VDDP VSS row_dec_wl
-XR4 P0B0 P1B1 WLEN WL4 VDDP VSS row_dec_wl
-XR5 P0B1 P1B1 WLEN WL5 VDDP VSS row_dec_wl
-XR6 P0B2 P1B1 WLEN WL6 VDDP VSS row_dec_wl
-XR7 P0B3 P1B1 WLEN WL7 VDDP VSS row_dec_wl
-XR8 P0B0 P1B2 WLEN WL8 VDDP VSS row_dec_wl
-XR9 P0B1 P1B2 WLEN WL9 VDDP VSS row_dec_wl
-XR10 P0B2 P1B2 WLEN WL10 VDDP VSS row_dec_wl
-XR11 P0B3 P1B2 WLEN WL11 VDDP VSS row_dec_wl
-XR12 P0B0 P1B3 WLEN WL12 VDDP VSS row_dec_wl
-XR13 P0B1 P1B3 WLEN WL13 VDDP VSS row_dec_wl
-XR14 P0B2 P1B3 WLEN WL14 VDDP VSS row_dec_wl
-XR15 P0B3 P1B3 WLEN WL15 VDDP VSS row_dec_wl
+* ---------------- 16 rows: WL_i from P0B_(i mod 4) and P1B_(i div 4), enabled by WLE ----------------
+XR0 P0B0 P1B0 WLE WL0 VDDP VSS row_dec_wl
+XR1 P0B1 P1B0 WLE WL1 VDDP VSS row_dec_wl
+XR2 P0B2 P1B0 WLE WL2 VDDP VSS row_dec_wl
+XR3 P0B3 P1B0 WLE WL3 VDDP VSS row_dec_wl
+XR4 P0B0 P1B1 WLE WL4 VDDP VSS row_dec_wl
+XR5 P0B1 P1B1 WLE WL5 VDDP VSS row_dec_wl
+XR6 P0B2 P1B1 WLE WL6 VDDP VSS row_dec_wl
+XR7 P0B3 P1B1 WLE WL7 VDDP VSS row_dec_wl
+XR8 P0B0 P1B2 WLE WL8 VDDP VSS row_dec_wl
+XR9 P0B1 P1B2 WLE WL9 VDDP VSS row_dec_wl
+XR10 P0B2 P1B2 WLE WL10 VDDP VSS row_dec_wl
+XR11 P0B3 P1B2 WLE WL11 VDDP VSS row_dec_wl
+XR12 P0B0 P1B3 WLE WL12 VDDP VSS row_dec_wl
+XR13 P0B1 P1B3 WLE WL13 VDDP VSS row_dec_wl
+XR14 P0B2 P1B3 WLE WL14 VDDP VSS row_dec_wl
+XR15 P0B3 P1B3 WLE WL15 VDDP VSS row_dec_wl
 .ends row_dec

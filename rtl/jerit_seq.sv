@@ -144,7 +144,7 @@ module jerit_seq #(
   assign ISO      = ~ready_q;
   assign READY    = ready_q;
   assign WREN     = wren_q;
-  assign WLEN     = wren_q & ~CLK;              // low while CLK is high: no glitch at either edge
+  jerit_seq_wlen u_wlen (.CLK(CLK), .WREN(wren_q), .WLEN(WLEN));  // WREN and CLK low: no glitch at either edge
   assign MLPRE    = ~(s1_q | s2n_q);
   assign MLEN     = ~(MLPRE | (sae_q & sae_d4)); // SAE falling releases MLEN at once (back-to-back)
   assign SAE      = sae_q;

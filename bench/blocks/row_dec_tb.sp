@@ -1,6 +1,7 @@
 * row_dec_tb: ADDR register, decoder and word-line drivers with their word-line loads
 * WL load: the 64 access-nfet gates lumped as one nfet of the same gate area (W 64x0.42, drain/
-* source/body at VSS) plus 12 fF of wire. CKW and WLEN from 500 ohm (kit cells), A from 2 kohm.
+* source/body at VSS) plus 12 fF of wire. CKW from 500 ohm, A from 2 kohm; WLEN from the kit cell that drives
+* it in the macro (the sequencer's sky130_fd_sc_hd__nor2b_4, on its own always-on supply) through 20 fF of wire.
 * 0-8 ns: VDDP ramps from 0 (soft start) with WLEN low and the address inputs high: word lines
 * must stay at VSS. 13 ns: CKW loads A=5; WLEN pulse 14-15 ns. 17 ns: CKW loads A=10; WLEN
 * pulse 18-19 ns.
@@ -10,8 +11,11 @@ VDDP vddp 0 PWL(0 0 8n {vdd})
 VSS vss 0 0
 Vck ckw_s 0 PWL(0 0 13n 0 {13n+tr} {vdd} 14n {vdd} {14n+tr} 0 17n 0 {17n+tr} {vdd} 18n {vdd} {18n+tr} 0)
 Rck ckw_s ckw 500
-Ven wlen_s 0 PWL(0 0 14n 0 {14n+tr} {vdd} 15n {vdd} {15n+tr} 0 18n 0 {18n+tr} {vdd} 19n {vdd} {19n+tr} 0)
-Ren wlen_s wlen 500
+* the sequencer's cell: WLEN = NOR(A, NOT B_N) with B_N held high, so WLEN = NOT A
+VSEQ vdda 0 {vdd}
+Ven wlenb_s 0 PWL(0 {vdd} 14n {vdd} {14n+tr} 0 15n 0 {15n+tr} {vdd} 18n {vdd} {18n+tr} 0 19n 0 {19n+tr} {vdd})
+XWLEN wlenb_s vdda 0 0 vdda vdda wlen sky130_fd_sc_hd__nor2b_4
+CWLEN wlen 0 20f
 * A = 5 (0101) loaded at 13 ns, A = 10 (1010) at 17 ns; all high during the ramp
 Va0 a0s 0 PWL(0 {vdd} 13.2n {vdd} {13.2n+tr} 0)
 Va1 a1s 0 PWL(0 {vdd} 12n {vdd} {12n+tr} 0 13.2n 0 {13.2n+tr} {vdd})
