@@ -21,14 +21,16 @@ module jerit_seq_wlen (
 endmodule
 
 // Integrated clock gate: GATE latched while CLK is low, GCLK = CLK and the latched GATE, so GCLK is
-// either a whole high phase of CLK or nothing.
+// either a whole high phase of CLK or nothing. Drive 4: CKW and CKK cross 20 fF of wire to the register banks'
+// clock buffers, and a drive-1 gate's 0.4 ns edge there put the banks' closing edge 0.5 ns after CLK, later
+// than the host's next data (0.2 ns after the edge); drive 4 gives a 0.1 ns edge.
 module jerit_seq_icg (
   input  logic CLK,
   input  logic GATE,
   output logic GCLK
 );
 `ifdef JERIT_SKY130
-  sky130_fd_sc_hd__dlclkp_1 u_icg (.CLK(CLK), .GATE(GATE), .GCLK(GCLK));
+  sky130_fd_sc_hd__dlclkp_4 u_icg (.CLK(CLK), .GATE(GATE), .GCLK(GCLK));
 `else
   logic en;
   always_latch if (!CLK) en = GATE;
