@@ -1,8 +1,13 @@
-* reg_bit: static positive-edge master-slave register on VDDP (18 transistors). Ports: D, CK, CKB (from the
+* reg_bit: static positive-edge master-slave register on VDDP (22 transistors). Ports: D, CK, CKB (from the
 * bank's local clock buffer), Q, VDDP, VSS. Function: Q = D registered on CK rising.
-* D enters on transistor gates only (a clocked inverter), never on a source or drain: in power-down the host
-* may hold D at 1 while VDDP sits at 0, and a pass gate on D would forward-bias its pfet's drain junction to the
-* unpowered n-well.
+* D enters on transistor gates only (a delay inverter pair, then a clocked inverter), never on a source or drain:
+* in power-down the host may hold D at 1 while VDDP sits at 0, and a pass gate on D would forward-bias its pfet's
+* drain junction to the unpowered n-well.
+* Hold: the bank's clock reaches the master's last clock device (CK, two inverters after the sequencer's clock
+* gate) about 0.45 ns after CLK at tt, while a synchronous host changes D 0.2 ns after CLK; the long-channel
+* inverter pair delays D into the master by about 0.3 ns, so the old D is held (hold margin above 0.3 ns at tt,
+* ss_cold and ff_hot in a DIN-bank test with the kit's clock gate and the host's buffer). Setup is not at risk:
+* D settles 1.3 ns before the next edge.
 * Master: the clocked inverter writes m = not D while CK=0; its clock devices sit at the output node, so D's edges
 * couple into m only through the off devices while CK=1. Slave: a pass gate, transparent while CK=1, drives Q
 * from the master's buffer mb. Each latch holds through a clocked (tri-state) inverter enabled in its opaque
@@ -14,11 +19,17 @@
 * Clock loads a bit: CK 0.84 + 0.42 + 1 + 0.42 um of gate, CKB 0.42 + 0.42 + 1.5 + 0.42 um.
 .subckt reg_bit D CK CKB Q VDDP VSS
 * --------------------------------------------------------------------------------------------------------------
-* master: clocked inverter on D (gates only), m = not D while CK=0
-XMI0P1 a D VDDP VDDP sky130_fd_pr__pfet_01v8 l=0.15 w=0.84 ad=0.2436 as=0.21 pd=2.26 ps=1.34        $ 2x n: the pfet stack matches the nfet stack's edge into m
+* hold delay: two inverters at L 1 (each ~0.15 ns into the next one's gate at tt), DD = D
+XDL1N dl D VSS VSS sky130_fd_pr__nfet_01v8 l=1 w=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42          $ L 1: a slow stage, ~3 fF of gate on the pin
+XDL1P dl D VDDP VDDP sky130_fd_pr__pfet_01v8 l=1 w=0.84 ad=0.2436 as=0.2436 pd=2.26 ps=2.26        $ 2x n: equal edges, so both polarities of D get the same delay
+XDL2N dd dl VSS VSS sky130_fd_pr__nfet_01v8 l=1 w=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42         $ as XDL1N, into the clocked inverter (~2 fF)
+XDL2P dd dl VDDP VDDP sky130_fd_pr__pfet_01v8 l=1 w=0.84 ad=0.2436 as=0.2436 pd=2.26 ps=2.26       $ as XDL1P
+* --------------------------------------------------------------------------------------------------------------
+* master: clocked inverter on DD (gates only), m = not D while CK=0
+XMI0P1 a dd VDDP VDDP sky130_fd_pr__pfet_01v8 l=0.15 w=0.84 ad=0.2436 as=0.21 pd=2.26 ps=1.34        $ 2x n: the pfet stack matches the nfet stack's edge into m
 XMI0P2 m CK a VDDP sky130_fd_pr__pfet_01v8 l=0.15 w=0.84 ad=0.2436 as=0.21 pd=2.26 ps=1.34           $ as P1, at the output: off while CK=1
 XMI0N2 m CKB b VSS sky130_fd_pr__nfet_01v8 l=0.15 w=0.42 ad=0.1218 as=0.0882 pd=1.42 ps=0.84         $ min: the stack charges m (~6 fF) in ~30 ps at tt; off while CK=1
-XMI0N1 b D VSS VSS sky130_fd_pr__nfet_01v8 l=0.15 w=0.42 ad=0.0882 as=0.1218 pd=0.84 ps=1.42         $ min: ~1 fF of gate on the pin
+XMI0N1 b dd VSS VSS sky130_fd_pr__nfet_01v8 l=0.15 w=0.42 ad=0.0882 as=0.1218 pd=0.84 ps=1.42         $ min: ~1 fF on the delay's output
 XMI1N mb m VSS VSS sky130_fd_pr__nfet_01v8 l=0.15 w=1.2 ad=0.348 as=0.348 pd=2.98 ps=2.98            $ drives Q (up to ~15 fF) through the pass gate
 XMI1P mb m VDDP VDDP sky130_fd_pr__pfet_01v8 l=0.15 w=2.4 ad=0.696 as=0.696 pd=5.38 ps=5.38          $ 2x n: equal edges on Q
 XMF1P1 f1p mb VDDP VDDP sky130_fd_pr__pfet_01v8 l=0.15 w=0.42 ad=0.105 as=0.1218 pd=0.92 ps=1.42     $ min: clocked keeper, no fight
