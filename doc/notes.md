@@ -97,3 +97,45 @@ Each line: what failed, why, and what was changed. Newest last.
   on `{vdd}`), 128 in the margin fixture (its two words), and none in the seven block
   decks, whose calls are short. Fix: the array rail is VDDA everywhere (netlists, benches, fixtures, the
   sequencer's generated subcircuit); no net is named vdd in any case. The test now passes on every deck.
+
+## The whole macro on transistors (first completed runs)
+
+- **Stored-bit measures failed with "no such vector".** The deck's `save` list did not hold the 512 storage nodes
+  that its `.meas` cards read, so every stored-bit measure failed at the end of a 19-minute run. Fix: the
+  stimulus file writes a `.save` of every node its measures read, and the deck's waveform list is a `.save`
+  card too.
+- **The macro never wrote.** In the first run that finished (tt, writes at edges 1 and 2), no word line rose:
+  WLEN, the sequencer's drive-1 NOR (two series 1 um high-threshold pfets) driving the row decoder's 16 NAND
+  inputs (~110 fF) directly, reached only 0.33 V 0.6 ns after CLK fell and 0.68 V by the next edge. The block
+  bench had driven WLEN from 500 ohm, which hid it. Fix: a two-inverter WLEN buffer in row_dec (its input ~5 fF)
+  and a drive-4 NOR for WLEN in the sequencer (0.44 ns into 25 fF with drive 1, 0.12 ns with drive 4, both at
+  tt); bench/blocks/row_dec_tb.sp now drives WLEN from that kit cell: WL rises 0.27 ns after WLEN.
+- **The input registers took the host's next data (hold).** In the same run the ADDR register of the first write
+  loaded the second write's address. The banks' clock arrived late: the sequencer's drive-1 clock gate gave CKW a
+  0.4 ns edge across its 20 fF of wire, and the master's last clock device (CK, two inverters on) closed about
+  0.5 ns after CLK, while the host changes its inputs 0.2 ns after CLK. Fix: drive-4 clock gates (CKW's edge
+  0.1 ns) and a long-channel (L 1) inverter pair ahead of each register's master (which also keeps the input on
+  gates only). bench/blocks/reg_hold_tb.sp (the DIN bank behind the kit clock gate and the host's buffers) holds
+  the old data with the data moving 100 ps before the clock edge and takes the new data at the next edge, at tt,
+  ss (1.62 V, -40 C) and ff (1.98 V, 105 C); reg_bit_tb gives setup 0.71 / 0.92 ns (rise / fall) at tt.
+- **Out of memory.** `signoff sim` runs as many samples or corners at once as there are cores unless given `-j`;
+  a margin run with `--samples` started 16 sessions of 1.7 GB beside two whole-macro runs of 6.7 GB and the
+  kernel killed one. Every design run since uses `-j 1` or `-j 2`, and CI sets `-j` from free memory.
+
+## Simulation cost of the whole macro
+
+Measured on a 12 ns stretch of the macro bench at tt (awake start, writes, one search), one ngspice thread, with
+ngspice's `rusage all` (a copy of the bench deck, run outside signoff):
+
+| what | figure |
+|---|---|
+| subcircuit and parameter expansion, parsing | 106 s, 52 s |
+| operating point (dynamic gmin stepping, with the starting pulses) | about 17 s |
+| time points (accepted + rejected), iterations | 645 (95 rejected), 2,790: 4.3 iterations a point |
+| matrix load (device evaluation) a Newton iteration | 33 ms; factor 7 ms (KLU) |
+| transient CPU a simulated ns | 11 s (writes) to 24 s (searches, from the full 41 ns run: 1,148 s in all) |
+| peak memory | 6.7 GB |
+
+Tried on the same 12 ns in one loaded session (time of the transient alone): Gear integration 196 s against
+180 s with the default trapezoidal rule (more points: worse); a 100 ps maximum step 139 s (-23 %); with
+reltol 2e-3 as well 107 s. The load (about 160 s) is paid once a run and no deck setting reduces it.
