@@ -13,19 +13,15 @@ all: seq stim
 seq:
 	$(MAKE) -f synth/Makefile PYTHON=$(PYTHON) all
 
-stim: $(BENCH)/macro_stim.sp $(BENCH)/wake_stim.sp $(BENCH)/leak_stim.sp
+stim: $(BENCH)/macro_stim.sp $(BENCH)/wake_stim.sp
 
 $(BENCH)/macro_stim.sp: tests/cases/macro_case.txt bench/stimulus.py
 	mkdir -p $(BENCH)
 	$(PYTHON) bench/stimulus.py $< $@ $(BENCH)/macro_plan.json macro
 
-$(BENCH)/wake_stim.sp: tests/cases/wake_case.txt bench/stimulus.py
+$(BENCH)/wake_stim.sp: tests/cases/wake_case.txt bench/stimulus.py bench/host.sp
 	mkdir -p $(BENCH)
 	$(PYTHON) bench/stimulus.py $< $@ $(BENCH)/wake_plan.json wake
-
-$(BENCH)/leak_stim.sp: tests/cases/wake_case.txt bench/stimulus.py
-	mkdir -p $(BENCH)
-	$(PYTHON) bench/stimulus.py $< $@ $(BENCH)/leak_plan.json leak
 
 test: all
 	$(PYTHON) -m pytest -q tests
@@ -48,9 +44,6 @@ macro: all
 
 wake: all
 	for c in tt ss_cold ff_hot sf_cold fs_hot; do signoff sim bench/benches.toml wake --corner $$c; done
-
-leak: all
-	signoff sim bench/benches.toml leak --corner ff_hot
 
 # The margin bench: 30 one-session mismatch samples at ss_cold and at ff_hot.
 margin: all

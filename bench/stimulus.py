@@ -2,10 +2,11 @@
 
 A synchronous host: every input changes 200 ps after the sampling (rising) CLK edge, with 80 ps edges,
 through kit buffer cells (the deck instantiates them; this module writes their PWL sources). It also writes
-the initial conditions of the words that are not written, and the reference answer (the match flags that a
-ternary CAM must give), which the post-processing compares against.
+the 20 uA current pulses that set the starting states (never .ic), and the reference answer (the match flags
+that a ternary CAM must give), which the post-processing compares against. For the wake bench it also writes
+the host itself (bench/host.sp with a 0 V source on every input pin) and the leakage window's measures.
 
-Run as `python3 bench/stimulus.py CASE OUT.sp OUT.json`; the deck includes OUT.sp.
+Run as `python3 bench/stimulus.py CASE OUT.sp OUT.json [macro|wake]`; the deck includes OUT.sp.
 """
 
 import json
@@ -58,39 +59,6 @@ def matches(pattern, key):
         if (k == "1" and x) or (k == "0" and y):
             return False
     return True
-
-
-def read_case(path):
-    words, searches, refused = {}, [], []
-    try:
-        lines = open(path).read().split("\n")
-    except OSError as error:
-        raise CaseError(f"cannot read {path}: {error}") from None
-    for number, line in enumerate(lines, 1):
-        words_of_line = line.split("#")[0].split()
-        if not words_of_line:
-            continue
-        what = f"{path}:{number}"
-        kind = words_of_line[0]
-        if kind == "word" and len(words_of_line) == 4 and words_of_line[2] in ("write", "ic"):
-            index = int(words_of_line[1])
-            if not 0 <= index < WORDS or index in words:
-                raise CaseError(f"{what}: word {index} is out of range or given twice")
-            words[index] = (words_of_line[2], parse_pattern(words_of_line[3], what))
-        elif kind == "search" and len(words_of_line) == 2:
-            key = parse_pattern(words_of_line[1], what)
-            if set(key) - set("01"):
-                raise CaseError(f"{what}: a key has only 0 and 1")
-            searches.append(key)
-        elif kind == "refuse" and len(words_of_line) == 3:
-            refused.append((len(searches), int(words_of_line[1]), parse_pattern(words_of_line[2], what)))
-        else:
-            raise CaseError(f"{what}: cannot read {line.strip()!r}")
-    if sorted(words) != list(range(WORDS)):
-        raise CaseError(f"{path}: every word 0 to {WORDS - 1} needs a line")
-    if not searches:
-        raise CaseError(f"{path}: no search")
-    return words, searches, refused
 
 
 IDLE_EDGES = 1          # the macro bench: edges before the first request, while the pulses' states settle
@@ -177,37 +145,119 @@ def schedule(path):
             "start": {str(w): start[w] for w in range(WORDS)}, "stored": {str(w): stored[w] for w in range(WORDS)}}
 
 
-WAKE_T0_EDGE = 2     # the wake bench: CLK is held low before this edge's half period, then runs
-WAKE_REQUESTS = 12   # search requests (every two cycles) the wake bench makes from t0; the first ones are refused
+# The wake bench. The macro starts awake (as the macro bench does); edge WAKE_PD_EDGE accepts PD; CLK stops low
+# after that edge's high phase, IREF goes off and every other host input goes to 1, 200 ps after the edge, as a
+# synchronous host's inputs change; the periphery powers down with no further edge. The supply and input-pin
+# currents are averaged over LEAK_WINDOW ending LEAK_GAP before t0. At t0 (half a period before edge
+# WAKE_T0_EDGE) the host restores CLK and IREF and lowers PD; it requests a search every two cycles, in the phase
+# that puts a request on the first edge at which READY is high (WAKE_CYCLES + 1 edges after the first edge that
+# sees PD low), and keeps requesting, WAKE_AFTER searches from that edge on; the requests before it are refused.
+WAKE_PD_EDGE = 1       # edge 0 idles while the pulses' states settle, as in the macro bench
+WAKE_T0_EDGE = 10      # t0 = 20 ns: VDDP has discharged, the leakage window lies before it
+WAKE_AFTER = 3         # searches from the first edge with READY high: the case's keys, in order
+LEAK_WINDOW = 5e-9
+LEAK_GAP = 0.5e-9
+IREF_ON = "20u"        # the host's reference current while the macro is awake
+REQUEST_PINS = ["WE", "SEARCH"] + [f"ADDR{i}" for i in range(4)] + [f"DIN{i}" for i in range(BITS)] \
+    + [f"MASK{i}" for i in range(BITS)] + [f"KEY{i}" for i in range(BITS)]
+INPUT_PINS = ["CLK", "RST_N", "PD"] + REQUEST_PINS + [f"TRIM{i}" for i in range(4)]
 
 
 def wake_schedule(path):
-    """The wake bench: all words from initial conditions; from t0 the host requests a search every two cycles,
-    the first key repeated until the last two requests, which use the case's other keys."""
-    words, searches, _ = read_case(path)
-    if any(mode != "ic" for mode, _ in words.values()) or len(searches) < 2:
-        raise CaseError(f"{path}: the wake case starts every word from initial conditions and has two or more keys")
-    keys = [searches[0]] * (WAKE_REQUESTS - len(searches) + 1) + searches[1:]
+    """The wake bench's plan: every word held from the start (set by pulses), the power-down edge, t0, the
+    leakage window and the search requests with their reference flags. The case holds the 16 words and lists
+    WAKE_AFTER keys: the first is requested from t0 until the first edge with READY high, then the others."""
+    held, program = read_program(path)
+    if any(op[0] != "search" for op in program):
+        raise CaseError(f"{path}: the wake case holds every word and lists only searches")
+    keys = [op[1] for op in program]
+    if len(keys) != WAKE_AFTER:
+        raise CaseError(f"{path}: the wake case lists {WAKE_AFTER} keys, not {len(keys)}")
     t0 = edge(WAKE_T0_EDGE) - PERIOD / 2
+    ready_edge = WAKE_T0_EDGE + WAKE_CYCLES + 1        # the first edge at which READY is high
+    first = WAKE_T0_EDGE + 2 - (ready_edge - WAKE_T0_EDGE) % 2
     cycles, found = {}, []
-    for n, key in enumerate(keys):
-        k = WAKE_T0_EDGE + 2 * n
+    for k in range(first, ready_edge + 2 * WAKE_AFTER, 2):
+        key = keys[max(0, (k - ready_edge) // 2)]
         cycles[k] = {"WE": 0, "SEARCH": 1, "KEY": key}
-        found.append({"edge": k, "key": key, "expected": [int(matches(words[w][1], key)) for w in range(WORDS)]})
-    end = WAKE_T0_EDGE + 2 * len(keys) + 1
-    return {"period": PERIOD, "first_edge": FIRST_EDGE, "t0": t0, "clock_from": WAKE_T0_EDGE, "cycles": {str(c): v for c, v in cycles.items()},
-            "searches": found, "writes": [], "end_edge": end, "stored": {str(w): words[w][1] for w in range(WORDS)},
-            "ic": {str(w): words[w][1] for w in range(WORDS)}, "written": {}}
+        found.append({"edge": k, "key": key, "expected": [int(matches(held[w], key)) for w in range(WORDS)]})
+    hold = edge(WAKE_PD_EDGE) + SKEW
+    return {"period": PERIOD, "first_edge": FIRST_EDGE, "pd_edge": WAKE_PD_EDGE, "hold_from": hold,
+            "t0": t0, "clock_from": WAKE_T0_EDGE, "leak_from": t0 - LEAK_GAP - LEAK_WINDOW, "leak_to": t0 - LEAK_GAP,
+            "ready_edge": ready_edge, "cycles": {str(c): v for c, v in cycles.items()}, "searches": found,
+            "writes": [], "end_edge": found[-1]["edge"] + 2, "pins": INPUT_PINS + ["IREF"],
+            "start": {str(w): held[w] for w in range(WORDS)}, "stored": {str(w): held[w] for w in range(WORDS)}}
 
 
-LEAK_STOP = 30e-9   # the leakage bench's run
+def wake_sources(plan):
+    """Sources of every host input of the wake bench. Awake and idle (every request input at 0, RST_N high) up
+    to the power-down; PD high from 200 ps after the edge before its accepting edge; from 200 ps after the
+    accepting edge every request input at 1, and the TRIM lines that the host holds low (H_T0) at 1 too, and IREF
+    off, until t0; CLK low from the accepting edge's falling edge to t0. From t0 the requests of the plan, each
+    applied from 200 ps after the edge before its own, as in the macro bench."""
+    hold, t0, k0 = plan["hold_from"], plan["t0"], plan["clock_from"]
+    if not edge(plan["pd_edge"]) < hold < t0 < edge(k0):
+        raise CaseError("the wake plan's power-down, t0 and restart are out of order")
+    levels = {name: [(0.0, 0), (hold, 1), (t0, 0)] for name in REQUEST_PINS}
+    held = dict.fromkeys(REQUEST_PINS, 0)
+    for k in range(k0 + 1, int(plan["end_edge"]) + 1):
+        request = plan["cycles"].get(str(k), {})
+        held["WE"], held["SEARCH"] = request.get("WE", 0), request.get("SEARCH", 0)
+        if "KEY" in request:
+            for i in range(BITS):
+                held[f"KEY{i}"] = int(request["KEY"][BITS - 1 - i])
+        for name in REQUEST_PINS:
+            levels[name].append((edge(k - 1) + SKEW, held[name]))
+    lines = [_pwl(name, f"H_{name}", levels[name]) for name in REQUEST_PINS]
+    lines.append("VRST_N H_RST_N 0 {vdd}")
+    lines.append(_pwl("PD", "H_PD", [(0.0, 0), (edge(plan["pd_edge"] - 1) + SKEW, 1), (t0, 0)]))
+    lines.append(_pwl("TRIM0", "H_T0", [(0.0, 0), (hold, 1), (t0, 0)]))
+    lines.append(clock_source(0, int(plan["end_edge"]), skip=range(plan["pd_edge"] + 1, k0)))
+    # IREF: the host sinks 20 uA from the pin, through its 1 Mohm and 1 pF, off from the power-down to t0
+    lines += [f"IHOST_IREF HIREF 0 pwl(0 {IREF_ON} {hold:.4g} {IREF_ON} {hold + EDGE:.4g} 0 {t0:.4g} 0 "
+              f"{t0 + EDGE:.4g} {IREF_ON})", "RIREF HIREF 0 1meg", "CIREF HIREF 0 1p", "VI_IREF HIREF IREF 0"]
+    return lines
 
 
-def leak_schedule(path):
-    """The leakage bench: the wake case's data, reset's power-down, no clock and no request."""
-    plan = wake_schedule(path)
-    plan.update({"cycles": {}, "searches": [], "clock_from": None, "t0": LEAK_STOP, "end_edge": None})
-    return plan
+HOST_BUFFER = re.compile(r"(?m)^(X\S+) (H_\S+) 0 0 HVDD HVDD (\S+) (sky130_fd_sc_hd__\S+)$")
+
+
+def wake_host(text):
+    """The host of bench/host.sp with a 0 V source between each input buffer and its pin (VI_<pin>, current into
+    the macro), so that the bench reads every input pin's current, and with the static low TRIM lines' source
+    (VTRIM0) left to wake_sources. Fails unless every input pin has exactly one buffer."""
+    found = {}
+
+    def tap(match):
+        pin = match[3]
+        if pin not in INPUT_PINS:
+            return match[0]
+        found[pin] = found.get(pin, 0) + 1
+        return f"{match[1]} {match[2]} 0 0 HVDD HVDD P_{pin} {match[4]}\nVI_{pin} P_{pin} {pin} 0"
+
+    out = HOST_BUFFER.sub(tap, text)
+    if sorted(found) != sorted(INPUT_PINS) or any(n != 1 for n in found.values()):
+        raise CaseError(f"bench/host.sp: the input buffers drive {sorted(found)}, not each of {sorted(INPUT_PINS)} once")
+    static = re.findall(r"(?m)^VTRIM0 H_T0 0 0$", out)
+    if len(static) != 1:
+        raise CaseError("bench/host.sp: no static source VTRIM0 of the low TRIM lines")
+    return out.replace(static[0], "* VTRIM0: the wake stimulus drives H_T0")
+
+
+def leak_measures(plan):
+    """Means over the leakage window: both supplies' currents, every input pin's current and VDDP."""
+    window = f"from={plan['leak_from']:.4g} to={plan['leak_to']:.4g}"
+    lines = [f".meas tran i_vdda avg i(VSUP) {window}", f".meas tran i_vper avg i(VPER) {window}",
+             f".meas tran v_vddp avg v(xj.VDDP) {window}"]
+    lines += [f".meas tran i_pin_{pin} avg i(VI_{pin}) {window}" for pin in plan["pins"]]
+    return lines
+
+
+def measured_saves(measures):
+    """.save lines for every vector that the measures read: a deck whose .control saves a short list otherwise
+    logs each such measure as failed before it reads it."""
+    vectors = list(dict.fromkeys(re.findall(r"\b[vi]\([^)]+\)", "\n".join(measures))))
+    return [".save " + " ".join(vectors[i:i + 8]) for i in range(0, len(vectors), 8)]
 
 
 def _pwl(name, node, levels, vdd="vdd"):
@@ -232,7 +282,7 @@ def sources(plan):
     held = dict.fromkeys(names, 0)
     levels = {name: [] for name in names}
     last = int(plan["end_edge"])
-    for k in range(plan.get("clock_from", 0), last + 1):
+    for k in range(0, last + 1):
         request = plan["cycles"].get(str(k), {})
         held["WE"], held["SEARCH"] = request.get("WE", 0), request.get("SEARCH", 0)
         if "ADDR" in request:
@@ -246,38 +296,22 @@ def sources(plan):
         for name in names:
             levels[name].append((edge(k - 1) + SKEW, held[name]))
     lines = [_pwl(name, f"H_{name}", [(0.0, 0)] + levels[name]) for name in names]
-    if "t0" in plan:  # the wake bench: reset at the start, powered down with CLK stopped until t0
-        lines.append(_pwl("RST_N", "H_RST_N", [(0.0, 0), (0.3e-9, 1)]))
-        lines.append(_pwl("PD", "H_PD", [(0.0, 1), (plan["t0"], 0)]))
-    else:  # the macro bench starts awake: reset released and PD low throughout
-        lines += ["VRST_N H_RST_N 0 {vdd}", "VPD H_PD 0 0"]
-    lines.append(clock_source(plan.get("clock_from", 0), last))
+    lines += ["VRST_N H_RST_N 0 {vdd}", "VPD H_PD 0 0"]   # awake from the start: reset released, PD low
+    lines.append(clock_source(0, last))
     return lines
 
 
-def clock_source(first, last):
-    """The host clock's PWL source: high from each edge first..last for half a period, 80 ps edges."""
+def clock_source(first, last, skip=()):
+    """The host clock's PWL source: high from each edge first..last (but those in skip) for half a period, 80 ps
+    edges."""
     points = ["0 0"]
     for k in range(first, last + 1):
+        if k in skip:
+            continue
         t = edge(k)
         points += [f"{t - EDGE / 2:.6g} 0", f"{t + EDGE / 2:.6g} {{vdd}}",
                    f"{t + PERIOD / 2 - EDGE / 2:.6g} {{vdd}}", f"{t + PERIOD / 2 + EDGE / 2:.6g} 0"]
     return f"VCLK H_CLK 0 pwl({' '.join(points)})"
-
-
-def initial_conditions(plan, instance="xj"):
-    """.ic of the storage nodes: ic words hold their pattern; written words start from its complement."""
-    values = []
-    for group, invert in (("ic", False), ("written", True)):
-        for w, pattern in plan[group].items():
-            for i in range(BITS):
-                x, y = cell_state(pattern[BITS - 1 - i])
-                if invert:
-                    x, y = 1 - x, 1 - y
-                cell = f"{instance}.xw{w}.xb{i}"
-                values += [f"v({cell}.x)={{{x}*vdd}}", f"v({cell}.xb)={{{1 - x}*vdd}}",
-                           f"v({cell}.y)={{{y}*vdd}}", f"v({cell}.yb)={{{1 - y}*vdd}}"]
-    return [".ic " + " ".join(values[i:i + 8]) for i in range(0, len(values), 8)]
 
 
 # The sequencer's flip-flops in the awake, idle state (READY high, both header sections on, nothing in flight),
@@ -310,16 +344,6 @@ def start_pulses(start, instance="xj"):
     return lines
 
 
-def static_sources():
-    """The host inputs of a power-down with CLK stopped: reset released, PD high, everything else low."""
-    names = ["CLK", "WE", "SEARCH"] + [f"ADDR{i}" for i in range(4)] + [f"DIN{i}" for i in range(BITS)] \
-        + [f"MASK{i}" for i in range(BITS)] + [f"KEY{i}" for i in range(BITS)]
-    lines = [f"V{name} H_{name} 0 0" for name in names]
-    lines.append(_pwl("RST_N", "H_RST_N", [(0.0, 0), (0.3e-9, 1)]))
-    lines.append("VPD H_PD 0 {vdd}")
-    return lines
-
-
 def stored_measures(plan, instance="xj", at=None):
     """One measure a storage node at the end of the run: the X and Y cells of every word."""
     end = at if at is not None else edge(int(plan["end_edge"])) - 0.1e-9
@@ -342,21 +366,23 @@ def energy_measures(plan):
 
 
 def main(argv):
-    if len(argv) not in (4, 5) or len(argv) == 5 and argv[4] not in ("macro", "wake", "leak"):
-        raise SystemExit("usage: stimulus.py CASE OUT.sp OUT.json [macro|wake|leak]")
+    if len(argv) not in (4, 5) or len(argv) == 5 and argv[4] not in ("macro", "wake"):
+        raise SystemExit("usage: stimulus.py CASE OUT.sp OUT.json [macro|wake]")
     mode = argv[4] if len(argv) == 5 else "macro"
-    plan = {"macro": schedule, "wake": wake_schedule, "leak": leak_schedule}[mode](argv[1])
-    if mode == "leak":
-        text = [f"* Generated by bench/stimulus.py from {argv[1]}: static host inputs, initial conditions, measures.",
-                *static_sources(), *initial_conditions(plan), *stored_measures(plan, at=LEAK_STOP - 1e-9)]
-        open(argv[2], "w").write("\n".join(text) + "\n")
-        json.dump(plan, open(argv[3], "w"), indent=1)
-        return
+    plan = {"macro": schedule, "wake": wake_schedule}[mode](argv[1])
     stop = edge(int(plan["end_edge"]))
-    if "t0" in plan:
-        text = [f"* Generated by bench/stimulus.py from {argv[1]}: host sources, initial conditions, measures.",
-                f".param tstop={stop:.4g}", *sources(plan), *initial_conditions(plan), *stored_measures(plan),
-                f".param t0={plan['t0']:.4g}"]
+    if mode == "wake":
+        host = os.path.join(os.path.dirname(os.path.abspath(__file__)), "host.sp")
+        try:
+            host_text = open(host).read()
+        except OSError as error:
+            raise CaseError(f"cannot read {host}: {error}") from None
+        measures = [*stored_measures(plan), *leak_measures(plan)]
+        text = [f"* Generated by bench/stimulus.py from {argv[1]} and bench/host.sp: the host with a 0 V source on",
+                "* every input pin, its sources, the starting states' current pulses, measures.",
+                f".param tstop={stop:.4g}",
+                wake_host(host_text).rstrip("\n"), *wake_sources(plan), *start_pulses(plan["start"]),
+                *measured_saves(measures), *measures]
     else:
         text = [f"* Generated by bench/stimulus.py from {argv[1]}: host sources, the starting states' current pulses,",
                 "* measures.", f".param tstop={stop:.4g}", *sources(plan), *start_pulses(plan["start"]),
