@@ -125,3 +125,146 @@ def test_garbled_case_fails(tmp_path, text):
 def test_missing_case_fails(tmp_path):
     with pytest.raises(stimulus.CaseError):
         stimulus.schedule(str(tmp_path / "absent.txt"))
+
+
+# --- the wake bench's schedule (bench/stimulus.py: wake_schedule, wake_sources, wake_host)
+
+WAKE_CASE = os.path.join(CASES, "wake_case.txt")
+HOST = os.path.join(os.path.dirname(__file__), "..", "bench", "host.sp")
+
+
+def pwl_value(line, t, vdd=1.8):
+    """The value at time t of a PWL source line whose levels are numbers, {vdd} or {k*vdd} (or 20u)."""
+    points = re.search(r"pwl\(([^)]*)\)", line)[1].split()
+    level = lambda text: (float(text.strip("{}").split("*")[0]) * vdd if "vdd" in text and "*" in text
+                          else vdd if text == "{vdd}" else float(text.replace("u", "e-6")))
+    pairs = [(float(points[i]), level(points[i + 1])) for i in range(0, len(points), 2)]
+    if t <= pairs[0][0]:
+        return pairs[0][1]
+    for (t1, v1), (t2, v2) in zip(pairs, pairs[1:]):
+        if t1 <= t <= t2:
+            return v1 + (v2 - v1) * (t - t1) / (t2 - t1) if t2 > t1 else v2
+    return pairs[-1][1]
+
+
+def wake_lines():
+    plan = stimulus.wake_schedule(WAKE_CASE)
+    return plan, stimulus.wake_sources(plan)
+
+
+def source(lines, name):
+    return next(line for line in lines if line.split()[0] == name)
+
+
+def samples(start, stop, n=200):
+    return [start + (stop - start) * i / n for i in range(n + 1)]
+
+
+def test_wake_clock_stops_right_after_the_accepting_edge():
+    plan, lines = wake_lines()
+    clock, pd = source(lines, "VCLK"), source(lines, "VPD")
+    k, k0, e = plan["pd_edge"], plan["clock_from"], stimulus.edge
+    rises = [n for n in range(int(plan["end_edge"]) + 1)
+             if pwl_value(clock, e(n) - 0.1e-9) < 0.1 and pwl_value(clock, e(n) + 0.1e-9) > 1.7]
+    assert rises == list(range(0, k + 1)) + list(range(k0, int(plan["end_edge"]) + 1))
+    # PD is low at the edge before and high at the accepting edge, and stays high until t0
+    assert pwl_value(pd, e(k - 1)) == 0 and pwl_value(pd, e(k)) == pytest.approx(1.8)
+    assert all(pwl_value(pd, t) == pytest.approx(1.8) for t in samples(e(k), plan["t0"]))
+    assert pwl_value(pd, e(k0)) == 0
+    # CLK falls at the end of the accepting edge's high phase and stays low until t0's half period has passed
+    low_from = e(k) + stimulus.PERIOD / 2 + stimulus.EDGE / 2
+    assert pwl_value(clock, low_from - 0.2e-9) == pytest.approx(1.8)
+    assert all(abs(pwl_value(clock, t)) < 1e-6 for t in samples(low_from + 1e-12, e(k0) - stimulus.EDGE / 2))
+    # no request at the accepting edge: WE and SEARCH low there
+    assert pwl_value(source(lines, "VWE"), e(k)) == 0 and pwl_value(source(lines, "VSEARCH"), e(k)) == 0
+
+
+def test_wake_inputs_held_at_1_in_power_down():
+    plan, lines = wake_lines()
+    hold, t0 = plan["hold_from"], plan["t0"]
+    assert hold == pytest.approx(stimulus.edge(plan["pd_edge"]) + stimulus.SKEW)
+    held = [f"V{pin}" for pin in stimulus.REQUEST_PINS] + ["VTRIM0"]
+    for name in held:
+        line = source(lines, name)
+        assert all(pwl_value(line, t) == pytest.approx(1.8) for t in samples(hold + stimulus.EDGE, t0)), name
+        assert pwl_value(line, hold - 0.1e-9) == 0 and pwl_value(line, t0 + stimulus.EDGE) == 0, name
+    assert "VRST_N H_RST_N 0 {vdd}" in lines
+    # the host's other TRIM line is static at 1; the TRIM0 source drives the three low lines' buffers
+    host = stimulus.wake_host(open(HOST).read())
+    assert re.search(r"(?m)^VTRIM1 H_T1 0 \{vdd\}$", host)
+    assert len(re.findall(r"(?m)^XBT[012] H_T0 ", host)) == 3 and not re.search(r"(?m)^VTRIM0 ", host)
+    # every host input is held at 1 but CLK (low) and IREF (off)
+    assert set(stimulus.INPUT_PINS) - {"CLK"} == set(stimulus.REQUEST_PINS) | {"RST_N", "PD"} | {f"TRIM{i}" for i in range(4)}
+
+
+def test_wake_iref_is_off_in_power_down():
+    plan, lines = wake_lines()
+    iref = source(lines, "IHOST_IREF")
+    assert pwl_value(iref, plan["hold_from"] - 0.1e-9) == pytest.approx(20e-6)
+    assert all(pwl_value(iref, t) == 0 for t in samples(plan["hold_from"] + stimulus.EDGE, plan["t0"]))
+    assert pwl_value(iref, plan["t0"] + stimulus.EDGE) == pytest.approx(20e-6)
+    assert "VI_IREF HIREF IREF 0" in lines and "RIREF HIREF 0 1meg" in lines and "CIREF HIREF 0 1p" in lines
+
+
+def test_wake_leak_window_and_requests():
+    plan = stimulus.wake_schedule(WAKE_CASE)
+    e = stimulus.edge
+    # the window lies in the power-down, at least 10 ns after the accepting edge, and ends before t0
+    assert e(plan["pd_edge"]) + 10e-9 <= plan["leak_from"] < plan["leak_to"] < plan["t0"]
+    assert plan["leak_to"] - plan["leak_from"] == pytest.approx(5e-9)
+    edges = [s["edge"] for s in plan["searches"]]
+    assert edges[0] > plan["clock_from"] and all(b - a == 2 for a, b in zip(edges, edges[1:]))
+    assert plan["ready_edge"] == plan["clock_from"] + stimulus.WAKE_CYCLES + 1 and plan["ready_edge"] in edges
+    after = [s for s in plan["searches"] if s["edge"] >= plan["ready_edge"]]
+    assert [s["key"] for s in after] == ["1010011001010001", "1010011001011001", "0010011001011001"]
+    assert after[0]["expected"] == [int(w == 3) for w in range(16)]
+    assert e(plan["end_edge"]) <= 65e-9                      # the plan's 65 ns
+    assert plan["pins"] == stimulus.INPUT_PINS + ["IREF"] and len(plan["pins"]) == 62
+
+
+def test_wake_host_taps_every_input_pin():
+    host = stimulus.wake_host(open(HOST).read())
+    for pin in stimulus.INPUT_PINS:
+        assert len(re.findall(rf"(?m)^X\S+ H_\S+ 0 0 HVDD HVDD P_{pin} sky130_fd_sc_hd__\S+$", host)) == 1, pin
+        assert re.search(rf"(?m)^VI_{pin} P_{pin} {pin} 0$", host), pin
+    assert re.search(r"(?m)^XL_MATCH0 MATCH0 ", host)      # output loads untouched
+
+
+def test_wake_host_without_a_pin_buffer_fails():
+    text = open(HOST).read()
+    with pytest.raises(stimulus.CaseError):
+        stimulus.wake_host(re.sub(r"(?m)^XB_KEY7 .*\n", "", text))
+    with pytest.raises(stimulus.CaseError):
+        stimulus.wake_host(text.replace("VTRIM0 H_T0 0 0", "VTRIM0 H_T0 0 {vdd}"))
+
+
+def test_wake_stimulus_file(tmp_path):
+    out, plan = tmp_path / "wake_stim.sp", tmp_path / "wake_plan.json"
+    stimulus.main(["stimulus.py", WAKE_CASE, str(out), str(plan), "wake"])
+    text = out.read_text()
+    assert not re.search(r"(?im)^\.ic", text)
+    saved = set(" ".join(re.findall(r"(?m)^\.save (.*)$", text)).split())
+    measured = set(re.findall(r"(?m)^\.meas tran \w+ \w+ ([vi]\([^)]+\))", text))
+    assert len(measured) == 512 + 3 + 62 and measured <= saved
+    assert len(re.findall(r"(?m)^IST", text)) == 13 * 4 + 52 + 16 * 16 * 4        # the macro bench's pulses
+
+
+@pytest.mark.parametrize("text", ["search 1010011001011001\nwrite 0 1010011001011001\n",
+                                  "search 1010011001011001\nsearch 1010011001011001\n", "",
+                                  "search 1010011001011001\nrefuse 2 1010011001011001\n",
+                                  "search 10100110010110\n", "search 101001100101100x\n"])
+def test_garbled_wake_case_fails(tmp_path, text):
+    path = tmp_path / "case.txt"
+    body = "".join(f"hold {w} 1010011001011001\n" for w in range(16))
+    path.write_text(body + "search 1010011001011001\n" * 2 + text)
+    with pytest.raises(stimulus.CaseError):
+        stimulus.wake_schedule(str(path))
+
+
+def test_wake_case_missing_a_word_fails(tmp_path):
+    path = tmp_path / "case.txt"
+    path.write_text("".join(f"hold {w} 1010011001011001\n" for w in range(15)) + "search 1010011001011001\n" * 3)
+    with pytest.raises(stimulus.CaseError):
+        stimulus.wake_schedule(str(path))
+    with pytest.raises(stimulus.CaseError):
+        stimulus.wake_schedule(str(tmp_path / "absent.txt"))
