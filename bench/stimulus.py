@@ -145,16 +145,17 @@ def schedule(path):
             "start": {str(w): start[w] for w in range(WORDS)}, "stored": {str(w): stored[w] for w in range(WORDS)}}
 
 
-# The wake bench. The macro starts awake (as the macro bench does); edge WAKE_PD_EDGE accepts PD; CLK stops low
-# after that edge's high phase, IREF goes off and every other host input goes to 1, 200 ps after the edge, as a
-# synchronous host's inputs change; the periphery powers down with no further edge. The supply and input-pin
-# currents are averaged over LEAK_WINDOW ending LEAK_GAP before t0. At t0 (half a period before edge
-# WAKE_T0_EDGE) the host restores CLK and IREF and lowers PD; it requests a search every two cycles, in the phase
-# that puts a request on the first edge at which READY is high (WAKE_CYCLES + 1 edges after the first edge that
-# sees PD low), and keeps requesting, WAKE_AFTER searches from that edge on; the requests before it are refused.
-WAKE_PD_EDGE = 1       # edge 0 idles while the pulses' states settle, as in the macro bench
-WAKE_T0_EDGE = 10      # t0 = 20 ns: VDDP has discharged, the leakage window lies before it
-WAKE_AFTER = 3         # searches from the first edge with READY high: the case's keys, in order
+# The wake bench. The macro starts awake (as the macro bench does) with PD already high, so the first edge
+# (edge WAKE_PD_EDGE) accepts it; CLK stops low after that edge's high phase; IREF goes off and every other host
+# input goes to 1, 200 ps after the edge, as a synchronous host's inputs change; the periphery powers down with no
+# further edge. The supply and input-pin currents are averaged over LEAK_WINDOW ending LEAK_GAP before t0. At t0
+# (half a period before edge WAKE_T0_EDGE) the host restores CLK and IREF and lowers PD; it requests a search every
+# two cycles, in the phase that puts a request on the first edge at which READY is high (WAKE_CYCLES + 1 edges
+# after the first edge that sees PD low), and makes WAKE_AFTER requests from that edge on; the requests before it
+# are refused.
+WAKE_PD_EDGE = 0       # PD high from the start: the first edge accepts it
+WAKE_T0_EDGE = 9       # t0 = 18 ns: VDDP has discharged, the leakage window (12.5 to 17.5 ns) lies before it
+WAKE_AFTER = 2         # searches from the first edge with READY high: the case's keys, in order
 LEAK_WINDOW = 5e-9
 LEAK_GAP = 0.5e-9
 IREF_ON = "20u"        # the host's reference current while the macro is awake
@@ -191,10 +192,11 @@ def wake_schedule(path):
 
 def wake_sources(plan):
     """Sources of every host input of the wake bench. Awake and idle (every request input at 0, RST_N high) up
-    to the power-down; PD high from 200 ps after the edge before its accepting edge; from 200 ps after the
-    accepting edge every request input at 1, and the TRIM lines that the host holds low (H_T0) at 1 too, and IREF
-    off, until t0; CLK low from the accepting edge's falling edge to t0. From t0 the requests of the plan, each
-    applied from 200 ps after the edge before its own, as in the macro bench."""
+    to the power-down; PD high from 200 ps after the edge before its accepting edge (from the start when that is
+    the first edge); from 200 ps after the accepting edge every request input at 1, and the TRIM lines that the
+    host holds low (H_T0) at 1 too, and IREF off, until t0; CLK low from the accepting edge's falling edge to t0.
+    From t0 the requests of the plan, each applied from 200 ps after the edge before its own, as in the macro
+    bench."""
     hold, t0, k0 = plan["hold_from"], plan["t0"], plan["clock_from"]
     if not edge(plan["pd_edge"]) < hold < t0 < edge(k0):
         raise CaseError("the wake plan's power-down, t0 and restart are out of order")
@@ -210,7 +212,8 @@ def wake_sources(plan):
             levels[name].append((edge(k - 1) + SKEW, held[name]))
     lines = [_pwl(name, f"H_{name}", levels[name]) for name in REQUEST_PINS]
     lines.append("VRST_N H_RST_N 0 {vdd}")
-    lines.append(_pwl("PD", "H_PD", [(0.0, 0), (edge(plan["pd_edge"] - 1) + SKEW, 1), (t0, 0)]))
+    requested = edge(plan["pd_edge"] - 1) + SKEW         # PD is applied 200 ps after the edge before its own
+    lines.append(_pwl("PD", "H_PD", ([(0.0, 1)] if requested <= 0 else [(0.0, 0), (requested, 1)]) + [(t0, 0)]))
     lines.append(_pwl("TRIM0", "H_T0", [(0.0, 0), (hold, 1), (t0, 0)]))
     lines.append(clock_source(0, int(plan["end_edge"]), skip=range(plan["pd_edge"] + 1, k0)))
     # IREF: the host sinks 20 uA from the pin, through its 1 Mohm and 1 pF, off from the power-down to t0

@@ -167,8 +167,8 @@ def test_wake_clock_stops_right_after_the_accepting_edge():
     rises = [n for n in range(int(plan["end_edge"]) + 1)
              if pwl_value(clock, e(n) - 0.1e-9) < 0.1 and pwl_value(clock, e(n) + 0.1e-9) > 1.7]
     assert rises == list(range(0, k + 1)) + list(range(k0, int(plan["end_edge"]) + 1))
-    # PD is low at the edge before and high at the accepting edge, and stays high until t0
-    assert pwl_value(pd, e(k - 1)) == 0 and pwl_value(pd, e(k)) == pytest.approx(1.8)
+    # PD is high at the accepting edge (the first edge, so from the start) and stays high until t0
+    assert k == 0 and pwl_value(pd, 0.0) == pytest.approx(1.8) and pwl_value(pd, e(k)) == pytest.approx(1.8)
     assert all(pwl_value(pd, t) == pytest.approx(1.8) for t in samples(e(k), plan["t0"]))
     assert pwl_value(pd, e(k0)) == 0
     # CLK falls at the end of the accepting edge's high phase and stays low until t0's half period has passed
@@ -201,7 +201,7 @@ def test_wake_iref_is_off_in_power_down():
     plan, lines = wake_lines()
     iref = source(lines, "IHOST_IREF")
     assert pwl_value(iref, plan["hold_from"] - 0.1e-9) == pytest.approx(20e-6)
-    assert all(pwl_value(iref, t) == 0 for t in samples(plan["hold_from"] + stimulus.EDGE, plan["t0"]))
+    assert all(abs(pwl_value(iref, t)) < 1e-12 for t in samples(plan["hold_from"] + stimulus.EDGE, plan["t0"]))
     assert pwl_value(iref, plan["t0"] + stimulus.EDGE) == pytest.approx(20e-6)
     assert "VI_IREF HIREF IREF 0" in lines and "RIREF HIREF 0 1meg" in lines and "CIREF HIREF 0 1p" in lines
 
@@ -209,16 +209,16 @@ def test_wake_iref_is_off_in_power_down():
 def test_wake_leak_window_and_requests():
     plan = stimulus.wake_schedule(WAKE_CASE)
     e = stimulus.edge
-    # the window lies in the power-down, at least 10 ns after the accepting edge, and ends before t0
-    assert e(plan["pd_edge"]) + 10e-9 <= plan["leak_from"] < plan["leak_to"] < plan["t0"]
+    # the window lies in the power-down, at least 11 ns after the accepting edge, and ends before t0
+    assert e(plan["pd_edge"]) + 11e-9 <= plan["leak_from"] < plan["leak_to"] < plan["t0"]
     assert plan["leak_to"] - plan["leak_from"] == pytest.approx(5e-9)
     edges = [s["edge"] for s in plan["searches"]]
     assert edges[0] > plan["clock_from"] and all(b - a == 2 for a, b in zip(edges, edges[1:]))
     assert plan["ready_edge"] == plan["clock_from"] + stimulus.WAKE_CYCLES + 1 and plan["ready_edge"] in edges
     after = [s for s in plan["searches"] if s["edge"] >= plan["ready_edge"]]
-    assert [s["key"] for s in after] == ["1010011001010001", "1010011001011001", "0010011001011001"]
-    assert after[0]["expected"] == [int(w == 3) for w in range(16)]
-    assert e(plan["end_edge"]) <= 65e-9                      # the plan's 65 ns
+    assert [s["key"] for s in after] == ["1010011001010001", "1010011001011001"]
+    assert after[0]["expected"] == [int(w == 3) for w in range(16)] and after[1]["expected"] == [1] * 16
+    assert edges[-1] + 2 == plan["end_edge"] and e(plan["end_edge"]) < 57.01e-9     # within the plan's 65 ns
     assert plan["pins"] == stimulus.INPUT_PINS + ["IREF"] and len(plan["pins"]) == 62
 
 
@@ -256,14 +256,14 @@ def test_wake_stimulus_file(tmp_path):
 def test_garbled_wake_case_fails(tmp_path, text):
     path = tmp_path / "case.txt"
     body = "".join(f"hold {w} 1010011001011001\n" for w in range(16))
-    path.write_text(body + "search 1010011001011001\n" * 2 + text)
+    path.write_text(body + "search 1010011001011001\n" + text)
     with pytest.raises(stimulus.CaseError):
         stimulus.wake_schedule(str(path))
 
 
 def test_wake_case_missing_a_word_fails(tmp_path):
     path = tmp_path / "case.txt"
-    path.write_text("".join(f"hold {w} 1010011001011001\n" for w in range(15)) + "search 1010011001011001\n" * 3)
+    path.write_text("".join(f"hold {w} 1010011001011001\n" for w in range(15)) + "search 1010011001011001\n" * 2)
     with pytest.raises(stimulus.CaseError):
         stimulus.wake_schedule(str(path))
     with pytest.raises(stimulus.CaseError):
