@@ -154,7 +154,8 @@ def schedule(path):
 # after the first edge that sees PD low), and makes WAKE_AFTER requests from that edge on; the requests before it
 # are refused.
 WAKE_PD_EDGE = 0       # PD high from the start: the first edge accepts it
-WAKE_T0_EDGE = 9       # t0 = 18 ns: VDDP has discharged, the leakage window (12.5 to 17.5 ns) lies before it
+WAKE_T0_EDGE = 13      # t0 = 26 ns: the leakage window (20.5 to 25.5 ns) starts once VDDP has discharged (about
+                       # 19 ns at tt: the main header's gate rises in about 12 ns, and the clamp follows it)
 WAKE_AFTER = 2         # searches from the first edge with READY high: the case's keys, in order
 LEAK_WINDOW = 5e-9
 LEAK_GAP = 0.5e-9

@@ -3,11 +3,11 @@
 * 200 ps) and PD already high, and powers down through its sequencer: the first CLK edge (1 ns) accepts PD; CLK
 * stops low after that edge's high phase; IREF goes off and every other host input goes to 1 (RST_N, PD, the
 * request inputs and all four TRIM lines), so no further edge opens the header or raises the clamp.
-* The leakage window (12.5 to 17.5 ns, ending 0.5 ns before t0) averages both supply currents and the current
+* The leakage window (20.5 to 25.5 ns, ending 0.5 ns before t0) averages both supply currents and the current
 * into every input pin (a 0 V source between each host buffer and its pin, and on IREF), with VDDP.
-* At t0 = 18 ns the host restores CLK, IREF (20 uA, 1 Mohm and 1 pF) and TRIM code 8, lowers PD, and requests a
+* At t0 = 26 ns the host restores CLK, IREF (20 uA, 1 Mohm and 1 pF) and TRIM code 8, lowers PD, and requests a
 * search every two cycles, one on the first edge with READY high (the sequencer's fixed wake count) and one more;
-* the requests before READY are refused. Every stored bit is read at the end (56.9 ns).
+* the requests before READY are refused. Every stored bit is read at the end (64.9 ns).
 * Host (generated into build/bench/wake_stim.sp from bench/host.sp by bench/stimulus.py): kit buffers driven by
 * PWL sources with 80 ps edges that change 200 ps after each sampling edge; the clock through a kit clock buffer;
 * each output loads a kit buffer input; supply pins through 1 ohm and 0.5 nH with 100 pF at the pin.

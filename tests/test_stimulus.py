@@ -218,7 +218,7 @@ def test_wake_leak_window_and_requests():
     after = [s for s in plan["searches"] if s["edge"] >= plan["ready_edge"]]
     assert [s["key"] for s in after] == ["1010011001010001", "1010011001011001"]
     assert after[0]["expected"] == [int(w == 3) for w in range(16)] and after[1]["expected"] == [1] * 16
-    assert edges[-1] + 2 == plan["end_edge"] and e(plan["end_edge"]) < 57.01e-9     # within the plan's 65 ns
+    assert edges[-1] + 2 == plan["end_edge"] and e(plan["end_edge"]) < 65.01e-9     # the plan's 65 ns
     assert plan["pins"] == stimulus.INPUT_PINS + ["IREF"] and len(plan["pins"]) == 62
 
 
