@@ -26,5 +26,7 @@ run
 set wr_singlescale
 set wr_vecnames
 wrdata wake.dat v(CLK) v(VALID) v(READY) v(ERR) v(MATCH0) v(MATCH1) v(MATCH2) v(MATCH3) v(MATCH4) v(MATCH5) v(MATCH6) v(MATCH7) v(MATCH8) v(MATCH9) v(MATCH10) v(MATCH11) v(MATCH12) v(MATCH13) v(MATCH14) v(MATCH15) v(xj.VDDP) v(xj.VREF) v(xj.VBP) v(xj.DIS) i(VSUP) i(VPER)
+* quit: in batch mode ngspice would otherwise run the .tran card a second time after this block
+quit
 .endc
 .end
