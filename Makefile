@@ -17,7 +17,7 @@ seq:
 build/seq/seq.sp: $(wildcard rtl/*.sv) synth/seq.ys tools/yosys2spice.py
 	$(MAKE) -f synth/Makefile PYTHON=$(PYTHON) all
 
-stim: $(BENCH)/macro_stim.sp $(BENCH)/wake_stim.sp $(BENCH)/leak_stim.sp
+stim: $(BENCH)/macro_stim.sp $(BENCH)/wake_stim.sp
 
 # the starting states' pulses name nodes inside the netlists, so the stimulus follows them
 NETLISTS := $(wildcard netlist/*.sp) build/seq/seq.sp bench/states.py
@@ -26,13 +26,9 @@ $(BENCH)/macro_stim.sp: tests/cases/macro_case.txt bench/stimulus.py $(NETLISTS)
 	mkdir -p $(BENCH)
 	$(PYTHON) bench/stimulus.py $< $@ $(BENCH)/macro_plan.json macro
 
-$(BENCH)/wake_stim.sp: tests/cases/wake_case.txt bench/stimulus.py
+$(BENCH)/wake_stim.sp: tests/cases/wake_case.txt bench/stimulus.py bench/host.sp $(NETLISTS)
 	mkdir -p $(BENCH)
 	$(PYTHON) bench/stimulus.py $< $@ $(BENCH)/wake_plan.json wake
-
-$(BENCH)/leak_stim.sp: tests/cases/wake_case.txt bench/stimulus.py
-	mkdir -p $(BENCH)
-	$(PYTHON) bench/stimulus.py $< $@ $(BENCH)/leak_plan.json leak
 
 test: all
 	$(PYTHON) -m pytest -q tests
@@ -46,7 +42,7 @@ check: test
 	echo "--- signoff/pending (unmet rows and parts not yet built)"; cat signoff/pending; exit $$status
 
 demo: all
-	signoff sim signoff/jerit.toml macro --corner tt
+	signoff sim signoff/jerit.toml macro --corner tt -j 1
 
 sizing:
 	$(PYTHON) -m sizing.fit --out build/sizing --tables sizing/tables
