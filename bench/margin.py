@@ -1,223 +1,702 @@
-"""Margin bench: the production trim and the current-race margins of one mismatch sample, in one ngspice session.
+"""Margin bench: the production trim and the current-race margins of one mismatch sample, in one ngspice session
+with one netlist expansion.
 
-1. At the tester's condition (1.8 V, 27 C, this sample's process and mismatch) the fixture wakes, then TRIM
-   steps from 0 to 15, one search a code, and REP_MATCH is read with VALID (at the end of its window);
-   trim/trim.py picks the code.
-2. At the corner's supply and temperature (the same session and draw), with the frozen code: one search (slot
-   0); with the untrimmed mid-scale code 8: one search (slot 1); then six searches (slots 2-7) in which probes
-   (ideal switches and a source that follows VREF: instruments, open during the race) force word A's and word
-   B's match lines to VREF plus a staircase of offsets, which finds each latch's threshold V_SENSE (the level
-   at which its decision turns) within one 24 mV step.
-Figures (each printed once): match_setup_ps = t(SAE) - t(ML_A crosses V_SENSE_A), for the matched line;
-miss_hold_ps = t(ML_B first above V_SENSE_B after SAE, or MLPRE rising if it never is) - t(SAE), for the
-one-bit-miss line (negative where ML_B is above V_SENSE_B at SAE); their untrimmed twins at code 8; trim_code;
-trim_rejected; vsense_a_mv and vsense_b_mv. A rejected sample prints -1000 ps for both trimmed margins, so the
-rows pass only when every sample trims.
+Fixture (bench/margin_fixture.sp): the macro's search path around word 0, about 2,000 transistors: sequencer,
+control-line drivers, search-line drivers with the KEY register, bias, header, trim replica and one word; the 15
+other words' slices, latches and compare gates load the shared lines as one kit device a line and gate type. It
+cannot come near 1,000 transistors: the sequencer (728) and the search-line drivers (596) alone are 1,324. It
+starts awake from 20 uA current pulses that end at 200 ps (the sequencer's flip-flops idle and awake, the KEY
+register at 0, word 0 holding WORD), never from .ic and never through the 17-cycle wake; until the pulses end the
+host's inputs agree with that state. Host inputs come from PWL sources through kit buffers and change 200 ps after
+a rising edge; the clock comes through a kit clock buffer; each supply pin through 1 ohm and 0.5 nH with 100 pF.
+
+One session: `source` once (one expansion, one mismatch draw), then two transients of that same circuit.
+1. Trim scan at the tester's condition, 1.8 V and 27 C (`option temp=27`, the supply sources at 1.8 V). TRIM
+   steps up from code 0, one search a code. The code changes 200 ps after the reading edge of the previous code
+   (the edge after that search's second cycle, when its latch has decided), and the search starts at the next
+   edge, 1.8 ns later (SETTLE = 0 idle cycles more). bench/margin_settle.py, on one tt sample after the 7-to-8
+   step (every trim switch turns): VBP at that race's start within 0.1 mV of its settled value, and the replica's
+   level at SAE 1.7 mV (4 % of a code) from a search at the settled code that also follows an idle cycle; a
+   search that follows an idle cycle reads 10 mV (a quarter of a code) above one that follows a search, and every
+   scan search follows one idle cycle. REP_MATCH is read 50 ps
+   before the reading edge, and only if VALID rose after the search's accepting edge and is high then. The
+   transient pauses at each reading (`stop when time > t`, then `resume`), and the scan ends two codes after the
+   first match, at code 15, or at the first missing reading (trim.scan_done); trim/trim.py decides from it.
+2. At the corner's supply and temperature, the same draw: `alter` sets the supply and host supply sources,
+   `option temp` the temperature, `alter @V[pwl]` rewrites the host's PWL sources, and a new transient starts from
+   its own operating point. Searches, every two cycles: P (KEY_MATCH at code SLOW, its SAE edge SHIFT_MAX early: a
+   probe, see below; it also loads the KEY register), TRIM to the frozen code, S1 (KEY_MISS), S0 (KEY_MATCH), the
+   probes B (KEY_MATCH), TRIM to 8, U1 (KEY_MISS), U0 (KEY_MATCH). Each margin slot follows a search of the other
+   key, so bit 0's search lines switch in every one of them, and the trimmed and untrimmed slots use the same keys.
+   A die that the trim rejects runs these slots at code 8.
+ngspice prints "Doing analysis at TEMP = ..." at each transient and resume; the bench checks it against the
+phase's temperature, and the supply sources in the waveform against the phase's supply, and says so in its output
+("# phase ...") besides the session log's echo lines. The session log (session.log) gives each command's
+wall time.
+
+V_SENSE from word 0's own latch on its own match line (nothing but the circuit touches the line). A probe is S0
+again (the frozen code, KEY_MATCH, the same slope of the matched line) with the clock edge that launches SAE moved
+by a shift: the cycle from the probe's accepting edge is PERIOD - shift long, the next one PERIOD, so the latch
+has the same time from SAE to MLPRE's rise and to its reading as in S0. The line stands at another level when SAE
+reaches the latch, and the latch's nodes A and B at the reading edge say how it decided. While the transient
+pauses at each reading, the next probe's level is chosen: first VREF, then VREF -+ 32, 64, 128 mV while every
+probe decides the same way, then halving the bracket down to 4 mV; a target level becomes a shift through S0's own
+waveform, and the level recorded is the line's measured level at the probe's SAE. A probe's request is made a
+cycle before its level is known, so a probe with nothing left to narrow repeats S0; at most PROBES probes, the
+shift within +-SHIFT_MAX (a 1.2 ns cycle, above the sequencer's s1-to-SAE path). P adds the lowest level that a
+matched line reaches (the slowest code, SAE early).
+A line that rises more slowly is decided at a higher level (it gains less during the decision), and a flat one
+higher still. So each margin takes the bound that errs on its own unfavourable side: the match margins use hi,
+the lowest level read as a match on the frozen code's line or a slower one (an upper bound of the frozen code's
+threshold; U0 at code 8 rises faster still); the miss margins use lo, the highest level read as a miss on any
+probed line (a lower bound of a flat line's threshold). printed: vsense_hi_mv, vsense_lo_mv, and where the frozen
+code's line was read both ways, vsense_mv (the middle of that bracket), vsense_bracket_mv (its width) and
+match_setup_err_ps (the width over the line's slope where it crosses hi: how much shorter than the true one the
+match margin may be; never longer). Where every probed level read a match, the match margins are lower bounds,
+said so. No decided miss leaves the miss margins without a bound: they fail, with the reason. The kickback of the
+15 left-out latches on VREF is not in the fixture (the macro bench's vref_kick_mv measures it).
+
+Figures, each printed once a sample (`name = number`):
+- match_setup_ps: t(SAE) - t(the matched line crosses hi), S0; match_setup_untrimmed_ps: the same, U0.
+- miss_hold_ps: how long after SAE the one-bit-miss line stays below lo, S1, the window ending when MLPRE rises
+  (up to a period after the reading edge; the reading edge if it does not); negative if the line is above lo at
+  SAE (minus the time since it crossed). miss_hold_untrimmed_ps: the same, U1.
+- trim_code (-1 for a rejected die), trim_rejected, trim_flip (c_f, -1 if none), vref_mv (VREF at S0's SAE) and
+  the V_SENSE values above.
+A margin slot whose latch has not decided by its reading edge, or decided the wrong way, prints its measured
+figure if that already fails, else minus the time from SAE to the reading edge; a slot with no SAE prints minus a
+period; a reason line goes with each. A die that the trim rejects prints REJECTED_PS for both trimmed margins; a
+sample never drops out of the rows.
+
+Steps: 50 ps in both phases. Against 20 ps (scan) and 10 ps (phase 2) on one tt sample, the replica's levels at
+SAE moved by under 0.5 mV (one code is 40 to 80 mV) and the margins by under 5 ps; a 100 ps scan step moved the
+levels by up to 4.5 mV and was not taken.
+Cost (tt, one sample, this machine shared with other runs): load and expansion about 8 s, 1.9 GB; about 3 s of
+CPU a simulated ns; the scan is 6 ns a code (10 codes when the replica flips at code 7) and phase 2 about 38 ns.
 """
 
+import dataclasses
 import os
+import re
+import resource
 import sys
+import time
 
 HERE = os.path.dirname(os.path.abspath(__file__))
 sys.path.insert(0, HERE)
 sys.path.insert(0, os.path.join(HERE, "..", "trim"))
 import measure  # noqa: E402
 import ngsession  # noqa: E402
+import states  # noqa: E402
 import stimulus  # noqa: E402
 import trim  # noqa: E402
 
-PATTERN = "1010011001011001"            # bits 15..1 of both words and of every key (bit 0 below)
-FIRST = 1 + stimulus.WAKE_CYCLES + stimulus.WAIT_CYCLES
-SLOTS = 16
-MID = 8
-STAIR = [-0.06, -0.036, -0.012, 0.012, 0.036, 0.06]   # probe levels about VREF, slots 2-7
+FIXTURE = os.path.join(HERE, "margin_fixture.sp")
+WORD = "101001100101x100"          # word 0, bit 15 first: bit 0 a stored 0 (X=1, Y=0), bit 2 a don't care
+KEY_MATCH = "1010011001010100"
+KEY_MISS = "1010011001010101"      # bit 0 flipped: SL0 meets X0 = 1, a one-bit miss through one compare stack
+MID = 8                            # the untrimmed mid-scale code
+SLOW = 0                           # the lead-in probe's code: the slowest matched line
+PERIOD, SKEW, EDGE = stimulus.PERIOD, stimulus.SKEW, stimulus.EDGE
+START = states.PULSE_END           # the host presents the first edge's inputs once the starting pulses have ended
+FIRST_EDGE = 1.2e-9                # the first rising clock edge: 1 ns after START, time for the first request's setup
+SCAN_VDD, SCAN_TEMP = 1.8, 27.0
+SETTLE = 0                         # idle cycles after the one in which TRIM changes (see tests/test_margin.py)
+SCAN_STEP, MEASURE_STEP = 50e-12, 50e-12   # ngspice's maximum time step in the two phases (see the docstring)
+PROBES = 4                         # probe searches at the frozen code, at most
+FIRST_STEP = 0.032                 # V: the first step away from a known decision while no bracket exists
+RESOLUTION = 0.004                 # V: no more probes once the frozen-code bracket is this narrow
+SHIFT_MAX = 0.8e-9                 # s: the most by which a probe moves its SAE edge either way (a 1.2 ns cycle)
+READ_SETUP = 50e-12                # a flag is read this long before the host's sampling edge
 REJECTED_PS = -1000.0
-edge = stimulus.edge
+SAVED = ["v(clk)", "v(valid)", "v(rep_match)", "v(match)", "v(xf.sae)", "v(xf.mlpre)", "v(xf.ml)", "v(xf.mlr)",
+         "v(xf.vref)", "v(xf.vbp)", "v(xf.vbc)", "v(xf.xw.xsa.a)", "v(xf.xw.xsa.b)", "v(vdda_s)", "v(vddper_s)",
+         "v(hvdd)"]
+INPUTS = ["SEARCH"] + [f"KEY{i}" for i in range(16)] + [f"TRIM{b}" for b in range(4)]
+HOLD_UNTIL = 1e-6                  # s: every PWL source ends on a point this late (after any phase's end)
+ALTER_LIMIT = 3000                 # characters: ngspice drops the tail of a longer `alter` vector silently
 
 
-def slot_edge(s):
-    return FIRST + 2 * s
+# ---------------------------------------------------------------- the host's schedule
+
+@dataclasses.dataclass
+class Cycle:
+    """One clock cycle: its length and what the host presents for the edge that starts it."""
+    length: float
+    search: int
+    key: str
+    code: int
 
 
-def pwl(name, node, changes):
-    """changes: [(time, expression)] with the first at time 0."""
-    points = [f"0 {{{changes[0][1]}}}"]
-    for (t0, v0), (t1, v1) in zip(changes, changes[1:]):
-        points += [f"{t1:.5g} {{{v0}}}", f"{t1 + stimulus.EDGE:.5g} {{{v1}}}"]
-    return f"V{name} {node} 0 pwl({' '.join(points)})"
+@dataclasses.dataclass
+class Slot:
+    """One search: its accepting edge (index), key, code and what it is for."""
+    name: str
+    edge: int
+    key: str
+    code: int
 
 
-def deck(header, netlist, vdd):
-    r = range(16)
-    lines = [f"* margin bench session deck (written by bench/margin.py)", f'.include "{header}"', f'.include "{netlist}"',
-             f'.include "{os.path.join(HERE, "margin_fixture.sp")}"']
-    lines.append(".param " + " ".join(f"code{s}={MID}" for s in range(SLOTS)))
-    lines.append(".param " + " ".join(f"lev{s}=0" for s in range(SLOTS)) + " probe_on=0")
-    lines += ["VSUP VDDA_S 0 {vdd}", "RVDDA VDDA_S VDDA_A 1", "LVDDA VDDA_A VDDA_P 0.5n", "CPVDDA VDDA_P 0 100p",
-              "VSUPP VDDP_S 0 {vdd}", "RPER VDDP_S VDDP_A 1", "LPER VDDP_A VDDP_P 0.5n", "CPPER VDDP_P 0 100p",
-              "VHOST HVDD 0 {vdd}", "IREF IREF 0 20u", "RIREF IREF 0 1meg", "CIREF IREF 0 1p"]
-    last = slot_edge(SLOTS) + 1
-    lines.append(pwl("RST", "H_RST_N", [(0, "0"), (edge(0) + stimulus.SKEW, "vdd")]))
-    lines.append(pwl("PD", "H_PD", [(0, "vdd"), (edge(0) + stimulus.SKEW, "0")]))
-    search = [(0, "0")]
-    for s in range(SLOTS):
-        search += [(edge(slot_edge(s) - 1) + stimulus.SKEW, "vdd"), (edge(slot_edge(s)) + stimulus.SKEW, "0")]
-    lines.append(pwl("SEARCH", "H_SEARCH", search))
+class Plan:
+    """A phase's host schedule: cycles from the first rising edge at FIRST_EDGE, and the searches in them. Until
+    START the host's inputs agree with the starting state (no request, the KEY register's 0, the first cycle's
+    code), so that the operating point holds what the pulses store."""
+
+    def __init__(self, cycles, slots):
+        self.cycles, self.slots = cycles, slots
+        self.initial = Cycle(0.0, 0, "0" * 16, cycles[0].code)
+        self.edges = [FIRST_EDGE]
+        for cycle in cycles:
+            self.edges.append(self.edges[-1] + cycle.length)
+
+    def slot(self, name):
+        return next(slot for slot in self.slots if slot.name == name)
+
+    def read_time(self, slot):
+        """The host's sampling edge after the search's second cycle."""
+        return self.edges[slot.edge + 2]
+
+    def end(self):
+        return self.edges[-1]
+
+
+def _with_keys(cycles, initial="0" * 16):
+    """Each idle cycle holds the last search's key, as the macro bench's host does (KEY holds until the next
+    request sets it): the KEY register samples on the gated clock CKK, which reaches it after the host's 200 ps."""
+    held = initial
+    for cycle in cycles:
+        if cycle.search:
+            held = cycle.key
+        cycle.key = held
+    return cycles
+
+
+def scan_plan(settle=SETTLE, codes=trim.CODES):
+    """Phase 1: one search a code from 0 up; each code's block is its search, its second cycle, the reading edge's
+    cycle and `settle` idle cycles at the next code."""
+    cycles, slots = [], []
+    for code in range(codes):
+        nxt = min(code + 1, codes - 1)
+        slots.append(Slot(f"scan{code}", len(cycles), KEY_MATCH, code))
+        cycles += [Cycle(PERIOD, 1, KEY_MATCH, code), Cycle(PERIOD, 0, KEY_MATCH, code), Cycle(PERIOD, 0, KEY_MATCH, code)]
+        cycles += [Cycle(PERIOD, 0, KEY_MATCH, nxt) for _ in range(settle)]
+    return Plan(_with_keys(cycles), slots)
+
+
+def measure_plan(frozen, shifts, settle=SETTLE):
+    """Phase 2: P (KEY_MATCH at code SLOW with its SAE edge SHIFT_MAX early: the lowest level a matched line
+    reaches, a probe of the latch; it also loads the KEY register), TRIM to the frozen code, S1 (KEY_MISS), S0 (KEY_MATCH) and the probes B (KEY_MATCH) at the frozen
+    code, TRIM to MID, U1 (KEY_MISS) and U0 (KEY_MATCH). Each margin slot follows a search of the other key.
+    shifts[i] moves probe Bi's SAE edge earlier (positive) or later (negative)."""
+    cycles, slots = [], []
+
+    def search(name, key, code, length=PERIOD):
+        slots.append(Slot(name, len(cycles), key, code))
+        cycles.extend([Cycle(length, 1, key, code), Cycle(PERIOD, 0, key, code)])
+
+    def change(old, new):
+        """The reading edge's cycle at the old code, then `settle` idle cycles at the new one."""
+        cycles.append(Cycle(PERIOD, 0, KEY_MATCH, old))
+        cycles.extend(Cycle(PERIOD, 0, KEY_MATCH, new) for _ in range(settle))
+
+    search("P", KEY_MATCH, SLOW, PERIOD - SHIFT_MAX)
+    change(SLOW, frozen)
+    search("S1", KEY_MISS, frozen)
+    search("S0", KEY_MATCH, frozen)
+    for i, shift in enumerate(shifts):
+        search(f"B{i}", KEY_MATCH, frozen, PERIOD - shift)
+    change(frozen, MID)
+    search("U1", KEY_MISS, MID)
+    search("U0", KEY_MATCH, MID)
+    cycles.append(Cycle(PERIOD, 0, KEY_MATCH, MID))                          # U0's reading edge
+    return Plan(_with_keys(cycles), slots)
+
+
+def _bit(key, i):
+    return int(key[15 - i])
+
+
+def input_levels(plan):
+    """{input: [level (0 or 1) at t = 0, then for each edge]}, the levels that the host presents."""
+    cycles = [plan.initial] + plan.cycles
+    levels = {"SEARCH": [c.search for c in cycles]}
     for i in range(16):
-        if i == 0:
-            key0 = [(0, "0")] + [(edge(slot_edge(s) - 1) + stimulus.SKEW, f"{(s + 1) % 2}*vdd") for s in range(SLOTS)]
-            lines.append(pwl("KEY0", "H_KEY0", key0))
-        else:
-            lines.append(f"VKEY{i} H_KEY{i} 0 {{{PATTERN[15 - i]}*vdd}}")
+        levels[f"KEY{i}"] = [_bit(c.key, i) for c in cycles]
     for b in range(4):
-        changes = [(0, f"(floor(code0/{2 ** b})-2*floor(code0/{2 ** (b + 1)}))*vdd")]
-        for s in range(1, SLOTS):
-            changes.append((edge(slot_edge(s) - 1) + stimulus.SKEW, f"(floor(code{s}/{2 ** b})-2*floor(code{s}/{2 ** (b + 1)}))*vdd"))
-        lines.append(pwl(f"TRIM{b}", f"H_TRIM{b}", changes))
-    lines.append(stimulus.clock_source(0, last))
+        levels[f"TRIM{b}"] = [(c.code >> b) & 1 for c in cycles]
+    return levels
+
+
+def _ps(t):
+    return f"{t * 1e12:.1f}p"
+
+
+def pwl_points(plan, levels, vdd):
+    """A synchronous host's input from its levels (input_levels): the starting level, then the level for edge j
+    applied from 200 ps after edge j-1 (from START for the first edge), with 80 ps edges."""
+    points = [(0.0, levels[0])]
+    for j in range(1, len(levels)):
+        if levels[j] != levels[j - 1]:
+            t = START if j == 1 else plan.edges[j - 2] + SKEW
+            points += [(t, levels[j - 1]), (t + EDGE, levels[j])]
+    points.append((HOLD_UNTIL, levels[-1]))
+    return [(t, level * vdd) for t, level in points]
+
+
+def clock_points(plan, vdd):
+    """The host clock: rising at each edge, falling half-way through each cycle, 80 ps edges."""
+    points = [(0.0, 0.0)]
+    for t, cycle in zip(plan.edges, plan.cycles):
+        half = cycle.length / 2
+        points += [(t - EDGE / 2, 0.0), (t + EDGE / 2, vdd), (t + half - EDGE / 2, vdd), (t + half + EDGE / 2, 0.0)]
+    return points
+
+
+def sources(plan, vdd):
+    """{source name: [(time, volts)]} of every PWL host source."""
+    found = {"VCLK": clock_points(plan, vdd)}
+    for name, levels in input_levels(plan).items():
+        found[f"V{name}"] = pwl_points(plan, levels, vdd)
+    return found
+
+
+def _vector(points):
+    return " ".join(f"{_ps(t)} {v:.4g}" for t, v in points)
+
+
+def alter_lines(old, new):
+    """The `alter` commands that turn the sources `old` into `new` (only those that differ)."""
+    lines = []
+    for name, points in new.items():
+        if old is not None and old.get(name) == points:
+            continue
+        line = f"alter @{name.lower()}[pwl] = [ {_vector(points)} ]"
+        if len(line) > ALTER_LIMIT:
+            raise ngsession.SessionError(f"{name}: an alter line of {len(line)} characters, over ngspice's limit")
+        lines.append(line)
+    return lines
+
+
+# ---------------------------------------------------------------- the deck
+
+def start_pulses():
+    """The current pulses that start the fixture awake: the sequencer idle and awake, the KEY register at 0, word 0
+    holding WORD."""
+    tree = states.subcircuits(states.netlist_files() + [FIXTURE])
+    kit_flops = [cell for cell in states.LEAVES if cell.startswith("sky130")]
+    flops = states.instances(tree, "margin_fixture", "xf", kit_flops)
+    found = {nodes[-1] for _, _, nodes in flops}
+    if found != stimulus.SEQ_FLOPS:
+        raise states.StateError(f"the sequencer's flip-flops drive {sorted(found)}, not the known {sorted(stimulus.SEQ_FLOPS)}")
+    lines = []
+    for n, (path, cell, nodes) in enumerate(flops):
+        lines += states.latch_pulses(path, cell, stimulus.AWAKE.get(nodes[-1], 0), f"f{n}")
+    registers = states.instances(tree, "margin_fixture", "xf", ["reg_bit"])
+    if len(registers) != 16:
+        raise states.StateError(f"the fixture has {len(registers)} KEY register bits, not 16")
+    for path, cell, nodes in registers:
+        # Every bit at 0, as in the macro bench: 20 uA into the slave's nodes Q and qb did not overturn a slave that
+        # the operating point had put at 0 (its min-size inverter sources more), so no bit is started at 1.
+        bit = int(path.rsplit("xrk", 1)[1])
+        lines += states.latch_pulses(path, cell, 0, f"k{bit}")
+        lines.append(states.pulse(f"{path.rsplit('.', 1)[0]}.{nodes[3]}", False, f"k{bit}_q"))
+    cells = states.instances(tree, "margin_fixture", "xf", ["tcam_cell"])
+    if len(cells) != 16:
+        raise states.StateError(f"the fixture has {len(cells)} tcam_cells, not 16")
+    for path, _, _ in cells:
+        bit = int(path.rsplit("xb", 1)[1])
+        x, y = stimulus.cell_state(WORD[15 - bit])
+        lines += states.cell_pulses(path, x, y, f"w{bit}")
+    return lines
+
+
+def deck(header, netlist, plan, vdd=SCAN_VDD):
+    """The session's deck: the first phase's host at supply vdd, the fixture and its starting pulses."""
+    lines = ["* margin bench session deck (written by bench/margin.py)", f'.include "{header}"', f'.include "{netlist}"',
+             f'.include "{FIXTURE}"',
+             "* supply pins: ideal sources through 1 ohm and 0.5 nH, 100 pF at each pin (set to each phase's supply by alter)",
+             f"VSUP VDDA_S 0 dc {vdd}", "RVDDA VDDA_S VDDA_A 1", "LVDDA VDDA_A VDDA_P 0.5n",
+             f"VSUPP VDDPER_S 0 dc {vdd}", "RPER VDDPER_S VDDPER_A 1", "LPER VDDPER_A VDDPER_P 0.5n",
+             "RVSS VSS_P VSS_A 1", "LVSS VSS_A 0 0.5n", "CPVDDA VDDA_P VSS_P 100p", "CPPER VDDPER_P VSS_P 100p",
+             f"VHOST HVDD 0 dc {vdd}",
+             "* reference current: the host sinks 20 uA, through 1 Mohm and 1 pF",
+             "IREF IREF 0 20u", "RIREF IREF 0 1meg", "CIREF IREF 0 1p",
+             "* host inputs: PWL sources through kit buffers; reset released and PD low throughout",
+             f"VRST_N H_RST_N 0 dc {vdd}", "VPD H_PD 0 dc 0"]
+    for name, points in sources(plan, vdd).items():
+        lines.append(f"{name} H_{name[1:]} 0 pwl({_vector(points)})")
     lines.append("XBCLK H_CLK 0 0 HVDD HVDD CLK sky130_fd_sc_hd__clkbuf_4")
-    for name in ["RST_N", "PD", "SEARCH"] + [f"KEY{i}" for i in r] + [f"TRIM{b}" for b in range(4)]:
+    for name in ["RST_N", "PD"] + INPUTS:
         lines.append(f"XB_{name} H_{name} 0 0 HVDD HVDD {name} sky130_fd_sc_hd__buf_1")
-    for name in ("VALID", "REP_MATCH", "MATCH_A", "MATCH_B"):
+    for name in ("VALID", "REP_MATCH", "MATCH"):
         lines.append(f"XL_{name} {name} 0 0 HVDD HVDD O_{name} sky130_fd_sc_hd__buf_1")
-    lines.append("XF CLK RST_N PD SEARCH " + " ".join(f"KEY{i}" for i in r) + " TRIM0 TRIM1 TRIM2 TRIM3 IREF VALID REP_MATCH "
-                 "MATCH_A MATCH_B ML_A ML_B VDDA_P VDDP_P 0 margin_fixture")
-    # Probes (measurement instruments, open while the race runs): ideal switches to staircase sources.
-    probe = [(0, "0")]
-    levels = [(0, "lev0")]
-    for s in range(1, SLOTS):
-        probe.append((edge(slot_edge(s)) - 0.3e-9, "probe_on*vdd" if s > 1 else "0"))
-        levels.append((edge(slot_edge(s)) - 0.4e-9, f"lev{s}"))
-    lines += [pwl("PEN", "PEN", probe), pwl("POFF", "POFF", levels), "BPLEV PLEV 0 v=v(xf.vref)+v(POFF)",
-              ".model swprobe sw vt=0.9 vh=0.05 ron=1 roff=1e12",
-              "SPA ML_A PLEV PEN 0 swprobe", "SPB ML_B PLEV PEN 0 swprobe"]
-    pattern_a = PATTERN[:15] + "x"
-    pattern_b = PATTERN[:15] + "n"
-    ic = []
-    for word, pattern in (("xwa", pattern_a), ("xwb", pattern_b)):
-        for i in range(16):
-            x, y = stimulus.cell_state(pattern[15 - i])
-            cell = f"xf.{word}.xb{i}"
-            ic += [f"v({cell}.x)={{{x}*vdd}}", f"v({cell}.xb)={{{1 - x}*vdd}}", f"v({cell}.y)={{{y}*vdd}}", f"v({cell}.yb)={{{1 - y}*vdd}}"]
-    lines += [".ic " + " ".join(ic[i:i + 8]) for i in range(0, len(ic), 8)]
+    lines.append("XF CLK RST_N PD SEARCH " + " ".join(f"KEY{i}" for i in range(16)) + " TRIM0 TRIM1 TRIM2 TRIM3 IREF VALID "
+                 "REP_MATCH MATCH VDDA_P VDDPER_P VSS_P margin_fixture")
+    lines.append("* starting state: 20 uA current pulses that end at 200 ps")
+    lines += start_pulses()
     lines.append(".end")
     return "\n".join(lines) + "\n"
 
 
-SAVED = ["v(valid)", "v(rep_match)", "v(match_a)", "v(match_b)", "v(ml_a)", "v(ml_b)", "v(xf.sae)", "v(xf.mlpre)", "v(xf.vref)"]
+# ---------------------------------------------------------------- measurements on the waveforms
 
-
-def run_phase(session, folder, name, vdd, temp, params, stop_edge, step):
-    """Set the parameters, re-load the circuit (same netlist and mismatch draw), and run one transient.
-    step is ngspice's print step, which also caps its time step."""
-    session.command("\n".join([f"alterparam vdd={vdd:g}", *(f"alterparam {k}={v:g}" for k, v in params.items()), "reset",
-                                f"option temp={temp:g}"]))
-    output = session.command(f"tran {step:g} {edge(stop_edge):.5g}")
-    if f"TEMP = {float(temp):f}" not in output and f"TEMP = {temp:g}" not in output:
-        raise ngsession.SessionError(f"phase {name} did not run at {temp} C")
-    path = os.path.join(folder, f"{name}.dat")
-    session.command("set wr_singlescale\nset wr_vecnames\nwrdata " + path + " " + " ".join(SAVED))
-    return measure.read_table(path)
-
-
-def flag_with_valid(table, vdd, slot, flag):
-    """A flag as the host reads it in one slot: at the end of the VALID window (50 ps before the next accepting
-    edge), provided VALID rose in the slot and is still high; None otherwise."""
+def flag_with_valid(table, vdd, plan, slot, flag="v(rep_match)"):
+    """A flag as the host reads it at the sampling edge after the search's second cycle (READ_SETUP before it),
+    provided VALID rose after the search's accepting edge and is high then; None otherwise."""
     times = table["time"]
-    start, stop = edge(slot_edge(slot) + 1), edge(slot_edge(slot) + 2) - 50e-12
-    rose = measure.crossing(times, table["v(valid)"], vdd / 2, start, stop, +1)
-    if rose is None or measure.value_at(times, table["v(valid)"], stop) < vdd / 2:
+    start, read = plan.edges[slot.edge], plan.read_time(slot) - READ_SETUP
+    valid = measure.column(table, "v(valid)")
+    if measure.crossing(times, valid, vdd / 2, start, read, +1) is None or measure.value_at(times, valid, read) < vdd / 2:
         return None
-    return int(measure.value_at(times, table[flag], stop) > vdd / 2)
+    return int(measure.value_at(times, measure.column(table, flag), read) > vdd / 2)
 
 
-def readings(table, vdd, slots):
-    """REP_MATCH (1 or 0) read with VALID for each slot; None where VALID never rose in the slot."""
-    return [flag_with_valid(table, vdd, s, "v(rep_match)") for s in range(slots)]
+def latch_decision(table, vdd, t):
+    """Word 0's latch at time t: 1 (node B high: a match), 0 (node A high: a miss), None (undecided)."""
+    a = measure.value_at(table["time"], measure.column(table, "v(xf.xw.xsa.a)"), t)
+    b = measure.value_at(table["time"], measure.column(table, "v(xf.xw.xsa.b)"), t)
+    if abs(a - b) < vdd / 2:
+        return None
+    return int(b > a)
 
 
-def threshold(table, vdd, flag, vref):
-    """V_SENSE of one latch: the mid-point between the highest probe level read as a miss and the lowest read as
-    a match, over slots 2-7. A level order that is not monotonic, or no turn inside the staircase, raises."""
-    decided = []
-    for n, offset in enumerate(STAIR):
-        reading = flag_with_valid(table, vdd, 2 + n, flag)
-        if reading is None:
-            raise measure.MeasureError(f"VALID never rose in probe slot {2 + n}")
-        decided.append(reading)
-    if decided != sorted(decided) or decided[0] == 1 or decided[-1] == 0:
-        raise measure.MeasureError(f"{flag}: the probe staircase read {decided}: no single turn within VREF {STAIR[0]:+.3f}..{STAIR[-1]:+.3f} V")
-    turn = decided.index(1)
-    return vref + (STAIR[turn - 1] + STAIR[turn]) / 2
+@dataclasses.dataclass
+class SlotTimes:
+    start: float        # the accepting edge
+    race: float         # MLPRE falls (the race starts); the accepting edge if it never does
+    sae: float          # SAE rises at the latches
+    pre: float          # MLPRE rises after SAE (the end of the miss window; up to a period after the reading
+    pre_found: bool     # edge), or the reading edge where it does not
+    read: float         # the reading edge
 
 
-def margins(table, vdd, slot, vsense_a, vsense_b):
-    """(match_setup, miss_hold) in seconds for one slot."""
+def slot_times(table, vdd, plan, slot):
     times = table["time"]
-    start, sense, stop = edge(slot_edge(slot)), edge(slot_edge(slot) + 1), edge(slot_edge(slot) + 2)
-    t_sae = measure.crossing(times, table["v(xf.sae)"], vdd / 2, sense, stop, +1)
-    if t_sae is None:
-        raise measure.MeasureError(f"slot {slot}: sense enable never rose")
-    t_pre = measure.crossing(times, table["v(xf.mlpre)"], vdd / 2, t_sae, stop + stimulus.PERIOD / 2, +1)
-    if t_pre is None:
-        raise measure.MeasureError(f"slot {slot}: MLPRE never rose after sense enable")
-    cross_a = measure.crossing(times, table["v(ml_a)"], vsense_a, start, t_pre, +1)
-    setup = t_sae - cross_a if cross_a is not None else -(t_pre - start)
-    level_b = measure.value_at(times, table["v(ml_b)"], t_sae)
-    if level_b >= vsense_b:
-        before = [t for t in _all_rises(times, table["v(ml_b)"], vsense_b, start, t_sae)]
-        hold = (before[-1] if before else start) - t_sae
+    start, second, read = plan.edges[slot.edge], plan.edges[slot.edge + 1], plan.read_time(slot)
+    sae = measure.crossing(times, measure.column(table, "v(xf.sae)"), vdd / 2, second, read, +1)
+    if sae is None:
+        raise measure.MeasureError(f"{slot.name}: sense enable never rose between its second edge and its reading edge")
+    mlpre = measure.column(table, "v(xf.mlpre)")
+    race = measure.crossing(times, mlpre, vdd / 2, start, sae, -1)
+    pre = measure.crossing(times, mlpre, vdd / 2, sae, min(read + PERIOD, times[-1]), +1)
+    return SlotTimes(start, race if race is not None else start, sae, pre if pre is not None else read, pre is not None, read)
+
+
+def _rises(times, values, level, start, stop):
+    t, found = start, []
+    while (t := measure.crossing(times, values, level, t, stop, +1)) is not None:
+        found.append(t)
+        t += 1e-15
+    return found
+
+
+def match_setup(table, st, vsense):
+    """t(SAE) - t(the matched line crosses vsense), with a reason where the line gives none.
+
+    The crossing is the last rise through vsense between the race's start and SAE; if the line is still below
+    vsense at SAE, the first rise after it (a negative figure), and if it never rises through vsense before the
+    window's end, minus the time from SAE to that end."""
+    times, ml = table["time"], measure.column(table, "v(xf.ml)")
+    if measure.value_at(times, ml, st.sae) >= vsense:
+        before = _rises(times, ml, vsense, st.race, st.sae)
+        if not before:
+            return st.start - st.sae, "the line was not below V_SENSE after the accepting edge (not precharged)"
+        return st.sae - before[-1], ""
+    after = measure.crossing(times, ml, vsense, st.sae, st.pre, +1)
+    if after is None:
+        return st.sae - st.pre, "the matched line stays below V_SENSE until the window's end"
+    return st.sae - after, "the matched line crosses V_SENSE after SAE"
+
+
+def miss_hold(table, st, vsense):
+    """How long after SAE the one-bit-miss line stays below vsense, up to the window's end (MLPRE's rise);
+    negative (minus the time since it rose through vsense) if it is above vsense at SAE."""
+    times, ml = table["time"], measure.column(table, "v(xf.ml)")
+    if measure.value_at(times, ml, st.sae) >= vsense:
+        before = _rises(times, ml, vsense, st.start, st.sae)
+        return -(st.sae - (before[-1] if before else st.start)), "the miss line is above V_SENSE at SAE"
+    after = measure.crossing(times, ml, vsense, st.sae, st.pre, +1)
+    return (after if after is not None else st.pre) - st.sae, ""
+
+
+def ml_level(table, t):
+    return measure.value_at(table["time"], measure.column(table, "v(xf.ml)"), t)
+
+
+@dataclasses.dataclass(frozen=True)
+class Probe:
+    """One decision of word 0's latch on its own matched line: the line's level at SAE, the decision (1 a match,
+    0 a miss, None undecided by the reading edge), whether the line rose at the frozen code's slope, and whether
+    its SAE edge had been moved as far as SHIFT_MAX allows."""
+    level: float
+    decision: int | None
+    frozen: bool
+    shift: float = 0.0
+
+
+def bounds(probes):
+    """(lo, hi, lo_frozen) of V_SENSE from the latch's decisions: lo, the highest level read as a miss (a decided
+    one); hi, the lowest read as a match; lo_frozen, the highest level on the frozen code's line not read as a match
+    by the reading edge (a miss, or no decision yet: either fails a matched line). A line rising more slowly is
+    decided at a higher level than the frozen code's and a flat one higher still, so a match on a slower line
+    bounds the frozen code's threshold from above, and a miss on any rising line bounds a flat line's threshold
+    from below."""
+    lows = [p.level for p in probes if p.decision == 0]
+    highs = [p.level for p in probes if p.decision == 1]
+    frozen_lows = [p.level for p in probes if p.decision != 1 and p.frozen]
+    return (max(lows) if lows else None), (min(highs) if highs else None), (max(frozen_lows) if frozen_lows else None)
+
+
+def next_level(probes, vref, step=FIRST_STEP):
+    """The next probe's target level at SAE on the frozen code's line, or None when no probe can narrow the
+    bracket. Until a bracket exists: VREF, then VREF -+ step, 2 step, 4 step... (one more for each probe taken, always
+    beyond the nearest decision on the open side); then halving; None once the bracket is RESOLUTION wide or the
+    open side is out of reach (a probe at +-SHIFT_MAX decided as the others did)."""
+    _, hi, lo = bounds(probes)
+    if lo is not None and hi is not None:
+        return (lo + hi) / 2 if hi - lo > RESOLUTION else None
+    taken = sum(1 for p in probes if p.frozen and p.shift != 0)
+    away = 0.0 if not taken else step * 2 ** (taken - 1)
+    if hi is not None:   # every level read as a match: go lower
+        if any(p.frozen and p.decision == 1 and p.shift >= SHIFT_MAX for p in probes):
+            return None
+        return min(vref - away, hi - step / 4)
+    if lo is None or any(p.frozen and p.decision != 1 and p.shift <= -SHIFT_MAX for p in probes):
+        return None
+    return max(vref + away, lo + step / 4)
+
+
+def shift_for_level(table, st, level):
+    """The shift of the SAE edge that puts SAE where S0's match line stands at `level` (positive: earlier),
+    within +-SHIFT_MAX."""
+    times, ml = table["time"], measure.column(table, "v(xf.ml)")
+    rises = _rises(times, ml, level, st.race, st.pre)
+    if not rises:
+        return -SHIFT_MAX if ml_level(table, st.sae) < level else SHIFT_MAX
+    return max(-SHIFT_MAX, min(SHIFT_MAX, st.sae - rises[0]))
+
+
+def slope_at(table, t, span=50e-12):
+    times, ml = table["time"], measure.column(table, "v(xf.ml)")
+    a, b = max(times[0], t - span), min(times[-1], t + span)
+    return (measure.value_at(times, ml, b) - measure.value_at(times, ml, a)) / (b - a)
+
+
+def margin_slot(table, vdd, plan, name, want, threshold):
+    """(seconds, notes) of one margin slot: match_setup (want 1) against the upper bound of V_SENSE, or miss_hold
+    (want 0) against its lower bound. A latch that decided the wrong way or not at all by the reading edge keeps
+    the measured figure if that already fails (is negative), else gets minus the time from SAE to that edge."""
+    slot = plan.slot(name)
+    try:
+        st = slot_times(table, vdd, plan, slot)
+    except measure.MeasureError as error:
+        return -PERIOD, [f"{error}: minus a period, the most that the slot can tell"]
+    notes = []
+    if not st.pre_found:
+        notes.append(f"{name}: MLPRE did not rise within a period after the reading edge; the window ends there")
+    value = None
+    if threshold is None:
+        notes.append(f"{name}: no {'match' if want else 'miss'} was read at any probed level, so V_SENSE has no "
+                     f"{'upper' if want else 'lower'} bound")
     else:
-        after = measure.crossing(times, table["v(ml_b)"], vsense_b, t_sae, t_pre, +1)
-        hold = (after if after is not None else t_pre) - t_sae
-    return setup, hold
+        value, why = (match_setup if want else miss_hold)(table, st, threshold)
+        if why:
+            notes.append(f"{name}: {why}")
+    decision = latch_decision(table, vdd, st.read)
+    if decision != want:
+        what = "has not decided" if decision is None else f"read a {'match' if decision else 'miss'}"
+        notes.append(f"{name}: the latch {what} by the reading edge, {(st.read - st.sae) * 1e12:.0f} ps after SAE")
+        if value is None or value >= 0:
+            value = st.sae - st.read
+    elif value is None:
+        value = st.sae - st.read
+    return value, notes
 
 
-def _all_rises(times, values, level, start, stop):
-    t = start
-    while True:
-        t = measure.crossing(times, values, level, t + 1e-15, stop, +1)
-        if t is None:
-            return
-        yield t
+# ---------------------------------------------------------------- the session
+
+def _check_phase(output, table, temp, vdd, name):
+    """The transient ran at temp (ngspice's own line) and the supply sources stood at vdd; returns what it found."""
+    found = re.findall(r"Doing analysis at TEMP = (\S+)", output)
+    if not found or any(abs(float(value) - temp) > 1e-6 for value in found):
+        raise ngsession.SessionError(f"phase {name} ran at TEMP {sorted(set(found))}, not {temp:g} C")
+    for node in ("v(vdda_s)", "v(vddper_s)", "v(hvdd)"):
+        if abs(measure.column(table, node)[0] - vdd) > 1e-6:
+            raise ngsession.SessionError(f"phase {name}: {node} is {measure.column(table, node)[0]} V, not {vdd} V")
+    return f"phase {name}: ngspice ran {len(found)} stretch(es) at TEMP = {temp:g} C; VDDA, VDDPER and the host at {vdd:g} V"
+
+
+class Run:
+    """One sample's session: the transient in progress, paused at times the bench chooses."""
+
+    def __init__(self, session, folder):
+        self.session, self.folder, self.dumps = session, folder, 0
+
+    def until(self, t, start=None):
+        """Run (start: a new transient with that command) or resume until just past t; return the waveform."""
+        self.session.command(f"delete all\nstop when time > {t:.6e}")
+        output = self.session.command(start or "resume")
+        self.dumps += 1
+        path = os.path.join(self.folder, f"wave{self.dumps}.dat")
+        self.session.command(f"wrdata {path} " + " ".join(SAVED))
+        return output, measure.read_table(path)
+
+
+def scan(run, log):
+    """Phase 1: the trim scan. Returns (readings, table)."""
+    plan = scan_plan()
+    readings, output = [], ""
+    for n, slot in enumerate(plan.slots):
+        start = f"tran {SCAN_STEP:g} {plan.end():.6e}" if n == 0 else None
+        text, table = run.until(plan.read_time(slot), start)
+        output += text
+        readings.append(flag_with_valid(table, SCAN_VDD, plan, slot))
+        try:
+            st = slot_times(table, SCAN_VDD, plan, slot)
+            level = f"replica ML {measure.value_at(table['time'], measure.column(table, 'v(xf.mlr)'), st.sae) * 1e3:.1f} mV at SAE"
+        except measure.MeasureError as error:
+            level = str(error)
+        log(f"# scan: code {slot.code} read {readings[-1]} ({level})")
+        if trim.scan_done(readings):
+            break
+    log(f"# {_check_phase(output, table, SCAN_TEMP, SCAN_VDD, 'scan')}")
+    return readings, table
+
+
+def corner(run, log, frozen, vdd, temp, old_sources):
+    """Phase 2 at the corner. Returns (plan, table, probes, VREF at S0's SAE)."""
+    shifts = [0.0] * PROBES
+    plan = measure_plan(frozen, shifts)
+    new = sources(plan, vdd)
+    run.session.command("\n".join([f"alter vsup dc={vdd:g}", f"alter vsupp dc={vdd:g}", f"alter vhost dc={vdd:g}",
+                                   f"alter vrst_n dc={vdd:g}", f"option temp={temp:g}", *alter_lines(old_sources, new),
+                                   f"echo phase corner: supply {vdd:g} V, temperature {temp:g} C, frozen code {frozen}"]))
+    output, table = run.until(plan.read_time(plan.slot("S0")), f"tran {MEASURE_STEP:g} {plan.end() + PROBES * SHIFT_MAX:.6e}")
+    probes, s0 = [], None
+    for name in ("P", "S0"):
+        try:
+            st = slot_times(table, vdd, plan, plan.slot(name))
+        except measure.MeasureError as error:
+            log(f"# {name}: no probe ({error})")
+            continue
+        probes.append(Probe(ml_level(table, st.sae), latch_decision(table, vdd, st.read), name == "S0",
+                            SHIFT_MAX if name == "P" else 0.0))
+        log(f"# {name}: ML {probes[-1].level * 1e3:.1f} mV at SAE, decision {probes[-1].decision}")
+        s0 = st if name == "S0" else None
+    s0_table = table
+    at = s0.sae if s0 else plan.edges[plan.slot("S0").edge + 1] + PERIOD / 2
+    vref = measure.value_at(table["time"], measure.column(table, "v(xf.vref)"), at)
+    log(f"# VREF {vref * 1e3:.1f} mV at S0's SAE")
+    # At each pause (a reading edge, which is the next probe's accepting edge) probe i has been requested already:
+    # only its SAE edge can still move. Whether probe i + 1 is requested (200 ps after probe i's second edge) is
+    # decided now, so a probe is dropped one step ahead; a probe with nothing left to narrow repeats S0.
+    i = 0
+    while i < len(shifts):
+        target = next_level(probes, vref) if s0 else None
+        shifts[i] = 0.0 if target is None else shift_for_level(s0_table, s0, target)
+        if target is None:
+            del shifts[i + 1:]
+        old, plan = new, measure_plan(frozen, shifts)
+        new = sources(plan, vdd)
+        if alter := alter_lines(old, new):
+            run.session.command("\n".join(alter))
+        text, table = run.until(plan.read_time(plan.slot(f"B{i}")))
+        output += text
+        try:
+            st = slot_times(table, vdd, plan, plan.slot(f"B{i}"))
+        except measure.MeasureError as error:
+            log(f"# B{i}: shift {shifts[i] * 1e12:.0f} ps, no probe ({error})")
+            i += 1
+            continue
+        probes.append(Probe(ml_level(table, st.sae), latch_decision(table, vdd, st.read), True, shifts[i]))
+        what = "nothing left to narrow: S0 again" if target is None else f"target {target * 1e3:.1f} mV"
+        log(f"# B{i}: {what}, shift {shifts[i] * 1e12:.0f} ps, ML {probes[-1].level * 1e3:.1f} mV at SAE, "
+            f"decision {probes[-1].decision}")
+        i += 1
+    text, table = run.until(plan.end() - 1e-12)
+    output += text
+    log(f"# {_check_phase(output, table, temp, vdd, 'corner')}")
+    return plan, table, probes, vref
+
+
+def figures(table, vdd, plan, probes, vref, result):
+    """{figure: value} and notes, from the corner phase's waveform, the probes and the trim."""
+    values, notes = {}, []
+    lo, hi, lo_frozen = bounds(probes)
+    if lo is not None and hi is not None and lo >= hi:
+        notes.append(f"V_SENSE: the decisions are not monotonic in the level (no match at {lo * 1e3:.1f} mV, a match "
+                     f"at {hi * 1e3:.1f} mV)")
+    if result.rejected:
+        notes.append(f"trim rejected ({result.reason}): both trimmed margins print {REJECTED_PS:g} ps")
+        values["match_setup_ps"] = values["miss_hold_ps"] = REJECTED_PS
+    else:
+        for figure, name, want, threshold in (("match_setup_ps", "S0", 1, hi), ("miss_hold_ps", "S1", 0, lo)):
+            value, more = margin_slot(table, vdd, plan, name, want, threshold)
+            values[figure] = value * 1e12
+            notes += more
+    for figure, name, want, threshold in (("match_setup_untrimmed_ps", "U0", 1, hi), ("miss_hold_untrimmed_ps", "U1", 0, lo)):
+        value, more = margin_slot(table, vdd, plan, name, want, threshold)
+        values[figure] = value * 1e12
+        notes += more
+    values["trim_code"] = -1 if result.rejected else result.code
+    values["trim_rejected"] = int(result.rejected)
+    values["trim_flip"] = -1 if result.flip is None else result.flip
+    values["vref_mv"] = vref * 1e3
+    if hi is not None:
+        values["vsense_hi_mv"] = hi * 1e3
+    if lo is not None:
+        values["vsense_lo_mv"] = lo * 1e3
+    if hi is not None and lo_frozen is not None and lo_frozen < hi:
+        values["vsense_mv"] = (hi + lo_frozen) / 2 * 1e3
+        values["vsense_bracket_mv"] = (hi - lo_frozen) * 1e3
+        try:
+            s0 = slot_times(table, vdd, plan, plan.slot("S0"))
+            slope = slope_at(table, s0.sae - match_setup(table, s0, hi)[0])
+        except measure.MeasureError:
+            slope = 0.0
+        if slope > 0:
+            values["match_setup_err_ps"] = (hi - lo_frozen) / slope * 1e12
+    elif hi is not None:
+        notes.append(f"V_SENSE: the frozen code's line read a match at every level probed, down to {hi * 1e3:.1f} mV: "
+                     "the match margins are lower bounds")
+    return values, notes
 
 
 def main():
     folder = os.environ["SIGNOFF_DIR"]
     vdd, temp = float(os.environ["SIGNOFF_VDD"]), float(os.environ["SIGNOFF_TEMP"])
-    with open(os.path.join(folder, "margin.sp"), "w") as file:
-        file.write(deck(os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"], vdd))
+    wall = time.time()
+    first = scan_plan()
+    path = os.path.join(folder, "margin.sp")
+    with open(path, "w") as file:
+        file.write(deck(os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"], first))
+    lines = []
+
+    def log(text):
+        lines.append(text)
+        print(text, flush=True)
+
     session = ngsession.Session(folder)
     try:
-        session.command("source " + os.path.join(folder, "margin.sp"))
-        # the scan only reads flags: a 50 ps step; the margins' timing: 20 ps (within 6 ps of 10 ps on the
-        # sequencer's delays)
-        scan = run_phase(session, folder, "scan", 1.8, 27, {f"code{s}": s for s in range(SLOTS)}, slot_edge(SLOTS), 50e-12)
-        found = readings(scan, 1.8, SLOTS)
-        result = trim.pick(found)
-        print(f"scan readings: {found}; {result.reason or 'trimmed'}")
+        session.command(f"set wr_singlescale\nset wr_vecnames\nsource {path}")
+        session.command("save " + " ".join(SAVED) + f"\noption temp={SCAN_TEMP:g}\necho phase scan: supply {SCAN_VDD:g} V, "
+                        f"temperature {SCAN_TEMP:g} C")
+        run = Run(session, folder)
+        readings, _ = scan(run, log)
+        result = trim.pick(readings)
+        log(f"# trim: readings {readings}; {result.reason or f'code {result.code}'}")
         frozen = MID if result.rejected else result.code
-        params = {"code0": frozen, "code1": MID, "probe_on": 1}
-        params |= {f"code{s}": MID for s in range(2, SLOTS)}
-        params |= {f"lev{2 + n}": offset for n, offset in enumerate(STAIR)}
-        table = run_phase(session, folder, "corner", vdd, temp, params, slot_edge(2 + len(STAIR)), 20e-12)
+        plan, table, probes, vref = corner(run, log, frozen, vdd, temp, sources(first, SCAN_VDD))
     finally:
         session.close()
-    vref_sae = measure.value_at(table["time"], table["v(xf.vref)"], edge(slot_edge(2) + 1) - 20e-12)
-    vsense_a = threshold(table, vdd, "v(match_a)", vref_sae)
-    vsense_b = threshold(table, vdd, "v(match_b)", vref_sae)
-    setup, hold = margins(table, vdd, 0, vsense_a, vsense_b)
-    setup8, hold8 = margins(table, vdd, 1, vsense_a, vsense_b)
-    if result.rejected:
-        setup = hold = REJECTED_PS * 1e-12
-    print(f"trim_code = {frozen if not result.rejected else -1}")
-    print(f"trim_rejected = {int(result.rejected)}")
-    print(f"match_setup_ps = {setup * 1e12:.2f}")
-    print(f"miss_hold_ps = {hold * 1e12:.2f}")
-    print(f"match_setup_untrimmed_ps = {setup8 * 1e12:.2f}")
-    print(f"miss_hold_untrimmed_ps = {hold8 * 1e12:.2f}")
-    print(f"vsense_a_mv = {vsense_a * 1e3:.2f}")
-    print(f"vsense_b_mv = {vsense_b * 1e3:.2f}")
+    values, notes = figures(table, vdd, plan, probes, vref, result)
+    for note in notes:
+        log(f"# {note}")
+    used = resource.getrusage(resource.RUSAGE_CHILDREN)
+    log(f"# cost: wall {time.time() - wall:.1f} s, ngspice CPU {used.ru_utime + used.ru_stime:.1f} s, "
+        f"peak memory {used.ru_maxrss / 1024:.0f} MB")
+    for name, value in values.items():
+        print(f"{name} = {value:.6g}")
 
 
 if __name__ == "__main__":

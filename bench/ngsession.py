@@ -7,6 +7,7 @@ Every command's output is read up to a marker; an error line, a failed measure o
 import os
 import re
 import subprocess
+import time
 
 ERROR = re.compile(r"(?im)^\s*(error\b|fatal\b)|simulation\(s\) aborted|timestep too small|no such command|"
                    r"unable to open|undefined parameter|could not find a valid modelname")
@@ -28,6 +29,7 @@ class Session:
         """Send one or more lines and return what ngspice printed; an error line raises unless it matches allow."""
         self.count += 1
         marker = f"@@end{self.count}@@"
+        began = time.time()
         self.log.write(f">>> {text}\n")
         self.process.stdin.write(f"{text}\necho {marker}\n")
         self.process.stdin.flush()
@@ -42,6 +44,7 @@ class Session:
             lines.append(line)
         output = "".join(lines)
         self.log.write(output)
+        self.log.write(f"<<< {time.time() - began:.2f} s\n")
         self.log.flush()
         for line in output.split("\n"):
             if ERROR.search(line) and not any(re.search(pattern, line) for pattern in allow) and "echo @@end" not in line:

@@ -89,14 +89,14 @@ def test_no_node_in_braces(path, tmp_path):
 
 
 # the schematics of the cells that signoff gives the margin bench (its netlist, $SIGNOFF_NETLIST)
-MARGIN_CELLS = ["build/seq/seq.sp", "netlist/ctl_drv.sp", "netlist/sl_drv.sp", "netlist/ml_bias.sp", "netlist/word_rep.sp",
-                "netlist/word.sp"]
+MARGIN_CELLS = ["build/seq/seq.sp", "netlist/ctl_drv.sp", "netlist/sl_drv.sp", "netlist/ml_bias.sp", "netlist/header.sp",
+                "netlist/word_rep.sp", "netlist/word.sp"]
 
 
 def test_no_node_in_braces_margin_fixture(tmp_path):
     netlist = tmp_path / "cells.sp"
     netlist.write_text("".join(f'.include "{os.path.join(ROOT, path)}"\n' for path in MARGIN_CELLS))
-    text = margin.deck(str(tmp_path / "none.sp"), str(netlist), 1.8)
+    text = margin.deck(str(tmp_path / "none.sp"), str(netlist), margin.scan_plan())
     text = re.sub(r"(?im)^\.include\s+\S*none\.sp\S*$", "", text)
     bad, read = braced_nodes(expanded_listing(text, str(tmp_path), str(tmp_path)))
     assert read > 20, f"only {read} elements expanded"
