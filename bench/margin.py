@@ -7,8 +7,11 @@ other words' slices, latches and compare gates load the shared lines as one kit 
 cannot come near 1,000 transistors: the sequencer (728) and the search-line drivers (596) alone are 1,324. It
 starts awake from 20 uA current pulses that end at 200 ps (the sequencer's flip-flops idle and awake, the KEY
 register at 0, word 0 holding WORD), never from .ic and never through the 17-cycle wake; until the pulses end the
-host's inputs agree with that state. Host inputs come from PWL sources through kit buffers and change 200 ps after
-a rising edge; the clock comes through a kit clock buffer; each supply pin through 1 ohm and 0.5 nH with 100 pF.
+host's inputs agree with that state. VDDA (array and sequencer) starts at 0 V and rises over RAMP (vdda_points: the
+operating point at the full supply was not unique, and the solver left cells half-way or wrong in ff at 105 C),
+and the first clock edge comes at FIRST_EDGE. Host inputs come from PWL sources through kit buffers and change
+200 ps after a rising edge; the clock comes through a kit clock buffer; each supply pin through 1 ohm and 0.5 nH
+with 100 pF (VDDA's returned to the host's ground, VDDPER's to the VSS pin, which has 1 ohm and 0.5 nH too).
 
 One session: `source` once (one expansion, one mismatch draw), then two transients of that same circuit.
 1. Trim scan at the tester's condition, 1.8 V and 27 C (`option temp=27`, the supply sources at 1.8 V). TRIM
@@ -76,6 +79,7 @@ CPU a simulated ns; the scan is 6 ns a code (10 codes when the replica flips at 
 """
 
 import dataclasses
+import math
 import os
 import re
 import resource
@@ -99,7 +103,8 @@ MID = 8                            # the untrimmed mid-scale code
 SLOW = 0                           # the lead-in probe's code: the slowest matched line
 PERIOD, SKEW, EDGE = stimulus.PERIOD, stimulus.SKEW, stimulus.EDGE
 START = states.PULSE_END           # the host presents the first edge's inputs once the starting pulses have ended
-FIRST_EDGE = 1.2e-9                # the first rising clock edge: 1 ns after START, time for the first request's setup
+FIRST_EDGE = 3.6e-9                # the first rising clock edge: VDDA has risen (RAMP) and rung down to within 1.5 %
+RAMP = 2.5e-9                      # s: VDDA's rise from 0 at the start of each transient (vdda_points)
 SCAN_VDD, SCAN_TEMP = 1.8, 27.0
 SETTLE = 0                         # idle cycles after the one in which TRIM changes (see tests/test_margin.py)
 SCAN_STEP, MEASURE_STEP = 50e-12, 50e-12   # ngspice's maximum time step in the two phases (see the docstring)
@@ -252,9 +257,20 @@ def clock_points(plan, vdd):
     return points
 
 
+def vdda_points(vdd):
+    """VDDA's source: 0 V at the operating point, then half a cosine up to vdd over RAMP (slow against the pin's
+    0.5 nH and 100 pF, which ring at about 700 MHz). With VDDA at 0 no latch on it is bistable, so the operating
+    point is unique; the 20 uA pulses push each 6T cell's and flip-flop's nodes apart before they end at 200 ps,
+    and the rising rail regenerates that state. Found at the full supply by the solver, the same pulses left cells
+    half-way or on the wrong side in ff at 105 C with 1.4, 1.8 and 1.98 V and at 27 C with 1.98 V (and the
+    sequencer's s2n flip-flop at 1), by the path that the solver took."""
+    steps = 8
+    return [(RAMP * k / steps, vdd * (1 - math.cos(math.pi * k / steps)) / 2) for k in range(steps + 1)] + [(HOLD_UNTIL, vdd)]
+
+
 def sources(plan, vdd):
-    """{source name: [(time, volts)]} of every PWL host source."""
-    found = {"VCLK": clock_points(plan, vdd)}
+    """{source name: [(time, volts)]} of every PWL source: VDDA's and the host's."""
+    found = {"VSUP": vdda_points(vdd), "VCLK": clock_points(plan, vdd)}
     for name, levels in input_levels(plan).items():
         found[f"V{name}"] = pwl_points(plan, levels, vdd)
     return found
@@ -315,16 +331,19 @@ def deck(header, netlist, plan, vdd=SCAN_VDD):
     lines = ["* margin bench session deck (written by bench/margin.py)", f'.include "{header}"', f'.include "{netlist}"',
              f'.include "{FIXTURE}"',
              "* supply pins: ideal sources through 1 ohm and 0.5 nH, 100 pF at each pin (set to each phase's supply by alter)",
-             f"VSUP VDDA_S 0 dc {vdd}", "RVDDA VDDA_S VDDA_A 1", "LVDDA VDDA_A VDDA_P 0.5n",
+             "* VDDA (array and sequencer) rises from 0 while the starting pulses act (vdda_points); its pin capacitor",
+             "* returns to the host's ground, so that this rise does not bounce the chip's VSS pin under VDDP and the bias",
+             f"VSUP VDDA_S 0 pwl({_vector(vdda_points(vdd))})", "RVDDA VDDA_S VDDA_A 1", "LVDDA VDDA_A VDDA_P 0.5n",
              f"VSUPP VDDPER_S 0 dc {vdd}", "RPER VDDPER_S VDDPER_A 1", "LPER VDDPER_A VDDPER_P 0.5n",
-             "RVSS VSS_P VSS_A 1", "LVSS VSS_A 0 0.5n", "CPVDDA VDDA_P VSS_P 100p", "CPPER VDDPER_P VSS_P 100p",
+             "RVSS VSS_P VSS_A 1", "LVSS VSS_A 0 0.5n", "CPVDDA VDDA_P 0 100p", "CPPER VDDPER_P VSS_P 100p",
              f"VHOST HVDD 0 dc {vdd}",
              "* reference current: the host sinks 20 uA, through 1 Mohm and 1 pF",
              "IREF IREF 0 20u", "RIREF IREF 0 1meg", "CIREF IREF 0 1p",
              "* host inputs: PWL sources through kit buffers; reset released and PD low throughout",
              f"VRST_N H_RST_N 0 dc {vdd}", "VPD H_PD 0 dc 0"]
     for name, points in sources(plan, vdd).items():
-        lines.append(f"{name} H_{name[1:]} 0 pwl({_vector(points)})")
+        if name != "VSUP":
+            lines.append(f"{name} H_{name[1:]} 0 pwl({_vector(points)})")
     lines.append("XBCLK H_CLK 0 0 HVDD HVDD CLK sky130_fd_sc_hd__clkbuf_4")
     for name in ["RST_N", "PD"] + INPUTS:
         lines.append(f"XB_{name} H_{name} 0 0 HVDD HVDD {name} sky130_fd_sc_hd__buf_1")
@@ -521,8 +540,8 @@ def _check_phase(output, table, temp, vdd, name):
     if not found or any(abs(float(value) - temp) > 1e-6 for value in found):
         raise ngsession.SessionError(f"phase {name} ran at TEMP {sorted(set(found))}, not {temp:g} C")
     for node in ("v(vdda_s)", "v(vddper_s)", "v(hvdd)"):
-        if abs(measure.column(table, node)[0] - vdd) > 1e-6:
-            raise ngsession.SessionError(f"phase {name}: {node} is {measure.column(table, node)[0]} V, not {vdd} V")
+        if abs(measure.column(table, node)[-1] - vdd) > 1e-6:
+            raise ngsession.SessionError(f"phase {name}: {node} is {measure.column(table, node)[-1]} V, not {vdd} V")
     return f"phase {name}: ngspice ran {len(found)} stretch(es) at TEMP = {temp:g} C; VDDA, VDDPER and the host at {vdd:g} V"
 
 
@@ -568,7 +587,7 @@ def corner(run, log, frozen, vdd, temp, old_sources):
     shifts = [0.0] * PROBES
     plan = measure_plan(frozen, shifts)
     new = sources(plan, vdd)
-    run.session.command("\n".join([f"alter vsup dc={vdd:g}", f"alter vsupp dc={vdd:g}", f"alter vhost dc={vdd:g}",
+    run.session.command("\n".join([f"alter vsupp dc={vdd:g}", f"alter vhost dc={vdd:g}",
                                    f"alter vrst_n dc={vdd:g}", f"option temp={temp:g}", *alter_lines(old_sources, new),
                                    f"echo phase corner: supply {vdd:g} V, temperature {temp:g} C, frozen code {frozen}"]))
     output, table = run.until(plan.read_time(plan.slot("S0")), f"tran {MEASURE_STEP:g} {plan.end() + PROBES * SHIFT_MAX:.6e}")

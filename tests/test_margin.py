@@ -440,3 +440,12 @@ def test_session_pauses_alters_a_source_and_resumes(tmp_path):
     finally:
         margin.SAVED = saved
         session.close()
+
+
+def test_vdda_rises_from_zero_before_the_first_edge():
+    points = margin.vdda_points(1.62)
+    assert points[0] == (0.0, 0.0) and level_at(points, margin.RAMP) == pytest.approx(1.62)
+    assert all(b[1] >= a[1] for a, b in zip(points, points[1:]))
+    assert level_at(points, margin.states.PULSE_END) < 0.05 * 1.62          # the pulses act on an unpowered array
+    assert margin.RAMP < margin.FIRST_EDGE - 1e-9
+    assert margin.sources(margin.scan_plan(), 1.62)["VSUP"] == points
