@@ -612,7 +612,10 @@ def corner(run, log, frozen, vdd, temp, old_sources):
     i = 0
     while i < len(shifts):
         target = next_level(probes, vref) if s0 else None
-        shifts[i] = 0.0 if target is None else shift_for_level(s0_table, s0, target)
+        shift = 0.0 if target is None else shift_for_level(s0_table, s0, target)
+        if abs(shift) >= SHIFT_MAX and any(p.frozen and p.shift == shift for p in probes):
+            target, shift = None, 0.0      # out of reach, and already probed as far as it goes
+        shifts[i] = shift
         if target is None:
             del shifts[i + 1:]
         old, plan = new, measure_plan(frozen, shifts)
@@ -642,9 +645,9 @@ def figures(table, vdd, plan, probes, vref, result):
     """{figure: value} and notes, from the corner phase's waveform, the probes and the trim."""
     values, notes = {}, []
     lo, hi, lo_frozen = bounds(probes)
-    if lo is not None and hi is not None and lo >= hi:
-        notes.append(f"V_SENSE: the decisions are not monotonic in the level (no match at {lo * 1e3:.1f} mV, a match "
-                     f"at {hi * 1e3:.1f} mV)")
+    if lo_frozen is not None and hi is not None and lo_frozen >= hi:
+        notes.append(f"V_SENSE: the decisions are not monotonic in the level (no match at {lo_frozen * 1e3:.1f} mV on the "
+                     f"frozen code's line, a match at {hi * 1e3:.1f} mV)")
     if result.rejected:
         notes.append(f"trim rejected ({result.reason}): both trimmed margins print {REJECTED_PS:g} ps")
         values["match_setup_ps"] = values["miss_hold_ps"] = REJECTED_PS

@@ -1,7 +1,8 @@
 """One interactive ngspice session (pipe mode), so that a bench can decide between analyses of one netlist
 and one mismatch draw (the trim scan, then the measurement at the frozen code: R3).
 
-Every command's output is read up to a marker; an error line, a failed measure or an ended process raises.
+Every command's output is read up to a marker; an error line, a failed measure or an ended process raises. The log
+holds each command (">>>"), what ngspice printed, and the command's wall time ("<<< 12.34 s").
 """
 
 import os

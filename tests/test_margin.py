@@ -449,3 +449,13 @@ def test_vdda_rises_from_zero_before_the_first_edge():
     assert level_at(points, margin.states.PULSE_END) < 0.05 * 1.62          # the pulses act on an unpowered array
     assert margin.RAMP < margin.FIRST_EDGE - 1e-9
     assert margin.sources(margin.scan_plan(), 1.62)["VSUP"] == points
+
+
+def test_a_slow_lines_miss_above_a_match_is_no_contradiction():
+    plan, tab = full_plan_waves()
+    # P (slow) read a miss at 0.53 V, the frozen line a match at 0.50 V: consistent, the slow line decides higher
+    _, notes = margin.figures(tab, VDD, plan, [P(0.53, 0, False, margin.SHIFT_MAX), P(1.1, 1, True), P(0.50, 1, True)],
+                              0.48, GOOD)
+    assert not any("monotonic" in note for note in notes)
+    _, notes = margin.figures(tab, VDD, plan, [P(1.1, 1, True), P(0.50, 1, True), P(0.53, 0, True)], 0.48, GOOD)
+    assert any("monotonic" in note for note in notes)
