@@ -21,8 +21,8 @@ One session: `source` once (one expansion, one mismatch draw), then two transien
    step (every trim switch turns): VBP at that race's start within 0.1 mV of its settled value, and the replica's
    level at SAE 1.7 mV (4 % of a code) from a search at the settled code that also follows an idle cycle; a
    search that follows an idle cycle reads 10 mV (a quarter of a code) above one that follows a search, and every
-   scan search follows one idle cycle. REP_MATCH is read 50 ps
-   before the reading edge, and only if VALID rose after the search's accepting edge and is high then. The
+   scan search follows one idle cycle. REP_MATCH is read 50 ps before the reading edge, and only if VALID rose
+   after the search's accepting edge and is high then. The
    transient pauses at each reading (`stop when time > t`, then `resume`), and the scan ends two codes after the
    first match, at code 15, or at the first missing reading (trim.scan_done); trim/trim.py decides from it.
 2. At the corner's supply and temperature, the same draw: `alter` sets the supply and host supply sources,
@@ -31,6 +31,8 @@ One session: `source` once (one expansion, one mismatch draw), then two transien
    probe, see below; it also loads the KEY register), TRIM to the frozen code, S1 (KEY_MISS), S0 (KEY_MATCH), the
    probes B (KEY_MATCH), TRIM to 8, U1 (KEY_MISS), U0 (KEY_MATCH). Each margin slot follows a search of the other
    key, so bit 0's search lines switch in every one of them, and the trimmed and untrimmed slots use the same keys.
+   KEY holds through the cycle after its search, as the macro bench's host holds it (the KEY register samples on
+   the gated CKK, about 0.6 ns after the host's edge at tt: a key changed 200 ps after the edge is taken instead).
    A die that the trim rejects runs these slots at code 8.
 ngspice prints "Doing analysis at TEMP = ..." at each transient and resume; the bench checks it against the
 phase's temperature, and the supply sources in the waveform against the phase's supply, and says so in its output
@@ -44,15 +46,15 @@ has the same time from SAE to MLPRE's rise and to its reading as in S0. The line
 reaches the latch, and the latch's nodes A and B at the reading edge say how it decided. While the transient
 pauses at each reading, the next probe's level is chosen: first VREF, then VREF -+ 32, 64, 128 mV while every
 probe decides the same way, then halving the bracket down to 4 mV; a target level becomes a shift through S0's own
-waveform, and the level recorded is the line's measured level at the probe's SAE. A probe's request is made a
-cycle before its level is known, so a probe with nothing left to narrow repeats S0; at most PROBES probes, the
+waveform (each aim corrected by how far the previous probe landed from its target), and the level recorded is
+the line's measured level at the probe's SAE. A probe's request is made a cycle before its level is known, so a probe with nothing left to narrow repeats S0; at most PROBES probes, the
 shift within +-SHIFT_MAX (a 1.2 ns cycle, above the sequencer's s1-to-SAE path). P adds the lowest level that a
 matched line reaches (the slowest code, SAE early).
 A line that rises more slowly is decided at a higher level (it gains less during the decision), and a flat one
 higher still. So each margin takes the bound that errs on its own unfavourable side: the match margins use hi,
 the lowest level read as a match on the frozen code's line or a slower one (an upper bound of the frozen code's
 threshold; U0 at code 8 rises faster still); the miss margins use lo, the highest level read as a miss on any
-probed line (a lower bound of a flat line's threshold). printed: vsense_hi_mv, vsense_lo_mv, and where the frozen
+probed line (a lower bound of a flat line's threshold). Printed: vsense_hi_mv, vsense_lo_mv, and where the frozen
 code's line was read both ways, vsense_mv (the middle of that bracket), vsense_bracket_mv (its width) and
 match_setup_err_ps (the width over the line's slope where it crosses hi: how much shorter than the true one the
 match margin may be; never longer). Where every probed level read a match, the match margins are lower bounds,
@@ -74,8 +76,14 @@ sample never drops out of the rows.
 Steps: 50 ps in both phases. Against 20 ps (scan) and 10 ps (phase 2) on one tt sample, the replica's levels at
 SAE moved by under 0.5 mV (one code is 40 to 80 mV) and the margins by under 5 ps; a 100 ps scan step moved the
 levels by up to 4.5 mV and was not taken.
-Cost (tt, one sample, this machine shared with other runs): load and expansion about 8 s, 1.9 GB; about 3 s of
-CPU a simulated ns; the scan is 6 ns a code (10 codes when the replica flips at code 7) and phase 2 about 38 ns.
+Cost, measured with two samples side by side on this 8-core machine shared with other runs (session.log times
+each command): 270 to 400 s of CPU a sample and 1.9 GB, against a budget of about 60 s. Load and expansion 8 to
+13 s; the scan 150 to 230 s (6 ns a code, 8 to 10 codes, about 3 to 4 s of CPU a simulated ns: about 10 ms a Newton
+iteration of the 2,000 transistors, 4 to 5 iterations a time point, 50 time points a ns set by the clock's and
+the logic's edges more than by the step); phase 2 110 to 150 s (about 36 to 44 ns). Tried and not taken: a 100 ps
+scan step (15 % less scan time, the replica's levels moved 4.5 mV), ngspice's bypass option (20 % less time a
+ns in one trial, none in the whole bench, the levels moved up to 7.7 mV), looser vntol, abstol and chgtol (more
+iterations, not fewer).
 """
 
 import dataclasses
@@ -609,10 +617,12 @@ def corner(run, log, frozen, vdd, temp, old_sources):
     # At each pause (a reading edge, which is the next probe's accepting edge) probe i has been requested already:
     # only its SAE edge can still move. Whether probe i + 1 is requested (200 ps after probe i's second edge) is
     # decided now, so a probe is dropped one step ahead; a probe with nothing left to narrow repeats S0.
-    i = 0
+    # A probe's line does not quite retrace S0's (S0 follows a miss search, the probes follow searches of its own
+    # key), so each aim is corrected by how far the last probe landed from its target.
+    i, aim = 0, 0.0
     while i < len(shifts):
         target = next_level(probes, vref) if s0 else None
-        shift = 0.0 if target is None else shift_for_level(s0_table, s0, target)
+        shift = 0.0 if target is None else shift_for_level(s0_table, s0, target + aim)
         if abs(shift) >= SHIFT_MAX and any(p.frozen and p.shift == shift for p in probes):
             target, shift = None, 0.0      # out of reach, and already probed as far as it goes
         shifts[i] = shift
@@ -631,6 +641,8 @@ def corner(run, log, frozen, vdd, temp, old_sources):
             i += 1
             continue
         probes.append(Probe(ml_level(table, st.sae), latch_decision(table, vdd, st.read), True, shifts[i]))
+        if target is not None and abs(shifts[i]) < SHIFT_MAX:
+            aim += target - probes[-1].level
         what = "nothing left to narrow: S0 again" if target is None else f"target {target * 1e3:.1f} mV"
         log(f"# B{i}: {what}, shift {shifts[i] * 1e12:.0f} ps, ML {probes[-1].level * 1e3:.1f} mV at SAE, "
             f"decision {probes[-1].decision}")
