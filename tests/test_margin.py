@@ -398,7 +398,7 @@ def test_phase_check():
 
 # ---- the session
 
-@pytest.mark.skipif(shutil.which("ngspice") is None, reason="needs ngspice")
+@pytest.mark.usefixtures("needs_ngspice")
 def test_session_measures_and_fails_loudly(tmp_path):
     deck = tmp_path / "rc.sp"
     deck.write_text("* rc\n.param rr=1k\nV1 a 0 pulse(0 1 0 10p 10p 1n 2n)\nR1 a b {rr}\nC1 b 0 1p\n.tran 1p 2n\n.end\n")
@@ -417,7 +417,7 @@ def test_session_measures_and_fails_loudly(tmp_path):
         session.close()
 
 
-@pytest.mark.skipif(shutil.which("ngspice") is None, reason="needs ngspice")
+@pytest.mark.usefixtures("needs_ngspice")
 def test_session_pauses_alters_a_source_and_resumes(tmp_path):
     # the bench's mechanism: stop, rewrite a PWL source ahead of the paused time, resume; then a new transient at
     # another temperature and supply in the same session
@@ -459,3 +459,9 @@ def test_a_slow_lines_miss_above_a_match_is_no_contradiction():
     assert not any("monotonic" in note for note in notes)
     _, notes = margin.figures(tab, VDD, plan, [P(1.1, 1, True), P(0.50, 1, True), P(0.53, 0, True)], 0.48, GOOD)
     assert any("monotonic" in note for note in notes)
+
+
+@pytest.fixture
+def needs_ngspice():
+    """The session tests run ngspice: where it is missing they fail, never skip."""
+    assert shutil.which("ngspice"), "ngspice is not installed"
