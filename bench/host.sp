@@ -1,9 +1,14 @@
-* Host around the Jerit macro, shared by the macro, wake and leak benches: supply pins through 1 ohm and
+* Host around the Jerit macro, shared by the macro and wake benches: supply pins through 1 ohm and
 * 0.5 nH with 100 pF at the pin, the host's kit buffers on every input (driven by the PWL sources of the
 * bench's stimulus file, nodes H_<pin>), a kit clock buffer, a kit buffer input on every output, and the
 * static mid-scale TRIM code 8. The bench adds IREF and its stimulus.
 * --- supplies: ideal sources, 1 ohm and 0.5 nH of package, 100 pF at each pin
-VSUP VDDA_S 0 {vdd}
+* VDDA (array and sequencer) rises from 0 V over 2.5 ns in half a cosine, while the starting states' current pulses
+* act: with VDDA at 0 no latch on it is bistable, so the operating point is unique, the pulses push each cell's and
+* flip-flop's nodes apart, and the rising rail regenerates that state (found at full supply, the same pulses left
+* cells on the wrong side at ff, 1.98 V, 105 C). The ramp is slow against the pin's 0.5 nH and 100 pF (about
+* 700 MHz), which have rung down by the first clock edge at 3.6 ns.
+VSUP VDDA_S 0 pwl(0n {0.00000*vdd} 0.3125n {0.03806*vdd} 0.625n {0.14645*vdd} 0.9375n {0.30866*vdd} 1.25n {0.50000*vdd} 1.562n {0.69134*vdd} 1.875n {0.85355*vdd} 2.188n {0.96194*vdd} 2.5n {1.00000*vdd})
 RVDDA VDDA_S VDDA_A 1
 LVDDA VDDA_A VDDA_P 0.5n
 VSUPP VDDPER_S 0 {vdd}

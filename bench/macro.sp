@@ -17,7 +17,7 @@
 IREF IREF 0 20u
 RIREF IREF 0 1meg
 CIREF IREF 0 1p
-.tran 40p {tstop}
+.tran 20p {tstop}
 * the waveform that bench/macro_post.py reads (the stimulus file saves the stored bits its measures read)
 .save v(CLK) v(VALID) v(READY) v(ERR) v(REP_MATCH) v(MATCH0) v(MATCH1) v(MATCH2) v(MATCH3) v(MATCH4) v(MATCH5) v(MATCH6) v(MATCH7) v(MATCH8) v(MATCH9) v(MATCH10) v(MATCH11) v(MATCH12) v(MATCH13) v(MATCH14) v(MATCH15) v(xj.SL0) v(xj.SL1) v(xj.SL2) v(xj.SL3) v(xj.SL4) v(xj.SL5) v(xj.SL6) v(xj.SL7) v(xj.SL8) v(xj.SL9) v(xj.SL10) v(xj.SL11) v(xj.SL12) v(xj.SL13) v(xj.SL14) v(xj.SL15) v(xj.SLB0) v(xj.SLB1) v(xj.SLB2) v(xj.SLB3) v(xj.SLB4) v(xj.SLB5) v(xj.SLB6) v(xj.SLB7) v(xj.SLB8) v(xj.SLB9) v(xj.SLB10) v(xj.SLB11) v(xj.SLB12) v(xj.SLB13) v(xj.SLB14) v(xj.SLB15) v(xj.VREF) v(xj.SAE) v(PPER) v(PVDDA)
 .control

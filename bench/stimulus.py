@@ -18,7 +18,7 @@ sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import states  # noqa: E402
 
 PERIOD = 2e-9          # 500 MHz bench clock
-FIRST_EDGE = 1e-9      # the first rising CLK edge
+FIRST_EDGE = 3.6e-9    # the first rising CLK edge, once VDDA has risen from 0 (bench/host.sp) and rung down
 SKEW = 200e-12         # inputs change this long after a sampling edge
 EDGE = 80e-12          # input and clock rise and fall times
 WAKE_CYCLES = 14       # the sequencer's fixed wake count (rtl/jerit_seq.sv, parameter WAKE)

@@ -167,8 +167,10 @@ def test_wake_clock_stops_right_after_the_accepting_edge():
     rises = [n for n in range(int(plan["end_edge"]) + 1)
              if pwl_value(clock, e(n) - 0.1e-9) < 0.1 and pwl_value(clock, e(n) + 0.1e-9) > 1.7]
     assert rises == list(range(0, k + 1)) + list(range(k0, int(plan["end_edge"]) + 1))
-    # PD is high at the accepting edge (the first edge, so from the start) and stays high until t0
-    assert k == 0 and pwl_value(pd, 0.0) == pytest.approx(1.8) and pwl_value(pd, e(k)) == pytest.approx(1.8)
+    # PD is high at the accepting edge (the first edge) and stays high until t0
+    # (PD is applied 200 ps after the edge before, as a synchronous host's inputs change)
+    assert k == 0 and pwl_value(pd, e(k - 1) + 0.1e-9) == pytest.approx(0.0)
+    assert pwl_value(pd, e(k - 1) + 0.3e-9) == pytest.approx(1.8) and pwl_value(pd, e(k)) == pytest.approx(1.8)
     assert all(pwl_value(pd, t) == pytest.approx(1.8) for t in samples(e(k), plan["t0"]))
     assert pwl_value(pd, e(k0)) == 0
     # CLK falls at the end of the accepting edge's high phase and stays low until t0's half period has passed
@@ -218,7 +220,8 @@ def test_wake_leak_window_and_requests():
     after = [s for s in plan["searches"] if s["edge"] >= plan["ready_edge"]]
     assert [s["key"] for s in after] == ["1010011001010001", "1010011001011001"]
     assert after[0]["expected"] == [int(w == 3) for w in range(16)] and after[1]["expected"] == [1] * 16
-    assert edges[-1] + 2 == plan["end_edge"] and e(plan["end_edge"]) < 65.01e-9     # the plan's 65 ns
+    assert edges[-1] + 2 == plan["end_edge"] and e(plan["end_edge"]) - e(0) < 65.01e-9
+    # the plan's 65 ns, counted from the first clock edge: before it VDDA rises from 0 (bench/host.sp)
     assert plan["pins"] == stimulus.INPUT_PINS + ["IREF"] and len(plan["pins"]) == 62
 
 
