@@ -9,7 +9,7 @@ pfet header and is powered down between bursts while the array, on its own rail,
 sequencer of kit standard cells runs writes (one cycle), searches (two cycles), power-down and wake.
 
 ```
- VDD (array rail, always on) ── 6T cells, seq, out_iso, header gate drivers
+ VDDA (array rail, always on) ── 6T cells, seq, out_iso, header gate drivers
  VDDPER ──[header]── VDDP (gated) ── input registers, row_dec, wr_drv, sl_drv, ctl_drv, ml_bias, slices, SAs
  CLK RST_N PD WE SEARCH ─►[seq]─ HDR_WK_N HDR_N DIS ISO CKW CKK WLEN WREN MLEN MLPRE SAE ─► READY VALID ERR
  ADDR[3:0] ────────►[row_dec + ADDR register]── WL[15:0] ───────┐
@@ -60,8 +60,10 @@ under `$PDK_ROOT`, and the sign-off command `signoff`):
 - `make demo` runs the main job: the whole macro bench at the typical corner, printing the eight searches' flags
   against the expected ones, each search's time, the energy and the errors.
 - `make check` runs the tests: the unit tests (pytest), the sequencer's Icarus bench, then `signoff run
-  signoff/jerit.toml` whole, then prints `signoff/pending`. CI (`.ci/run`) creates `.venv` (numpy, pytest) and
-  runs `make check`.
+  signoff/jerit.toml -j JOBS` whole (the whole-macro benches at five corners, the margin bench's 60 mismatch
+  samples, the sequencer's bench and flow, the planted fault), then prints `signoff/pending`. CI (`.ci/run`)
+  creates `.venv` (numpy, pytest), sets JOBS from free memory (a whole-macro run needs about 7 GB) and runs
+  `make check`; it prints its wall time.
 
 `signoff` is the project's sign-off tool and a tool the project needs (it is installed on the machine, not part
 of this repository). Its last line is the verdict: only **SIGNOFF PASS** is signed off. SIGNOFF OPEN means that
@@ -74,11 +76,11 @@ figure and every part of the specification not yet built.
 |---|---|
 | `netlist/` | one hand-written SPICE subcircuit a block; `jerit.sp` wires them with the estimated wire loads |
 | `rtl/jerit_seq.sv`, `synth/`, `tools/yosys2spice.py` | the sequencer, synthesised to sky130_fd_sc_hd and written as a SPICE subcircuit (`make seq`) |
-| `bench/` | the ngspice decks (`macro`, `wake`, `leak`), the margin command (`margin.py`, one ngspice session a sample), their stimulus generator and post-processing; `bench/blocks/` block decks |
+| `bench/` | the ngspice decks (`macro`, `wake`) with their host (`host.sp`), stimulus generator, starting states (`states.py`: current pulses) and post-processing; the margin command (`margin.py`, one ngspice session a sample); `bench/blocks/` the designer's block decks |
 | `trim/trim.py` | the production trim procedure |
 | `sizing/` | the velocity-saturation compact model, its fitter and the generated tables (`make sizing`) |
 | `flow/` | the sequencer through the kit's stock OpenROAD flow |
 | `signoff/` | the sign-off configuration, the locked limits (an unchanged copy) and the pending list |
 | `tests/` | unit tests, the sequencer's bench, cases (`tests/cases/`) and planted faults (`tests/faults/`) |
-| `docs/` | design notes (`notes.md`), the review table (`review.md`), bench run times (`benches.md`) |
-| `doc/design_review.rst` | the cases of the second review of the plan and where each stands |
+| `tools/netlist_equal.py` | proves two netlists of a cell the same circuit (netgen, and ngspice's expanded device lists) |
+| `doc/` | the review table (`design_review.rst`: every finding and case, with the test or run that shows it), design notes (`notes.md`: failures met, cause and fix), bench run times (`benches.md`) |

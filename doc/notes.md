@@ -139,3 +139,54 @@ ngspice's `rusage all` (a copy of the bench deck, run outside signoff):
 Tried on the same 12 ns in one loaded session (time of the transient alone): Gear integration 196 s against
 180 s with the default trapezoidal rule (more points: worse); a 100 ps maximum step 139 s (-23 %); with
 reltol 2e-3 as well 107 s. The load (about 160 s) is paid once a run and no deck setting reduces it.
+
+## Power-down and wake (the wake bench's first runs)
+
+- **Power-down is slow and overlaps (open).** In the wake bench at tt DIS fires about 13 ns after PD is
+  accepted (about 24 ns at ss_cold), while the main header is still half on: about 1.8 mA flows from VDDPER
+  through the header into the clamp. Cause: HDR_N comes straight from the sequencer's drive-1 set flip-flop
+  (dfstp_1) into about 2.4 pF of header gate; bench/blocks/header_tb.sp had driven the gates from 200 ohm. Fix
+  (not built yet): a header gate driver on VDDA, with DIS taken from the driven gate. The wake bench's leakage
+  window waits for it (t0 at edge 13), which costs simulated time.
+- **The IREF pin drains into the unpowered periphery (open).** In power-down the host's 1 pF on IREF discharges
+  through the pin diode's drain junction into VDDP's well: 17 uA in the leakage window at ff_hot. Fix (not built
+  yet): ground the pin in power-down with an nfet whose gate is driven from VDDA.
+- **Host inputs held at 1 in power-down.** The input registers took D on a pass gate, whose pfet drain sits in the
+  unpowered VDDP well. Fix: D enters on gates only (now a long-channel inverter pair, then a clocked inverter);
+  the 61 logic input pins draw 0.12 uA in all at ff_hot in power-down (wake bench, inpin_ua less IREF's share).
+- **The starting pulses did not set the array at ff_hot.** With 20 uA pulses found by the operating point at full
+  supply, 271 of 512 cells and the READY flip-flop came up wrong at ff_hot (1.98 V, 105 C), in the wake bench and in
+  the margin fixture; `.nodeset` did nothing and source stepping did not converge. Fix: VDDA rises from 0 V over
+  2.5 ns while the pulses act (bench/host.sp), so the operating point is unique and the rising rail regenerates the
+  pulsed state; the first clock edge moves to 3.6 ns.
+
+## Margin bench
+
+- **The replica remembers the last search (T2 on the first cut).** A search after an idle cycle reads the replica's
+  line 10 mV (a quarter of a code) above one after a search, and the first search after the start 36 mV above:
+  switching the slices with MLEN kicks VBC and VBP, which recover slowly. The trim scan is calibrated in the
+  after-idle condition (every scan search follows one idle cycle). Fix: the always-on slices of the plan.
+- **At ss_cold the latch does not decide in time (S3, open).** SAE reaches the latches 1.23 ns after the second
+  edge, and word 0's pfet-input latch is still undecided 0.69 to 0.77 ns later on every matched line, even with ML
+  at 1.6 V; the bench prints failing margins there. Fix: the nfet-input latch and the sequencer's slow-corner
+  timing of the plan.
+- **The bench took 270 to 400 s of CPU a sample** against about 1 minute (load 10 s, scan 150 to 230 s, corner 110
+  to 150 s; about 3.5 CPU-s a simulated ns for its 2,000 transistors). ngspice's bypass option moved the replica's
+  levels by up to 7.7 mV and looser tolerances took more iterations; a 100 ps scan step moved levels by 4.5 mV.
+  Both were dropped.
+
+## Measurements that can fail
+
+Each post-processing test was run against a one-line change of the code it guards (in a copy of the tree):
+
+| change | tests that failed |
+|---|---|
+| macro_post: search_ns from the last search (`worst = ...` in place of `max(worst, ...)`) | 2 of 17 (test_search_time_is_the_worst_search_in_either_order) |
+| macro_post: the energy of the first search (`n = 0`) | 4 of 17 (test_energy_is_that_of_the_full_switch_search and the known answer) |
+| macro_post: the VREF kick of the first search (`kicks[0]`) | 1 of 17 (test_vref_kick_is_the_largest_of_the_searches_in_either_order) |
+| macro_post: an accepted search with no VALID not counted | 1 of 17 (test_an_accepted_search_without_valid_is_an_error) |
+| wake_post and the wake stimulus: 17 one-line changes (last correct VALID, a missing VALID not counted, acceptance from READY or ERR alone, VDDA's sign, pins left out, a missing measure read as 0, wake_ns with no correct search, flags one edge early, CLK not stopped or stopped late, inputs left at 0, IREF left on, PD late) | each made at least one wake test fail |
+| margin bench and trim/trim.py: 40 one-line changes (the list is in the margin bench's history) | each caught by the test that guards it |
+
+The old `>= 0` in the stimulus test (a one-bit miss counted for any key) is replaced by a test that each word
+misses by one bit through its SL stack and through its SLB stack.
