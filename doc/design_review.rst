@@ -1,33 +1,226 @@
-Second design review: cases and their standing
-==============================================
+Jerit review table
+==================
 
-Cases from a second reading of the plan (nothing was simulated for them). Each is stated in our own words, with
-where it stands in this tree; the first review's findings R1 to R12 are in ``docs/review.md``.
+Every finding of the plan's design reviews (R1 to R12 on the first plan, S1 to S14 on the first cut, T1 to T5 on
+the revised plan) and every case from a second reading of the plan (C1 to C4), each with the test or run that
+shows where it stands in this tree. "Closed" is written only where that test or run was made and passed; what a
+run has not yet shown is written as open, with the reason. Runs named "sim" are ``signoff sim signoff/jerit.toml
+BENCH --corner C -j 1`` on this tree; "CI" is ``.ci/run`` (``signoff run signoff/jerit.toml`` whole), whose
+figures are in ``README.md`` and ``signoff/pending``. Design failures met on the way are in ``doc/notes.md``.
 
-1. **The host may stop CLK before the header is off.** A sequencer that turned the header off and raised DIS on
-   edges after the one that accepts PD would freeze with VDDP powered once the host stops CLK, and a leakage
-   deck started from the settled power-down state would not see it. *Held for the plan.* Standing: the
-   sequencer does all of power-down entry at the accepting edge n (ISO, READY, both header gates) and raises DIS
-   a fixed gate delay after both header gates are off, with no further edge; its Icarus bench checks entry with
-   the clock stopped right after edge n (``tests/seq/tb_seq.sv``). Still open: the transistor-level leakage and
-   wake decks start from the power-down state that reset leaves (the same register state, VDDP discharged by
-   the clamp), not from an awake macro entering power-down; listed in ``signoff/pending``.
+Findings of the first plan (R1 to R12)
+--------------------------------------
 
-2. **The write test need not overturn a stored value.** Words 0 and 1 started wherever the operating point left
-   them, so a cell that cannot be written could still pass. *Held for the plan.* Built into the bench: the macro
-   bench starts every cell of words 0 and 1 from the complement of the value written (``bench/stimulus.py``,
-   ``initial_conditions``; ``tests/test_stimulus.py``), so every X and Y cell overturns, X one way and Y the
-   other in each column, and the post-processing checks every stored bit at the end of the run. Not yet shown:
-   no whole-macro run has completed (``signoff/pending``, function rows); the write driver's own deck flips all
-   32 held cells at sf_cold and tt (``bench/blocks/wr_drv_tb.sp``).
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 40 24
 
-3. **The macro and wake benches run at the mid-scale TRIM code, not the die's frozen code.** On an sf die the
-   frozen code is low, so a macro bench at code 8 can pass while the product, at its frozen code, loses its
-   matches at sf_cold. *Held for the plan.* Still open: the macro and wake benches use code 8; running
-   ``trim/trim.py`` per process at 1.8 V and 27 C and carrying the frozen code into those benches is listed in
-   ``signoff/pending``.
+   * - Id
+     - Finding
+     - Test or run
+     - Standing
+   * - R1
+     - ADDR, DIN, MASK and KEY unregistered; a host changing them 0.2 ns after the edge corrupts writes.
+     - The macro bench's host changes every input 200 ps after the sampling edge
+       (``tests/test_stimulus.py::test_inputs_change_200_ps_after_the_edge_and_clock_edges``); the macro writes
+       words 0 and 1 back to back and checks every stored bit. Its first completed run found the registers taking
+       the host's next data (hold; ``doc/notes.md``); fixed by drive-4 clock gates and a hold delay in ``reg_bit``,
+       shown by ``bench/blocks/reg_hold_tb.sp`` (old data held with data moving 100 ps before the edge, at tt,
+       ss and ff).
+     - Closed at tt and ff_hot: sim macro, errors 0. Other corners: CI.
+   * - R2
+     - No block produced WREN.
+     - ``rtl/jerit_seq.sv`` emits WREN around WLEN; the sequencer bench checks the bracket
+       (``tests/seq/tb_seq.sv``, seq_bench); the macro's writes.
+     - Closed: seq.failures 0; macro errors 0 at tt.
+   * - R3
+     - Trim and measurement in different runs and draws.
+     - ``bench/margin.py``: one ngspice session and one netlist expansion a sample, the trim scan and the corner
+       measurement on one draw (the session log shows both phases' temperature and supply).
+     - Built; margin rows: CI. Open: the make target that runs all 16 words over the 30 samples (pending
+       ``margin_record``).
+   * - R4
+     - Re-trimming at each corner hides margin.
+     - The margin bench scans at 1.8 V and 27 C, freezes the code, measures at the corner.
+     - Built; the rows' figures: CI (open at ss_cold: S3).
+   * - R5
+     - Trim decision rules.
+     - ``trim/trim.py`` on shortened scans (ends two codes after the first match); ``tests/test_trim.py``: clean,
+       none, below the guard, flip-back, too late, missing, garbled.
+     - Closed for the rules.
+   * - R6
+     - Registers clocked in power-down.
+     - The wake bench stops CLK right after the accepting edge and measures leak_ua with every input at 1.
+     - Built; leakage at ff_hot fails for other causes (S5, the IREF pin; ``signoff/pending``).
+   * - R7
+     - VBP settling against the wake time.
+     - The wake bench's first search after READY must be right (wake_function);
+       ``bench/margin_settle.py`` for the trim scan's code steps.
+     - Closed at tt (sim wake: wake_function 0 errors); other corners: CI.
+   * - R8
+     - VREF kickback of 17 latches.
+     - The macro's all-match and all-miss searches; figure vref_kick_mv.
+     - Open: 42 mV at tt (sim macro) against the 20 mV budget (no row); the planned decoupling and nfet latch
+       belong to the next release.
+   * - R9
+     - Energy read on one supply.
+     - VDDPER is its own pin; energy_pj reads it (it also feeds IREF), energy_total_pj adds VDDA.
+     - Built; the energy row fails: 9.64 pJ at tt against 8 pJ (sim macro; ``signoff/pending``).
+   * - R10
+     - Simulation cost.
+     - ``doc/benches.md``: each bench's measured wall, CPU and memory; CI's time.
+     - Measured; the macro and wake benches overrun their budgets (``doc/benches.md``).
+   * - R11
+     - Requests in a search's second cycle.
+     - The macro requests a write in a search's second cycle that would clear word 2; ERR and every stored bit
+       are checked; the sequencer bench.
+     - Closed at tt and ff_hot (sim macro, errors 0).
+   * - R12
+     - Timing table below a flip-flop's clock-to-output.
+     - The flow at ss_n40C_1v60 and ff_100C_1v95; search_ns at every corner.
+     - Open: slow-corner setup and hold, fast-corner hold negative (CI, flow rows).
 
-4. **A sample that the trim rejects could drop out of the margin rows.** *Held for the plan.* Built into the bench: a
-   rejected sample prints -1000 ps for both trimmed margins (``bench/margin.py``), so the rows pass only when
-   every sample trims and meets its limits. The margin rows stand in ``signoff/pending``: the bench runs
-   outside CI.
+Findings on the first cut (S1 to S14)
+-------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 40 24
+
+   * - Id
+     - Finding
+     - Test or run
+     - Standing
+   * - S1
+     - A net named VDD became the undriven node ``{vdd}``.
+     - ``tests/test_rails.py`` expands every bench's netlist as ngspice reads it (signoff's ``.param vdd``,
+       stand-in devices) and fails on a node in braces; it found 1,024 in the macro and wake decks and 128 in the
+       margin fixture before the rename; it has a known-answer test of its own.
+     - Closed: the array rail is VDDA; the test passes on every deck.
+   * - S2
+     - ``.ic`` on 1,024 nodes made the operating point intractable.
+     - Stored states by 20 uA current pulses that end at 200 ps (``bench/states.py``) while VDDA rises from 0;
+       ``klu`` in ``[spice]``; the benches start awake; ``tests/test_stimulus.py`` checks the pulses.
+     - Closed: the macro's operating point converges directly and a run takes about 12 minutes (``doc/benches.md``).
+   * - S3
+     - The pfet-input latch takes about 2 ns at ss_cold.
+     - The margin bench at ss_cold: the latch is undecided 0.7 ns after SAE on every matched line.
+     - Open (next release: nfet latch). Listed in ``signoff/pending`` under function, search_time and the margins.
+   * - S4
+     - VALID from a delay chain can precede the latches.
+     - The macro bench counts a flag that moves after VALID as an error.
+     - Open: VALID still comes from the delay chain (next release: DONE tree).
+   * - S5
+     - The array leaks about 12.5 uA at ff_hot.
+     - The wake bench's leak_ua at ff_hot.
+     - Open: leakage fails at ff_hot (``signoff/pending``).
+   * - S6
+     - The cascode slice collapses at ss_cold.
+     - None yet (the slice bench belongs to the next release).
+     - Open.
+   * - S7
+     - k and g put the frozen current at the match edge.
+     - None yet.
+     - Open (next release).
+   * - S8
+     - Statuses claimed runs that had not completed.
+     - This table and ``signoff/pending`` say what ran; pending reasons name the known design misses.
+     - Held to at this writing.
+   * - S9
+     - One-line changes to the post-processing passed every test.
+     - ``tests/test_macro_post.py`` (two searches with unequal values in both orders: worst search time, the
+       full-switch search's energy, the VREF kick), ``tests/test_post.py`` (wake), ``tests/test_margin.py``;
+       each run against one-line changes (``doc/notes.md``, "Measurements that can fail"); the kit sweep test runs;
+       tests that need ngspice fail where it is missing.
+     - Closed.
+   * - S10
+     - The energy row averaged partial searches.
+     - energy_pj is the search that switches every search-line pair (the complement of the previous key),
+       ``tests/test_macro_post.py::test_energy_is_that_of_the_full_switch_search``.
+     - Closed (the figure itself fails the row: R9).
+   * - S11
+     - The margin fixture had too few loads, no header, an ideal switch on ML and unequal keys.
+     - The fixture carries the left-out words' gates as one kit device a line, the header, no probe on ML; V_SENSE
+       from the latch's own decisions; the same keys in the trimmed and untrimmed slots.
+     - Closed in the bench.
+   * - S12
+     - signoff ran too many whole-macro runs at once.
+     - ``.ci/run`` sets ``-j`` to min(cores, (free memory - 2 GB) / 7 GB), at least 1, and prints its wall time.
+     - Closed; CI's time in ``doc/benches.md``.
+   * - S13
+     - The planted fault was a generic swap and no ``[[fault]]``.
+     - ``tests/faults/write_x_xor.patch``: the write driver's X pair on the wrong encoder node (X = DIN XOR MASK),
+       ``[[fault]]`` with fails = "spec:function_tt".
+     - Closed when CI's faults check passes (README).
+   * - S14
+     - The whole-macro and margin benches sat outside ``signoff/``.
+     - macro, wake and margin are benches of ``signoff/jerit.toml``; ``bench/benches.toml`` is gone.
+     - Closed.
+
+Findings on the revised plan (T1 to T5)
+---------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 40 24
+
+   * - Id
+     - Finding
+     - Test or run
+     - Standing
+   * - T1
+     - No headroom for the slice at ss_cold and sf_cold; a switch in the match-line path.
+     - None yet (slice bench, next release).
+     - Open.
+   * - T2
+     - Switching the slices every search kicks VBP and VBC.
+     - The margin bench: a search after an idle cycle reads the replica 10 mV above one after a search.
+     - Open (always-on slices, next release).
+   * - T3
+     - VALID from the replica alone.
+     - None yet (DONE tree, next release).
+     - Open.
+   * - T4
+     - Host inputs at 1 forward-bias the unpowered periphery.
+     - ``reg_bit`` takes D on gates only; the wake bench holds every input at 1 in power-down and counts the pins'
+       current (inpin_ua).
+     - Closed for the logic inputs (0.12 uA for 61 pins at ff_hot); open for IREF, whose pin diode drains the
+       host's 1 pF into the well (17 uA at ff_hot; ``doc/notes.md``).
+   * - T5
+     - Run budgets below the measured costs.
+     - ``doc/benches.md``: the measured time of every bench, the step measured against 10 ps, CI's time.
+     - Measured; the macro (12 min) and wake benches overrun their budgets; the margin bench: ``doc/benches.md``.
+
+Cases from a second reading of the plan (C1 to C4)
+--------------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 40 24
+
+   * - Id
+     - Case
+     - Test or run
+     - Standing
+   * - C1
+     - The host may stop CLK before the header is off, and a leakage deck started from the settled power-down
+       state cannot see it.
+     - The sequencer does all of power-down entry from the accepting edge (its Icarus bench stops the clock right
+       after it); the wake bench starts awake, enters power-down through the sequencer with CLK stopped after the
+       accepting edge, and prints vddp_mv in the leakage window.
+     - Closed at tt (sim wake: VDDP at a few mV); the entry is slow (``doc/notes.md``), which the bench waits for.
+   * - C2
+     - The write test need not overturn a stored value.
+     - Words 0 and 1 start from the complement of their first data, and those data are each other's ternary
+       complement, so in every column an X and a Y cell flip each way
+       (``tests/test_stimulus.py::test_writes_overturn_every_cell_and_flip_each_column_both_ways``); every stored
+       bit is read at the end.
+     - Closed at tt and ff_hot (sim macro, errors 0); sf_cold, the write corner: CI.
+   * - C3
+     - The macro and wake benches run at mid-scale TRIM, not the die's frozen code.
+     - None yet: both use code 8.
+     - Open, listed (``signoff/pending``: trim_per_corner).
+   * - C4
+     - Samples that the trim rejects could drop out of the margin rows.
+     - A rejected sample prints failing values for both trimmed rows (``tests/test_margin.py``).
+     - Closed in the bench.

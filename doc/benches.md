@@ -1,31 +1,33 @@
-# Benches, their figures and their measured run times (R10)
+# Benches, their figures and their measured run times
 
-Run times measured on this machine (8 cores, 24 GB), one ngspice thread a run, several runs side by side.
-"CI" says whether `signoff run signoff/jerit.toml` runs the bench.
+Every bench below is a bench of `signoff/jerit.toml` and runs in CI (`signoff run`, at every corner its rows
+name). Times were measured on this machine (8 cores, 24 GB), one ngspice thread a run, with other runs beside it,
+by `/usr/bin/time -v signoff sim signoff/jerit.toml BENCH --corner C -j 1` unless said otherwise.
 
-| Bench | What it does | Figures (rows) | Run measured | CI |
+| Bench | What it does | Figures (rows) | Budget (plan) | Measured |
 |---|---|---|---|---|
-| seq (command) | Icarus: the sequencer's self-checking bench on the RTL and on the gate netlist's functional models | failures, unknown_outputs (seq_bench, seq_reset) | 0.4 s | yes |
-| flow (command) | the sequencer through the stock OpenROAD flow, sky130hd, slow and fast Liberty, 2 ns clock, 5 % derate | slacks, route_violations, derate_pct, period_ns (flow rows) | 1 min 51 s on 2 cores | yes |
-| macro (deck) | whole macro: reset, wake, two writes through the decoder and drivers, eight searches of tests/cases/macro_case.txt, a refused request | errors, search_ns, energy_pj, energy_total_pj, vref_kick_mv | no completed run: `signoff sim` at tt stopped at its 45-minute limit; 6.6 GB (see below) | no (bench/benches.toml) |
-| wake (deck) | whole macro from reset's power-down, CLK stopped, IREF off; at t0 CLK, IREF and PD restored, a search every two cycles | wake_ns, errors | no completed run (as macro) | no |
-| leak (deck) | whole macro in power-down at ff_hot, CLK stopped, IREF off | leak_ua, errors | no completed run (as macro) | no |
-| margin (command) | one ngspice session a mismatch sample: trim scan at 1.8 V and 27 C, then the margins at the corner | match_setup_ps, miss_hold_ps, untrimmed twins, trim_code, trim_rejected, vsense_a_mv, vsense_b_mv | one tt sample: about 10 minutes with the first-cut 10 ps step; scan phase 101 ns at 50 ps in about 3.3 minutes | no |
-| bench/blocks/*_tb.sp | block decks (periphery) at tt and the corners each needs | delays, energies, leakage, inrush, droop | seconds to a minute each | no (designer's decks) |
-| sizing (make sizing) | DC sweeps of nfet_01v8 and pfet_01v8 at the five corners, the fit, the tables | sizing/tables/*.md | 62 to 66 s wall, about 100 s CPU | no (tables committed) |
+| macro (deck, 5 corners) | whole macro on transistors; VDDA rises from 0 while current pulses set the sequencer awake, the registers at 0 and the array's states; two words written (one twice) from the complement of their data; eight searches and a refused request of tests/cases/macro_case.txt; 43.6 ns simulated, a 20 ps maximum step | errors, search_ns, energy_pj, energy_total_pj, vref_kick_mv | 9 min, 45 ns | tt: 12 min 8 s wall, 715 s CPU, 6.9 GB; ff_hot: 12 min 5 s, 713 s CPU |
+| wake (deck, 5 corners) | whole macro; starts awake as the macro does; power-down through the sequencer with CLK stopped after the accepting edge, IREF off, every input at 1; leakage in a 5 ns window; wake at t0 and searches until a correct VALID; every stored bit read; 67.6 ns simulated (65 ns from the first clock edge), 40 ps maximum step | leak_ua, inpin_ua, vddp_mv, wake_ns, errors | 11 min, 65 ns | tt: 11 min 37 s, 686 s CPU; ff_hot: 10 min 34 s, 624 s CPU; 6.7 GB |
+| margin (command, 30 samples at ss_cold and ff_hot) | one ngspice session and one expansion a mismatch sample: trim scan at 1.8 V, 27 C ending two codes after the first match, then the frozen and mid-scale codes at the corner and V_SENSE from the latch's own decisions | match_setup_ps, miss_hold_ps, untrimmed twins, trim_code, trim_rejected, V_SENSE bracket | 1 min a sample | see below |
+| seq (command) | Icarus: the sequencer's self-checking bench on the RTL and on the gate netlist's functional models | failures, unknown_outputs | 3 min | under 1 s |
+| flow (command) | the sequencer through the stock OpenROAD flow, sky130hd, slow and fast Liberty, 2 ns, 5 % derate | slacks, route_violations, derate_pct, period_ns | 3 min | about 2 min |
+| fault (function_tt at tt) | the macro bench on a copy with tests/faults/write_x_xor.patch | function_tt must fail | 9 min | as the macro at tt |
+| bench/blocks/*_tb.sp | the designer's block decks, run by hand with the kit's models | delays, energies, hold, setup, inrush | | seconds to 2 minutes each; not in CI |
 
-## Why the whole-macro decks do not fit CI yet
+## The macro bench's maximum step
 
-Measured with `rusage` on the macro deck (about 6,600 transistors with the host's buffers; 46,372 circuit
-equations, since each BSIM4 instance adds its internal body nodes):
+search_ns of the same run at tt, in one loaded ngspice session (the transient's CPU time in brackets):
+10 ps 2.826 ns (935 s), 20 ps 2.834 ns (518 s), 40 ps 2.869 ns (538 s), 100 ps 2.908 ns (455 s). 20 ps is the
+largest step that moves search_ns by under 10 ps against a 10 ps step (7.6 ps); 40 ps moved it by 43 ps. The
+bench uses 20 ps. The wake bench keeps 40 ps: its figure (wake_ns) was not measured against 10 ps.
 
-- parsing and subcircuit expansion: 29 s and 43 to 70 s; memory 6.5 GB (about 0.75 MB a transistor: every SKY130
-  instance carries its own copies of the binned model cards);
-- one Newton iteration: about 145 ms (load 44 ms, factor 42 ms, reorder and solve the rest);
-- the operating point at reset (periphery powered down behind the header, VDDP held at 0 by the clamp) does not
-  converge directly: ngspice falls back to gmin and source stepping, which had not finished after 15 minutes;
-- a 75 ns transient at a 40 ps maximum step needs at least 2,000 time points of about three iterations, that is
-  15 minutes or more after the operating point.
+## Over budget
 
-The margin fixture (about 2,000 transistors, periphery powered from the pin) converges directly and runs at
-about 2 s a simulated ns at a 50 ps step.
+- The macro bench takes 12 minutes a corner against 9: about 2.7 minutes load the netlist (subcircuit and
+  parameter expansion of the kit's models, 160 s), and the transient costs about 12 CPU-s a simulated ns at a
+  20 ps step (about 50 time points a ns of 4 to 5 iterations, 33 ms of device evaluation an iteration). Tried:
+  Gear integration (slower), a 100 ps step (-15 % time, +82 ps on search_ns), reltol 2e-3 (-23 % time, not taken).
+  Simulated time is at its least for two writes of word 1, one of word 0, eight searches and the supply ramp.
+- The wake bench is at its budget at tt and ff_hot; its 2.6 ns of supply ramp before the first edge are outside
+  the 65 ns.
+- CI's time: see the README (the last line of `.ci/run` prints it).

@@ -190,3 +190,7 @@ Each post-processing test was run against a one-line change of the code it guard
 
 The old `>= 0` in the stimulus test (a one-bit miss counted for any key) is replaced by a test that each word
 misses by one bit through its SL stack and through its SLB stack.
+- **An unexplained current from VDDA into VDDPER's source in power-down (open).** In the wake bench's leakage
+  window VDDA delivers 52 uA at tt (60 uA at ff_hot) while 44 uA (35.5 uA) flows back into the VDDPER supply;
+  leak_ua counts the difference (8.8 uA at tt, 43.6 uA at ff_hot with the pins). Only the header touches VDDPER in
+  the netlists, and it is off with VDDP at 3 to 6 mV; the path has not been traced yet.
