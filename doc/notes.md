@@ -55,7 +55,7 @@ Each line: what failed, why, and what was changed. Newest last.
   clock's mean arrival, the SDC re-read after the tree (`POST_CTS_TCL`, `SKIP_CTS_REPAIR_TIMING = 1`).
 - run.sh had a bash parse error from an apostrophe inside `${VAR:?...}`. Fix: reworded.
 
-## Simulation cost of the whole macro (open)
+## Simulation cost of the whole macro (first cut; closed since by the awake start with current pulses and KLU: see "The whole macro on transistors" below)
 
 - **A whole-macro ngspice run needs 6.6 GB and did not finish its operating point in 15 minutes.** Causes found:
   every SKY130 transistor instance carries its own copies of the kit's binned model cards (about 0.75 MB a
@@ -73,7 +73,7 @@ Each line: what failed, why, and what was changed. Newest last.
   expansions a session (source and two resets, about 25 s each with the kit's models), a 101 ns scan and a 69 ns
   measurement. Fix so far: the scan at a 50 ps step. Standing: 60 samples do not fit CI; outside CI.
 
-## Slow corner (open)
+## Slow corner (open; the margin bench's runs below say the same)
 
 - **At ss_cold (1.62 V, -40 C) the first cut cannot finish a search in two 2 ns cycles.** Measured in the margin
   fixture (`signoff sim bench/benches.toml margin --corner ss_cold --samples 2`, sample 1): SAE reaches the
