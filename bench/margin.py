@@ -1,34 +1,43 @@
 """Margin bench: the production trim and the current-race margins of one mismatch sample, in one ngspice session
 with one netlist expansion.
 
-Fixture (bench/margin_fixture.sp): the macro's search path around word 0, about 2,000 transistors: sequencer,
-control-line drivers, search-line drivers with the KEY register, bias, header, trim replica and one word; the 15
-other words' slices, latches and compare gates load the shared lines as one kit device a line and gate type. It
-cannot come near 1,000 transistors: the sequencer (728) and the search-line drivers (596) alone are 1,324. It
-starts awake from 20 uA current pulses that end at 200 ps (the sequencer's flip-flops idle and awake, the KEY
-register at 0, word 0 holding WORD), never from .ic and never through the 17-cycle wake; until the pulses end the
-host's inputs agree with that state. VDDA (array and sequencer) starts at 0 V and rises over RAMP (vdda_points: the
-operating point at the full supply was not unique, and the solver left cells half-way or wrong in ff at 105 C),
-and the first clock edge comes at FIRST_EDGE. Host inputs come from PWL sources through kit buffers and change
-200 ps after a rising edge; the clock comes through a kit clock buffer; each supply pin through 1 ohm and 0.5 nH
-with 100 pF (VDDA's returned to the host's ground, VDDPER's to the VSS pin, which has 1 ohm and 0.5 nH too).
+Fixture (bench/margin_fixture.sp): the macro's search path around word 0, about 1,550 transistors with the host's
+buffers: sequencer (758), control-line drivers, bias, header, trim replica and one word, whole; of the search-line
+drivers, the KEY register's clock buffer and the one column of the bit that the two keys change (TOGGLE), whose
+other 15 columns' clock gates load CK and CKB. KEY_MATCH and KEY_MISS differ in bit 0 only, so search-line pairs
+1 to 15 hold one level for the whole run; the fixture ties them to the rails as the key sets them, with their wire
+and the left-out words' compare gates kept (check_held_lines checks the ties against the key; a key that moves a
+held bit fails). The 15 other words' slices, latches and compare gates load the shared lines as one kit device a
+line and gate type. Against the whole sl_drv, on a tt run without mismatch: the replica's levels at SAE in the
+scan within 2.1 mV, VREF within 0.9 mV, S0's and S1's levels at SAE within 0.3 mV, U0's margin within 1 ps. P
+moved (below). It starts awake from 20 uA current pulses that end at 200 ps (the sequencer's flip-flops idle and
+awake, the KEY register bit at 0, word 0 holding WORD), never from .ic and never through the 17-cycle wake; until
+the pulses end the host's inputs agree with that state. VDDA (array and sequencer) starts at 0 V and rises over
+RAMP (vdda_points: the operating point at the full supply was not unique, and the solver left cells half-way or
+wrong in ff at 105 C), and the first clock edge comes at FIRST_EDGE. Host inputs come from PWL sources through
+kit buffers and change 200 ps after a rising edge; the clock comes through a kit clock buffer; each supply pin
+through 1 ohm and 0.5 nH with 100 pF (VDDA's returned to the host's ground, VDDPER's to the VSS pin, which has 1
+ohm and 0.5 nH too).
 
 One session: `source` once (one expansion, one mismatch draw), then two transients of that same circuit.
 1. Trim scan at the tester's condition, 1.8 V and 27 C (`option temp=27`, the supply sources at 1.8 V). TRIM
    steps up from code 0, one search a code. The code changes 200 ps after the reading edge of the previous code
    (the edge after that search's second cycle, when its latch has decided), and the search starts at the next
-   edge, 1.8 ns later (SETTLE = 0 idle cycles more). bench/margin_settle.py, on one tt sample after the 7-to-8
-   step (every trim switch turns): VBP at that race's start within 0.1 mV of its settled value, and the replica's
-   level at SAE 1.7 mV (4 % of a code) from a search at the settled code that also follows an idle cycle; a
-   search that follows an idle cycle reads 10 mV (a quarter of a code) above one that follows a search, and every
-   scan search follows one idle cycle. REP_MATCH is read 50 ps before the reading edge, and only if VALID rose
-   after the search's accepting edge and is high then. The
+   edge, 1.8 ns later (SCAN_GAP = 1: three cycles a code). bench/margin_settle.py, on tt sample 1 after the
+   7-to-8 step (every trim switch turns; one code 30 mV there): with gap 1 the first search at the new code reads
+   2.9 mV (10 % of a code) above a search at the settled code that also follows an idle cycle, and a search that
+   follows an idle cycle reads 11 mV above one that follows a search (every scan search follows one idle cycle);
+   with gap 0 (two cycles a code: the next search accepted at the reading edge, the step landing 0.5 ns before
+   its race starts) it reads 87 mV (3 codes) above a settled search that also follows a search, so the scan keeps
+   three cycles a code. A step at the falling edge of the second cycle would come before VALID (1.4 ns after the
+   second edge at tt). REP_MATCH is read 50 ps before the reading edge, and only if VALID rose after the
+   search's accepting edge and is high then. The
    transient pauses at each reading (`stop when time > t`, then `resume`), and the scan ends two codes after the
    first match, at code 15, or at the first missing reading (trim.scan_done); trim/trim.py decides from it.
 2. At the corner's supply and temperature, the same draw: `alter` sets the supply and host supply sources,
    `option temp` the temperature, `alter @V[pwl]` rewrites the host's PWL sources, and a new transient starts from
    its own operating point. Searches, every two cycles: P (KEY_MATCH at code SLOW, its SAE edge SHIFT_MAX early: a
-   probe, see below; it also loads the KEY register), TRIM to the frozen code, S1 (KEY_MISS), S0 (KEY_MATCH), the
+   probe, see below), TRIM to the frozen code, S1 (KEY_MISS), S0 (KEY_MATCH), the
    probes B (KEY_MATCH), TRIM to 8, U1 (KEY_MISS), U0 (KEY_MATCH). Each margin slot follows a search of the other
    key, so bit 0's search lines switch in every one of them, and the trimmed and untrimmed slots use the same keys.
    KEY holds through the cycle after its search, as the macro bench's host holds it (the KEY register samples on
@@ -44,12 +53,24 @@ again (the frozen code, KEY_MATCH, the same slope of the matched line) with the 
 by a shift: the cycle from the probe's accepting edge is PERIOD - shift long, the next one PERIOD, so the latch
 has the same time from SAE to MLPRE's rise and to its reading as in S0. The line stands at another level when SAE
 reaches the latch, and the latch's nodes A and B at the reading edge say how it decided. While the transient
-pauses at each reading, the next probe's level is chosen: first VREF, then VREF -+ 32, 64, 128 mV while every
-probe decides the same way, then halving the bracket down to 4 mV; a target level becomes a shift through S0's own
+pauses at each reading, the next probe's level is chosen (next_level, probe_step): first VREF, then outward,
+VREF -+ 32, 64 mV, while the probes decide one way, then halving; a target level becomes a shift through S0's own
 waveform (each aim corrected by how far the previous probe landed from its target), and the level recorded is
-the line's measured level at the probe's SAE. A probe's request is made a cycle before its level is known, so a probe with nothing left to narrow repeats S0; at most PROBES probes, the
-shift within +-SHIFT_MAX (a 1.2 ns cycle, above the sequencer's s1-to-SAE path). P adds the lowest level that a
-matched line reaches (the slowest code, SAE early).
+the line's measured level at the probe's SAE. A probe's request is made a cycle before its level is known, so a
+probe with nothing left to narrow repeats S0, and a probe taken as far as the shift goes is the last (at tt and
+ff_hot the frozen line read a match at every level within reach). At most PROBES = 3 probes, the shift within
++-SHIFT_MAX (a 1.2 ns cycle, above the sequencer's s1-to-SAE path): where the threshold lies within 32 mV of VREF
+the bracket is 16 mV, within 64 mV 32 mV; the matched line rises 0.36 to 0.39 mV/ps where it crosses (tt and
+ff_hot), so match_setup_err_ps is at most about 45 and 90 ps, always on the short side (a margin printed at or
+above 150 ps holds), against measured match margins of 740 to 1,230 ps. The miss margins use lo (from P, 289 to
+371 mV at tt and ff_hot), above the miss lines' highest level in the window (S1 118 to 155 mV, U1 163 to 188
+mV, the latch's kick at SAE included), so they run to MLPRE's rise whatever the bracket.
+P adds the lowest level that a matched line reaches (the slowest code, SAE early). With the held key lines its
+search no longer loads seven key bits, whose edges had lifted the line by about 140 mV at tt: it stands at 290
+mV at SAE at tt and 370 mV at ff_hot (435 and 540 mV before), where word 0's latch decided it nearly
+metastably at ff_hot (both nodes near 0.8 V 150 ps after SAE, in both fixtures). At ff_hot sample 2 it read a
+match at 369 mV (sample 1 a miss at 371 mV): no level within reach was read as a miss, and the miss margins fail
+there for want of a lower bound (below).
 A line that rises more slowly is decided at a higher level (it gains less during the decision), and a flat one
 higher still. So each margin takes the bound that errs on its own unfavourable side: the match margins use hi,
 the lowest level read as a match on the frozen code's line or a slower one (an upper bound of the frozen code's
@@ -76,14 +97,20 @@ sample never drops out of the rows.
 Steps: 50 ps in both phases. Against 20 ps (scan) and 10 ps (phase 2) on one tt sample, the replica's levels at
 SAE moved by under 0.5 mV (one code is 40 to 80 mV) and the margins by under 5 ps; a 100 ps scan step moved the
 levels by up to 4.5 mV and was not taken.
-Cost, measured with two samples side by side on this 8-core machine shared with other runs (session.log times
-each command): 270 to 400 s of CPU a sample and 1.9 GB, against a budget of about 60 s. Load and expansion 8 to
-13 s; the scan 150 to 230 s (6 ns a code, 8 to 10 codes, about 3 to 4 s of CPU a simulated ns: about 10 ms a Newton
-iteration of the 2,000 transistors, 4 to 5 iterations a time point, 50 time points a ns set by the clock's and
-the logic's edges more than by the step); phase 2 110 to 150 s (about 36 to 44 ns). Tried and not taken: a 100 ps
-scan step (15 % less scan time, the replica's levels moved 4.5 mV), ngspice's bypass option (20 % less time a
-ns in one trial, none in the whole bench, the levels moved up to 7.7 mV), looser vntol, abstol and chgtol (more
-iterations, not fewer).
+Cost, measured with two samples side by side (`signoff sim -j 2 ... --samples 2` at tt, ff_hot and ss_cold; this
+bench prints each phase's share from ngspice's rusage): 184 to 229 s of CPU a sample and 1.25 to 1.35 GB (270 to
+400 s and 1.9 GB with the whole sl_drv and four probes), against the plan's budget of about 60 s. Load and
+expansion 4 to 7 s; the scan 92 to 142 s (6 ns a code, 8 or 9 codes, 50 to 56 ns); phase 2 74 to 88 s (32 to 41
+ns). Where the time goes: 1.8 to 2.6 s of CPU a simulated ns, that is 44 to 69 time points a ns (a fifth of them
+rejected by the truncation-error test; a larger iteration limit changed none of them), 4.3 to 5.0 Newton
+iterations a point and 8 to 9 ms an iteration, three quarters of it evaluating the devices (the kit's BSIM4 with
+its body-resistor network, about 5.4 equations a transistor); the points cluster at the clock's edges, once a
+ns, where the sequencer switches. The sequencer is half of the transistors and stays whole, and the protocol sets
+the simulated time (three cycles a code, above), so no further cut of the fixture or the schedule reaches 60 s.
+Tried and not taken: a 100 ps scan step (15 % less scan time, the replica's levels moved 4.5 mV), ngspice's
+bypass option (20 % less time a ns in one trial, none in the whole bench, the levels moved up to 7.7 mV), looser
+vntol, abstol and chgtol (more iterations, not fewer), the host's sources as behavioural sources without
+breakpoints (12 % fewer iterations on a 16 ns stretch, but the probes rewrite the host's PWL sources by alter).
 """
 
 import dataclasses
@@ -107,6 +134,8 @@ FIXTURE = os.path.join(HERE, "margin_fixture.sp")
 WORD = "101001100101x100"          # word 0, bit 15 first: bit 0 a stored 0 (X=1, Y=0), bit 2 a don't care
 KEY_MATCH = "1010011001010100"
 KEY_MISS = "1010011001010101"      # bit 0 flipped: SL0 meets X0 = 1, a one-bit miss through one compare stack
+TOGGLE = 0                         # the one key bit that the searches change; the fixture holds the others on the rails
+KEY_START = KEY_MATCH[:15 - TOGGLE] + "0" + KEY_MATCH[16 - TOGGLE:]   # the key seen at t = 0: the register bit at 0
 MID = 8                            # the untrimmed mid-scale code
 SLOW = 0                           # the lead-in probe's code: the slowest matched line
 PERIOD, SKEW, EDGE = stimulus.PERIOD, stimulus.SKEW, stimulus.EDGE
@@ -114,9 +143,10 @@ START = states.PULSE_END           # the host presents the first edge's inputs o
 FIRST_EDGE = 3.6e-9                # the first rising clock edge: VDDA has risen (RAMP) and rung down to within 1.5 %
 RAMP = 2.5e-9                      # s: VDDA's rise from 0 at the start of each transient (vdda_points)
 SCAN_VDD, SCAN_TEMP = 1.8, 27.0
-SETTLE = 0                         # idle cycles after the one in which TRIM changes (see tests/test_margin.py)
+SETTLE = 0                         # phase 2: idle cycles after the one in which TRIM changes
+SCAN_GAP = 1                       # the scan: cycles from a code's reading edge to the next code's search (margin_settle.py)
 SCAN_STEP, MEASURE_STEP = 50e-12, 50e-12   # ngspice's maximum time step in the two phases (see the docstring)
-PROBES = 4                         # probe searches at the frozen code, at most
+PROBES = 3                         # probe searches at the frozen code, at most
 FIRST_STEP = 0.032                 # V: the first step away from a known decision while no bracket exists
 RESOLUTION = 0.004                 # V: no more probes once the frozen-code bracket is this narrow
 SHIFT_MAX = 0.8e-9                 # s: the most by which a probe moves its SAE edge either way (a 1.2 ns cycle)
@@ -125,7 +155,7 @@ REJECTED_PS = -1000.0
 SAVED = ["v(clk)", "v(valid)", "v(rep_match)", "v(match)", "v(xf.sae)", "v(xf.mlpre)", "v(xf.ml)", "v(xf.mlr)",
          "v(xf.vref)", "v(xf.vbp)", "v(xf.vbc)", "v(xf.xw.xsa.a)", "v(xf.xw.xsa.b)", "v(vdda_s)", "v(vddper_s)",
          "v(hvdd)"]
-INPUTS = ["SEARCH"] + [f"KEY{i}" for i in range(16)] + [f"TRIM{b}" for b in range(4)]
+INPUTS = ["SEARCH", f"KEY{TOGGLE}"] + [f"TRIM{b}" for b in range(4)]
 HOLD_UNTIL = 1e-6                  # s: every PWL source ends on a point this late (after any phase's end)
 ALTER_LIMIT = 3000                 # characters: ngspice drops the tail of a longer `alter` vector silently
 
@@ -152,12 +182,12 @@ class Slot:
 
 class Plan:
     """A phase's host schedule: cycles from the first rising edge at FIRST_EDGE, and the searches in them. Until
-    START the host's inputs agree with the starting state (no request, the KEY register's 0, the first cycle's
-    code), so that the operating point holds what the pulses store."""
+    START the host's inputs agree with the starting state (no request, the KEY register's bit at 0, the first
+    cycle's code), so that the operating point holds what the pulses store."""
 
     def __init__(self, cycles, slots):
         self.cycles, self.slots = cycles, slots
-        self.initial = Cycle(0.0, 0, "0" * 16, cycles[0].code)
+        self.initial = Cycle(0.0, 0, KEY_START, cycles[0].code)
         self.edges = [FIRST_EDGE]
         for cycle in cycles:
             self.edges.append(self.edges[-1] + cycle.length)
@@ -173,7 +203,7 @@ class Plan:
         return self.edges[-1]
 
 
-def _with_keys(cycles, initial="0" * 16):
+def _with_keys(cycles, initial=KEY_START):
     """Each idle cycle holds the last search's key, as the macro bench's host does (KEY holds until the next
     request sets it): the KEY register samples on the gated clock CKK, which reaches it after the host's 200 ps."""
     held = initial
@@ -184,15 +214,24 @@ def _with_keys(cycles, initial="0" * 16):
     return cycles
 
 
-def scan_plan(settle=SETTLE, codes=trim.CODES):
-    """Phase 1: one search a code from 0 up; each code's block is its search, its second cycle, the reading edge's
-    cycle and `settle` idle cycles at the next code."""
+def scan_plan(gap=SCAN_GAP, codes=trim.CODES):
+    """Phase 1: one search a code from 0 up. TRIM steps 200 ps after the reading edge of the previous code's search,
+    and the next search is accepted `gap` cycles after that edge: with gap 0 at the reading edge itself (back to back,
+    the step landing 200 ps into the search's first cycle, before its race starts), with gap 1 after the reading
+    edge's cycle, idle; each gap cycle after the first is idle at the new code. A cycle's code is what the host
+    presents for the edge that starts it, from 200 ps after the edge before."""
+    if isinstance(gap, bool) or not isinstance(gap, int) or gap < 0:
+        raise ValueError(f"gap {gap!r}: a whole number of cycles")
     cycles, slots = [], []
     for code in range(codes):
-        nxt = min(code + 1, codes - 1)
         slots.append(Slot(f"scan{code}", len(cycles), KEY_MATCH, code))
-        cycles += [Cycle(PERIOD, 1, KEY_MATCH, code), Cycle(PERIOD, 0, KEY_MATCH, code), Cycle(PERIOD, 0, KEY_MATCH, code)]
-        cycles += [Cycle(PERIOD, 0, KEY_MATCH, nxt) for _ in range(settle)]
+        first = max(code - 1, 0) if gap == 0 else code        # gap 0: the previous code until 200 ps after this edge
+        cycles += [Cycle(PERIOD, 1, KEY_MATCH, first), Cycle(PERIOD, 0, KEY_MATCH, code)]
+        if gap:
+            cycles.append(Cycle(PERIOD, 0, KEY_MATCH, code))
+            cycles += [Cycle(PERIOD, 0, KEY_MATCH, min(code + 1, codes - 1)) for _ in range(gap - 1)]
+    if gap == 0:
+        cycles.append(Cycle(PERIOD, 0, KEY_MATCH, codes - 1))          # the last reading edge's cycle
     return Plan(_with_keys(cycles), slots)
 
 
@@ -229,12 +268,19 @@ def _bit(key, i):
     return int(key[15 - i])
 
 
+def held_bits(key):
+    """The key's bits that the fixture holds on the rails: {bit: level}, every bit but TOGGLE."""
+    return {i: _bit(key, i) for i in range(16) if i != TOGGLE}
+
+
 def input_levels(plan):
     """{input: [level (0 or 1) at t = 0, then for each edge]}, the levels that the host presents."""
     cycles = [plan.initial] + plan.cycles
     levels = {"SEARCH": [c.search for c in cycles]}
-    for i in range(16):
-        levels[f"KEY{i}"] = [_bit(c.key, i) for c in cycles]
+    for cycle in cycles:
+        if held_bits(cycle.key) != held_bits(KEY_MATCH):
+            raise ValueError(f"key {cycle.key}: the fixture holds every bit but {TOGGLE} as in {KEY_MATCH}")
+    levels[f"KEY{TOGGLE}"] = [_bit(c.key, TOGGLE) for c in cycles]
     for b in range(4):
         levels[f"TRIM{b}"] = [(c.code >> b) & 1 for c in cycles]
     return levels
@@ -316,13 +362,13 @@ def start_pulses():
     for n, (path, cell, nodes) in enumerate(flops):
         lines += states.latch_pulses(path, cell, stimulus.AWAKE.get(nodes[-1], 0), f"f{n}")
     registers = states.instances(tree, "margin_fixture", "xf", ["reg_bit"])
-    if len(registers) != 16:
-        raise states.StateError(f"the fixture has {len(registers)} KEY register bits, not 16")
-    for bit, (path, cell, nodes) in enumerate(registers):
-        # Every bit at 0, as in the macro bench: 20 uA into the slave's nodes Q and qb did not overturn a slave that
-        # the operating point had put at 0 (its min-size inverter sources more), so no bit is started at 1.
-        lines += states.latch_pulses(path, cell, 0, f"k{bit}")
-        lines.append(states.pulse(f"{path.rsplit('.', 1)[0]}.{nodes[3]}", False, f"k{bit}_q"))
+    if len(registers) != 1:
+        raise states.StateError(f"the fixture has {len(registers)} KEY register bits, not 1 (bit {TOGGLE}'s column)")
+    for path, cell, nodes in registers:
+        # At 0, as in the macro bench: 20 uA into the slave's nodes Q and qb did not overturn a slave that the
+        # operating point had put at 0 (its min-size inverter sources more), so no bit is started at 1.
+        lines += states.latch_pulses(path, cell, 0, f"k{TOGGLE}")
+        lines.append(states.pulse(f"{path.rsplit('.', 1)[0]}.{nodes[3]}", False, f"k{TOGGLE}_q"))
     cells = states.instances(tree, "margin_fixture", "xf", ["tcam_cell"])
     if len(cells) != 16:
         raise states.StateError(f"the fixture has {len(cells)} tcam_cells, not 16")
@@ -333,8 +379,38 @@ def start_pulses():
     return lines
 
 
+def word_ports(path=os.path.join(HERE, "..", "netlist", "word.sp")):
+    """The port names of subcircuit word, in order, lower case."""
+    text = re.sub(r"\n\+", " ", open(path).read())
+    line = next((line for line in text.split("\n") if re.match(r"(?i)\.subckt\s+word\s", line)), None)
+    if line is None:
+        raise states.StateError(f"{path} defines no subcircuit word")
+    return [word.lower() for word in line.split()[2:]]
+
+
+def check_held_lines(fixture=FIXTURE, key=KEY_MATCH):
+    """The fixture's word 0 has search-line pair TOGGLE from the one sl_drv_col, on KEY{TOGGLE}, and every other
+    pair on the rails as key sets it (SL on VDDP for a 1, on VSS for a 0, SLB the other). Raises StateError."""
+    body = states.subcircuits([fixture]).get("margin_fixture", [])
+    words = [nodes for _, nodes, cell in body if cell == "word"]
+    columns = [nodes for _, nodes, cell in body if cell == "sl_drv_col"]
+    ports = word_ports()
+    if len(words) != 1 or len(words[0]) != len(ports) or len(columns) != 1:
+        raise states.StateError(f"{fixture}: {len(words)} words and {len(columns)} sl_drv_col, not one each")
+    nodes = dict(zip(ports, words[0]))
+    k, _, _, sl, slb, _, _ = columns[0]
+    if k != f"key{TOGGLE}" or (nodes[f"sl{TOGGLE}"], nodes[f"slb{TOGGLE}"]) != (sl, slb):
+        raise states.StateError(f"{fixture}: search-line pair {TOGGLE} is not the column on KEY{TOGGLE}")
+    for bit, level in held_bits(key).items():
+        want = ("vddp", "vss") if level else ("vss", "vddp")
+        if (nodes[f"sl{bit}"], nodes[f"slb{bit}"]) != want:
+            raise states.StateError(f"{fixture}: search-line pair {bit} is on {nodes[f'sl{bit}']} and {nodes[f'slb{bit}']}, "
+                                    f"not {want[0]} and {want[1]} as key bit {bit} = {level} sets it")
+
+
 def deck(header, netlist, plan, vdd=SCAN_VDD):
     """The session's deck: the first phase's host at supply vdd, the fixture and its starting pulses."""
+    check_held_lines()
     lines = ["* margin bench session deck (written by bench/margin.py)", f'.include "{header}"', f'.include "{netlist}"',
              f'.include "{FIXTURE}"',
              "* supply pins: ideal sources through 1 ohm and 0.5 nH, 100 pF at each pin (set to each phase's supply by alter)",
@@ -356,8 +432,8 @@ def deck(header, netlist, plan, vdd=SCAN_VDD):
         lines.append(f"XB_{name} H_{name} 0 0 HVDD HVDD {name} sky130_fd_sc_hd__buf_1")
     for name in ("VALID", "REP_MATCH", "MATCH"):
         lines.append(f"XL_{name} {name} 0 0 HVDD HVDD O_{name} sky130_fd_sc_hd__buf_1")
-    lines.append("XF CLK RST_N PD SEARCH " + " ".join(f"KEY{i}" for i in range(16)) + " TRIM0 TRIM1 TRIM2 TRIM3 IREF VALID "
-                 "REP_MATCH MATCH VDDA_P VDDPER_P VSS_P margin_fixture")
+    lines.append(f"XF CLK RST_N PD SEARCH KEY{TOGGLE} TRIM0 TRIM1 TRIM2 TRIM3 IREF VALID REP_MATCH MATCH VDDA_P VDDPER_P VSS_P "
+                 "margin_fixture")
     lines.append("* starting state: 20 uA current pulses that end at 200 ps")
     lines += start_pulses()
     lines.append(".end")
@@ -475,21 +551,30 @@ def bounds(probes):
 
 def next_level(probes, vref, step=FIRST_STEP):
     """The next probe's target level at SAE on the frozen code's line, or None when no probe can narrow the
-    bracket. Until a bracket exists: VREF, then VREF -+ step, 2 step, 4 step... (one more for each probe taken, always
-    beyond the nearest decision on the open side); then halving; None once the bracket is RESOLUTION wide or the
-    open side is out of reach (a probe at +-SHIFT_MAX decided as the others did)."""
+    bracket. While the probes that moved SAE (the B probes) have all decided one way: VREF first, then outward on the
+    open side, VREF -+ step, 2 step, 4 step... (one more for each B probe taken, always beyond the nearest decision on
+    that side and inside the bracket: where a step would leave the bracket, its middle). Once the B probes have
+    decided both ways: halving. None once the bracket is RESOLUTION wide or the open side is out of reach (a probe
+    at +-SHIFT_MAX decided as the others did)."""
     _, hi, lo = bounds(probes)
-    if lo is not None and hi is not None:
-        return (lo + hi) / 2 if hi - lo > RESOLUTION else None
-    taken = sum(1 for p in probes if p.frozen and p.shift != 0)
-    away = 0.0 if not taken else step * 2 ** (taken - 1)
-    if hi is not None:   # every level read as a match: go lower
+    if lo is not None and hi is not None and hi - lo <= RESOLUTION:
+        return None
+    moved = [p for p in probes if p.frozen and p.shift != 0]
+    if any(p.decision == 1 for p in moved) and any(p.decision != 1 for p in moved):
+        return (lo + hi) / 2
+    away = 0.0 if not moved else step * 2 ** (len(moved) - 1)
+    down = moved[0].decision == 1 if moved else (hi is not None and lo is None)
+    if down:   # every level read as a match so far: go lower
         if any(p.frozen and p.decision == 1 and p.shift >= SHIFT_MAX for p in probes):
             return None
-        return min(vref - away, hi - step / 4)
-    if lo is None or any(p.frozen and p.decision != 1 and p.shift <= -SHIFT_MAX for p in probes):
-        return None
-    return max(vref + away, lo + step / 4)
+        target = min(vref - away, hi - step / 4) if hi is not None else vref - away
+    else:      # up
+        if any(p.frozen and p.decision != 1 and p.shift <= -SHIFT_MAX for p in probes):
+            return None
+        target = max(vref + away, lo + step / 4) if lo is not None else vref + away
+    if lo is not None and hi is not None and not lo < target < hi:
+        return (lo + hi) / 2
+    return target
 
 
 def shift_for_level(table, st, level):
@@ -500,6 +585,19 @@ def shift_for_level(table, st, level):
     if not rises:
         return -SHIFT_MAX if ml_level(table, st.sae) < level else SHIFT_MAX
     return max(-SHIFT_MAX, min(SHIFT_MAX, st.sae - rises[0]))
+
+
+def probe_step(probes, vref, shift_of):
+    """(target level or None, shift of the SAE edge, whether no probe follows) of the next probe, given the
+    probes so far and shift_of(level), the shift that puts SAE where the frozen line stands at that level. None:
+    nothing left to narrow, or out of reach and already probed as far as it goes; the probe then repeats S0
+    (shift 0). A probe taken as far as the shift goes is the last: if it decides as the others did, nothing is left
+    to narrow (as met at tt and ff_hot); if not, the bracket that it closes is printed with its error."""
+    target = next_level(probes, vref)
+    shift = 0.0 if target is None else shift_of(target)
+    if abs(shift) >= SHIFT_MAX and any(p.frozen and p.shift == shift for p in probes):
+        target, shift = None, 0.0
+    return target, shift, target is None or abs(shift) >= SHIFT_MAX
 
 
 def slope_at(table, t, span=50e-12):
@@ -620,12 +718,10 @@ def corner(run, log, frozen, vdd, temp, old_sources):
     # key), so each aim is corrected by how far the last probe landed from its target.
     i, aim = 0, 0.0
     while i < len(shifts):
-        target = next_level(probes, vref) if s0 else None
-        shift = 0.0 if target is None else shift_for_level(s0_table, s0, target + aim)
-        if abs(shift) >= SHIFT_MAX and any(p.frozen and p.shift == shift for p in probes):
-            target, shift = None, 0.0      # out of reach, and already probed as far as it goes
+        target, shift, last = probe_step(probes, vref, lambda level: shift_for_level(s0_table, s0, level + aim)) \
+            if s0 else (None, 0.0, True)
         shifts[i] = shift
-        if target is None:
+        if last:
             del shifts[i + 1:]
         old, plan = new, measure_plan(frozen, shifts)
         new = sources(plan, vdd)
@@ -650,6 +746,33 @@ def corner(run, log, frozen, vdd, temp, old_sources):
     output += text
     log(f"# {_check_phase(output, table, temp, vdd, 'corner')}")
     return plan, table, probes, vref
+
+
+RUSAGE = {"points": "Transient timepoints", "rejected": "Rejected timepoints", "iterations": "Transient iterations",
+          "analysis": "Transient analysis time", "load": "Transient load time"}
+
+
+def rusage(text):
+    """{key of RUSAGE: value} from ngspice's `rusage all` (totals over the session's transients so far)."""
+    found = {}
+    for key, label in RUSAGE.items():
+        match = re.search(rf"(?m)^{label} = ([-+\d.eE]+)\s*$", text)
+        if match is None:
+            raise ngsession.SessionError(f"rusage printed no '{label}'")
+        found[key] = float(match[1])
+    return found
+
+
+def cost_line(phase, now, before, simulated, wall):
+    """Where a phase's time went: ngspice's totals now less those before it (None: nothing before)."""
+    d = {key: now[key] - (before[key] if before else 0.0) for key in RUSAGE}
+    if d["points"] <= 0 or d["analysis"] <= 0 or simulated <= 0:
+        raise ngsession.SessionError(f"phase {phase}: no transient time points counted ({d})")
+    return (f"cost of the {phase}: wall {wall:.1f} s, transient analysis {d['analysis']:.1f} s for {simulated * 1e9:.1f} ns "
+            f"({d['analysis'] / (simulated * 1e9):.2f} s a simulated ns), {d['points']:.0f} time points "
+            f"({d['rejected']:.0f} rejected, {d['points'] / (simulated * 1e9):.0f} a ns), {d['iterations'] / d['points']:.1f} "
+            f"Newton iterations a point, {d['analysis'] / d['iterations'] * 1e3:.1f} ms an iteration, device load "
+            f"{d['load'] / d['analysis'] * 100:.0f} % of it")
 
 
 def figures(table, vdd, plan, probes, vref, result):
@@ -711,15 +834,22 @@ def main():
 
     session = ngsession.Session(folder)
     try:
+        began = time.time()
         session.command(f"set wr_singlescale\nset wr_vecnames\nsource {path}")
+        log(f"# cost of loading and expanding the netlist: wall {time.time() - began:.1f} s")
         session.command("save " + " ".join(SAVED) + f"\noption temp={SCAN_TEMP:g}\necho phase scan: supply {SCAN_VDD:g} V, "
                         f"temperature {SCAN_TEMP:g} C")
         run = Run(session, folder)
-        readings, _ = scan(run, log)
+        began = time.time()
+        readings, scanned = scan(run, log)
+        after_scan = rusage(session.command("rusage all"))
+        log(f"# {cost_line('scan', after_scan, None, scanned['time'][-1], time.time() - began)}")
         result = trim.pick(readings)
         log(f"# trim: readings {readings}; {result.reason or f'code {result.code}'}")
         frozen = MID if result.rejected else result.code
+        began = time.time()
         plan, table, probes, vref = corner(run, log, frozen, vdd, temp, sources(first, SCAN_VDD))
+        log(f"# {cost_line('corner', rusage(session.command('rusage all')), after_scan, table['time'][-1], time.time() - began)}")
     finally:
         session.close()
     values, notes = figures(table, vdd, plan, probes, vref, result)

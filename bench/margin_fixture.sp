@@ -1,35 +1,54 @@
 * margin_fixture: the search path of Jerit around one word, for the margin bench (trim scan and margins in one
 * netlist and one mismatch draw).
-* Ports: CLK RST_N PD SEARCH KEY0-15 TRIM0-3 IREF (host inputs, through the bench's kit buffers), VALID REP_MATCH
+* Ports: CLK RST_N PD SEARCH KEY0 TRIM0-3 IREF (host inputs, through the bench's kit buffers), VALID REP_MATCH
 * MATCH (outputs), VDDA VDDPER VSS (supply pins).
-* Function: the macro's sequencer, control-line drivers, search-line drivers with the KEY register, bias, header,
-* trim replica and word 0 (WE held low, word line held low, bit lines at VDDA: the cells keep what the bench's
-* current pulses store). The 15 words that the fixture leaves out load the shared lines as they do in the macro:
-* their slices' and latches' gates as one kit device a line and gate type, of the same total gate area and length,
-* its source, drain and body on the rail where the real gates' channels sit; their match lines and cells are not
-* modelled. The kickback of the 15 left-out latches on VREF when SAE fires is therefore not in this fixture.
+* Function: the macro's sequencer, control-line drivers, bias, header, trim replica and word 0 (WE held low, word
+* line held low, bit lines at VDDA: the cells keep what the bench's current pulses store), whole; of the search-line
+* drivers, the KEY register's local clock buffer and the one column whose key bit toggles.
+* Search lines: the bench's two keys differ in bit 0 only, so search-line pairs 1 to 15 hold one level for the
+* whole run. Each is tied to the rails as that key sets it (SL to VDDP and SLB to VSS for a 1), with its wire and
+* the 15 left-out words' compare gates kept on it: in the macro a held line sits on its driver's on-device (W 2.8
+* pfet or W 1.2 nfet into about 25 fF, 25 to 50 ps), which returns the charge that the match line couples into it
+* through a compare gate, so the line acts as the rail it is tied to. Bit 0 has its own sl_drv_col with its register bit, under the bank's local clock buffer, whose other
+* 15 columns' clock gates load CK and CKB (one kit device a line and gate type), so CK, CKB and SL0 switch with the
+* bank's edges. The host's key is KEY_MATCH of bench/margin.py, which checks these ties against it.
+* The 15 words that the fixture leaves out load the shared lines as they do in the macro: their slices' and
+* latches' gates as one kit device a line and gate type, of the same total gate area and length, its source,
+* drain and body on the rail where the real gates' channels sit; their match lines and cells are not modelled.
+* The kickback of the 15 left-out latches on VREF when SAE fires is therefore not in this fixture.
 * Wire loads as in netlist/jerit.sp: match line 12 fF, search line 10 fF, control lines across the words 80 fF,
 * the sequencer's short hops 20 fF.
-.subckt margin_fixture CLK RST_N PD SEARCH KEY0 KEY1 KEY2 KEY3 KEY4 KEY5 KEY6 KEY7 KEY8 KEY9 KEY10 KEY11 KEY12
-+ KEY13 KEY14 KEY15 TRIM0 TRIM1 TRIM2 TRIM3 IREF VALID REP_MATCH MATCH VDDA VDDPER VSS
+.subckt margin_fixture CLK RST_N PD SEARCH KEY0 TRIM0 TRIM1 TRIM2 TRIM3 IREF VALID REP_MATCH MATCH VDDA VDDPER VSS
 
-* ======== sequencer (kit cells on VDDA), header, bias, drivers
+* ======== sequencer (kit cells on VDDA), header, bias, control-line drivers
 XSEQ CLK RST_N PD VSS SEARCH HDR_WK_N HDR_N DIS ISO CKW CKK WLEN WREN MLEN_I MLPRE_I SAE_I VALID READY ERR VDDA VSS seq
 XHDR HDR_WK_N HDR_N DIS VDDPER VDDP VSS header
 XBIAS IREF TRIM0 TRIM1 TRIM2 TRIM3 VBP VBC VREF TRIMB0 TRIMB1 TRIMB2 TRIMB3 VDDP VSS ml_bias
 XCTL SAE_I MLEN_I MLPRE_I SAE MLENB MLPRE VDDP VSS ctl_drv
-XSL CKK KEY0 KEY1 KEY2 KEY3 KEY4 KEY5 KEY6 KEY7 KEY8 KEY9 KEY10 KEY11 KEY12 KEY13 KEY14 KEY15
-+ SL0 SLB0 SL1 SLB1 SL2 SLB2 SL3 SLB3 SL4 SLB4 SL5 SLB5 SL6 SLB6 SL7 SLB7 SL8 SLB8 SL9 SLB9 SL10 SLB10 SL11 SLB11
-+ SL12 SLB12 SL13 SLB13 SL14 SLB14 SL15 SLB15 VDDP VSS sl_drv
+
+* ======== search-line drivers: sl_drv's local clock buffer (as in netlist/sl_drv.sp) and the column of key bit 0
+XSLB1N CKB CKK VSS VSS sky130_fd_pr__nfet_01v8 l=0.15 w=3 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ as sl_drv: CKB into 16 columns
+XSLB1P CKB CKK VDDP VDDP sky130_fd_pr__pfet_01v8 l=0.15 w=6 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ as sl_drv: 2x n
+XSLB2N CK CKB VSS VSS sky130_fd_pr__nfet_01v8 l=0.15 w=2.5 ad=0.725 as=0.725 pd=5.58 ps=5.58 $ as sl_drv: CK into 16 columns
+XSLB2P CK CKB VDDP VDDP sky130_fd_pr__pfet_01v8 l=0.15 w=5 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ as sl_drv: 2x n
+XSL0 KEY0 CK CKB SL0 SLB0 VDDP VSS sl_drv_col
+* the register bits of the 15 held columns on the clock phases (reg_bit: CK 1.26 um of pfet and 1.42 um of nfet
+* gate, CKB 1.92 um of pfet and 0.84 um of nfet, L 0.15, a bit), 15 bits a device; fingers inside the kit's bins
+XLCKP VDDP CK VDDP VDDP sky130_fd_pr__pfet_01v8 l=0.15 w=18.9 nf=4 ad=2.362 as=3.922 pd=10.45 ps=25.28
+XLCKN VSS CK VSS VSS sky130_fd_pr__nfet_01v8 l=0.15 w=21.3 nf=4 ad=2.663 as=4.42 pd=11.65 ps=28.29
+XLCKBP VDDP CKB VDDP VDDP sky130_fd_pr__pfet_01v8 l=0.15 w=28.8 nf=6 ad=3.6 as=5.184 pd=15.9 ps=30.96
+XLCKBN VSS CKB VSS VSS sky130_fd_pr__nfet_01v8 l=0.15 w=12.6 nf=2 ad=1.575 as=3.654 pd=6.8 ps=26.36
 
 * ======== the trim replica and word 0
+* word 0's search-line pairs, bit 0 first: pair 0 from XSL0; pairs 1 to 15 held as KEY_MATCH sets them
+* (bits 15..1: 1 0 1 0 0 1 1 0 0 1 0 1 0 1 0), SL on VDDP for a 1, on VSS for a 0, SLB the other rail
 XREP MLR MLENB MLPRE SAE VBP VBC VREF TRIMB0 TRIMB1 TRIMB2 TRIMB3 REP_MATCH VDDP VSS word_rep
 XW VSS VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA
 + VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA
 + VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA
-+ SL0 SLB0 SL1 SLB1 SL2 SLB2 SL3 SLB3 SL4 SLB4 SL5 SLB5 SL6 SLB6 SL7 SLB7 SL8 SLB8 SL9 SLB9 SL10 SLB10 SL11 SLB11
-+ SL12 SLB12 SL13 SLB13 SL14 SLB14 SL15 SLB15 ML MLENB MLPRE SAE VBP VBC VREF TRIMB0 TRIMB1 TRIMB2 TRIMB3 MATCH
-+ VDDA VDDP VSS word
++ SL0 SLB0 VSS VDDP VDDP VSS VSS VDDP VDDP VSS VSS VDDP VDDP VSS VSS VDDP
++ VSS VDDP VDDP VSS VDDP VSS VSS VDDP VSS VDDP VDDP VSS VSS VDDP VDDP VSS
++ ML MLENB MLPRE SAE VBP VBC VREF TRIMB0 TRIMB1 TRIMB2 TRIMB3 MATCH VDDA VDDP VSS word
 
 * ======== gates of the 15 left-out words on the shared lines (one device a line and gate type)
 * Junctions: ends 0.29 um, diffusions shared between fingers 0.25 um (as in header.sp).
@@ -51,23 +70,23 @@ XLTB0 VDDP TRIMB0 VDDP VDDP sky130_fd_pr__pfet_01v8 l=0.15 w=12.6 nf=2 ad=1.575 
 XLTB1 VDDP TRIMB1 VDDP VDDP sky130_fd_pr__pfet_01v8 l=0.15 w=12.6 nf=2 ad=1.575 as=3.654 pd=6.8 ps=26.36
 XLTB2 VDDP TRIMB2 VDDP VDDP sky130_fd_pr__pfet_01v8 l=0.15 w=12.6 nf=2 ad=1.575 as=3.654 pd=6.8 ps=26.36
 XLTB3 VDDP TRIMB3 VDDP VDDP sky130_fd_pr__pfet_01v8 l=0.15 w=12.6 nf=2 ad=1.575 as=3.654 pd=6.8 ps=26.36
-* search lines: one sl_load a column (below)
+* search lines: one sl_load a column (below), pairs 1 to 15 on the rails that hold them
 XLSL0 SL0 SLB0 VSS sl_load
-XLSL1 SL1 SLB1 VSS sl_load
-XLSL2 SL2 SLB2 VSS sl_load
-XLSL3 SL3 SLB3 VSS sl_load
-XLSL4 SL4 SLB4 VSS sl_load
-XLSL5 SL5 SLB5 VSS sl_load
-XLSL6 SL6 SLB6 VSS sl_load
-XLSL7 SL7 SLB7 VSS sl_load
-XLSL8 SL8 SLB8 VSS sl_load
-XLSL9 SL9 SLB9 VSS sl_load
-XLSL10 SL10 SLB10 VSS sl_load
-XLSL11 SL11 SLB11 VSS sl_load
-XLSL12 SL12 SLB12 VSS sl_load
-XLSL13 SL13 SLB13 VSS sl_load
-XLSL14 SL14 SLB14 VSS sl_load
-XLSL15 SL15 SLB15 VSS sl_load
+XLSL1 VSS VDDP VSS sl_load
+XLSL2 VDDP VSS VSS sl_load
+XLSL3 VSS VDDP VSS sl_load
+XLSL4 VDDP VSS VSS sl_load
+XLSL5 VSS VDDP VSS sl_load
+XLSL6 VDDP VSS VSS sl_load
+XLSL7 VSS VDDP VSS sl_load
+XLSL8 VSS VDDP VSS sl_load
+XLSL9 VDDP VSS VSS sl_load
+XLSL10 VDDP VSS VSS sl_load
+XLSL11 VSS VDDP VSS sl_load
+XLSL12 VSS VDDP VSS sl_load
+XLSL13 VDDP VSS VSS sl_load
+XLSL14 VSS VDDP VSS sl_load
+XLSL15 VDDP VSS VSS sl_load
 
 * ======== estimated wire loads (netlist/jerit.sp; the search lines' in sl_load)
 CML ML VSS 12f

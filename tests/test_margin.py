@@ -2,6 +2,7 @@
 session driver."""
 
 import os
+import re
 import shutil
 import sys
 
@@ -68,7 +69,7 @@ def ramp(slope, top=1.5):
 # ---- the host's schedule
 
 def test_scan_plan_changes_trim_after_each_reading_edge():
-    plan = margin.scan_plan(settle=0)
+    plan = margin.scan_plan(gap=1)
     src = margin.sources(plan, VDD)
     for code in (1, 5, 15):
         slot = plan.slot(f"scan{code}")
@@ -81,9 +82,33 @@ def test_scan_plan_changes_trim_after_each_reading_edge():
             assert level_at(src[f"VTRIM{b}"], previous + margin.SKEW + margin.EDGE) == pytest.approx(new * VDD)
 
 
-def test_scan_plan_settle_adds_idle_cycles_at_the_new_code():
-    plan = margin.scan_plan(settle=2)
+def test_scan_plan_gap_adds_idle_cycles_at_the_new_code():
+    plan = margin.scan_plan(gap=3)
     assert plan.edges[plan.slot("scan1").edge] - plan.edges[plan.slot("scan0").edge] == pytest.approx(5 * PERIOD)
+    src = margin.sources(plan, VDD)
+    read = plan.read_time(plan.slot("scan0"))
+    assert level_at(src["VTRIM0"], read + margin.SKEW + margin.EDGE) == pytest.approx(VDD)        # code 1 from there
+
+
+def test_scan_plan_back_to_back_steps_trim_inside_the_next_search():
+    # gap 0: the next search is accepted at the reading edge, and TRIM steps 200 ps after that edge
+    plan = margin.scan_plan(gap=0)
+    src = margin.sources(plan, VDD)
+    code = lambda t: sum(round(level_at(src[f"VTRIM{b}"], t) / VDD) << b for b in range(4))
+    for n in (1, 6, 15):
+        slot, before = plan.slot(f"scan{n}"), plan.slot(f"scan{n - 1}")
+        assert plan.edges[slot.edge] == pytest.approx(plan.read_time(before))
+        assert plan.edges[slot.edge] == pytest.approx(margin.FIRST_EDGE + 2 * n * PERIOD)
+        assert code(plan.read_time(before) + margin.SKEW - 1e-12) == n - 1
+        assert code(plan.read_time(before) + margin.SKEW + margin.EDGE) == n
+        assert level_at(src["VSEARCH"], plan.edges[slot.edge] - 1e-12) == pytest.approx(VDD)
+    assert plan.end() > plan.read_time(plan.slot("scan15"))
+
+
+@pytest.mark.parametrize("gap", [-1, 1.5, True, "1"])
+def test_scan_plan_garbled_gap_fails(gap):
+    with pytest.raises(ValueError):
+        margin.scan_plan(gap=gap)
 
 
 def test_measure_plan_keys_codes_and_order():
@@ -134,12 +159,64 @@ def test_idle_cycles_hold_the_last_searchs_key():
 
 
 def test_host_starts_in_the_stored_state_and_changes_at_start():
-    plan = margin.scan_plan()
+    plan = margin.measure_plan(5, [])
+    plan.slots[0].key = plan.cycles[0].key = margin.KEY_MISS                 # a first search that sets bit 0
     src = margin.sources(plan, VDD)
-    assert level_at(src["VSEARCH"], 0.0) == 0.0 and level_at(src["VKEY2"], 0.0) == 0.0      # register at 0
+    assert level_at(src["VSEARCH"], 0.0) == 0.0 and level_at(src["VKEY0"], 0.0) == 0.0      # register at 0
     assert level_at(src["VSEARCH"], margin.START - 1e-12) == 0.0                            # until the pulses end
+    assert level_at(src["VKEY0"], margin.START - 1e-12) == 0.0
     assert level_at(src["VSEARCH"], margin.START + margin.EDGE) == pytest.approx(VDD)
-    assert level_at(src["VKEY2"], margin.START + margin.EDGE) == pytest.approx(VDD)         # KEY_MATCH bit 2 is 1
+    assert level_at(src["VKEY0"], margin.START + margin.EDGE) == pytest.approx(VDD)         # KEY_MISS bit 0 is 1
+
+
+def test_host_drives_only_the_toggling_key_bit():
+    src = margin.sources(margin.measure_plan(5, [0.0]), VDD)
+    assert sorted(name for name in src if name.startswith("VKEY")) == ["VKEY0"]
+    # the deck: one KEY buffer, and a source for every buffered input, into the fixture's one KEY port
+    lines = margin.deck("header.sp", "cells.sp", margin.scan_plan()).split("\n")
+    buffered = sorted(line.split()[1] for line in lines if line.startswith("XB_"))
+    sourced = sorted(line.split()[1] for line in lines if line[:1] == "V" and line.split()[1].startswith("H_"))
+    assert [name for name in buffered if "KEY" in name] == ["H_KEY0"] and set(buffered) <= set(sourced)
+    assert [line for line in lines if line.startswith("XF ")][0].split()[1:6] == ["CLK", "RST_N", "PD", "SEARCH", "KEY0"]
+    assert margin.KEY_START == margin.KEY_MATCH and margin.held_bits(margin.KEY_MISS) == margin.held_bits(margin.KEY_MATCH)
+    assert margin.KEY_MATCH != margin.KEY_MISS
+
+
+def test_a_key_that_moves_a_held_bit_fails():
+    plan = margin.measure_plan(5, [])
+    plan.cycles[3].key = "1010011001010110"                                   # bit 1 differs from the fixture's tie
+    with pytest.raises(ValueError):
+        margin.sources(plan, VDD)
+
+
+def test_the_fixture_holds_the_lines_as_the_key_sets_them():
+    margin.check_held_lines()                                                  # the fixture as committed
+    assert margin.held_bits("1000000000000001") == {15: 1} | {i: 0 for i in range(1, 15)}
+
+
+def fixture_with(tmp_path, old, new):
+    text = open(margin.FIXTURE).read()
+    assert old in text
+    path = tmp_path / "fixture.sp"
+    path.write_text(text.replace(old, new, 1))
+    return str(path)
+
+
+@pytest.mark.parametrize("old, new", [
+    ("+ SL0 SLB0 VSS VDDP VDDP VSS", "+ SL0 SLB0 VDDP VSS VDDP VSS"),          # pair 1 tied as a 1, the key has 0
+    ("+ SL0 SLB0 VSS VDDP VDDP VSS", "+ SL0 SLB0 VSS VDDP VSS VDDP"),          # pair 2 swapped
+    ("+ SL0 SLB0 VSS VDDP", "+ SLB0 SL0 VSS VDDP"),                            # pair 0 crossed
+    ("XSL0 KEY0 CK CKB SL0 SLB0", "XSL0 KEY1 CK CKB SL0 SLB0"),                # the column on another key bit
+    ("XSL0 KEY0 CK CKB SL0 SLB0 VDDP VSS sl_drv_col", "* no column"),          # no column
+])
+def test_a_fixture_tied_against_the_key_fails(tmp_path, old, new):
+    with pytest.raises(margin.states.StateError):
+        margin.check_held_lines(fixture_with(tmp_path, old, new))
+
+
+def test_held_lines_against_another_key_fail():
+    with pytest.raises(margin.states.StateError):
+        margin.check_held_lines(key="1010011001010000")                         # bit 2 at 0: pair 2 is tied to 1
 
 
 def test_clock_follows_the_cycles():
@@ -300,11 +377,28 @@ def test_next_level_steps():
     # a bracket: halve it, until RESOLUTION
     assert margin.next_level([P(0.50, 1, True), P(0.46, 0, True)], vref) == pytest.approx(0.48)
     assert margin.next_level([P(0.483, 1, True), P(0.480, 0, True)], vref) is None
-    # a slow line's match bounds the frozen line from above too; its miss does not bound it from below
-    assert margin.next_level([P(0.50, 1, False), P(0.40, 0, True)], vref) == pytest.approx(0.45)
+    # a slow line's match bounds the frozen line from above too (VREF above it: the bracket's middle); its miss
+    # does not bound it from below
+    assert margin.next_level([P(0.46, 1, False), P(0.40, 0, True)], vref) == pytest.approx(0.43)
+    assert margin.next_level([P(0.50, 1, False), P(0.40, 0, True)], vref) == pytest.approx(vref)
     assert margin.next_level([P(0.40, 0, False), P(0.60, 1, True)], vref) == vref
     # P, the slow line with its SAE early, is no step outward
     assert margin.next_level([P(0.41, 0, False, margin.SHIFT_MAX), P(0.80, 1, True)], vref) == vref
+
+
+def test_next_level_steps_out_from_vref_until_the_moved_probes_disagree():
+    vref = 0.48
+    # S0 (a match far above) and a miss at VREF: a step up from VREF, not the middle of S0 and VREF
+    assert margin.next_level([P(0.70, 1, True), P(0.478, 0, True, 0.6e-9)], vref) == pytest.approx(0.48 + 0.032)
+    # a step that would pass the lowest match: the bracket's middle
+    assert margin.next_level([P(0.50, 1, True), P(0.478, 0, True, 0.6e-9)], vref) == pytest.approx(0.489)
+    # the moved probes disagree: halve, in either order
+    both = [P(0.70, 1, True), P(0.478, 0, True, 0.6e-9), P(0.51, 1, True, 0.55e-9)]
+    for order in (both, both[::-1]):
+        assert margin.next_level(order, vref) == pytest.approx(0.494)
+    down = [P(0.70, 1, True), P(0.47, 1, True, 0.6e-9), P(0.45, 0, True, 0.7e-9)]
+    for order in (down, down[::-1]):
+        assert margin.next_level(order, vref) == pytest.approx(0.46)
 
 
 def test_next_level_stops_when_the_shift_is_used_up():
@@ -465,3 +559,122 @@ def test_a_slow_lines_miss_above_a_match_is_no_contradiction():
 def needs_ngspice():
     """The session tests run ngspice: where it is missing they fail, never skip."""
     assert shutil.which("ngspice"), "ngspice is not installed"
+
+
+# ---- the next probe's aim and the settle measurement's schedule
+
+def test_probe_step_known_answers():
+    vref = 0.48
+    shift_of = lambda level: max(-margin.SHIFT_MAX, min(margin.SHIFT_MAX, (0.70 - level) / 0.35e9))   # 0.35 V/ns line
+    # VREF is 0.22 V below S0's level at SAE: 629 ps earlier, within reach; more probes may follow
+    target, shift, last = margin.probe_step([P(0.70, 1, True)], vref, shift_of)
+    assert (target, last) == (vref, False) and shift == pytest.approx(0.6286e-9, abs=1e-13)
+    # VREF - 32 mV: 720 ps; VREF - 64 mV: 811 ps, beyond reach: the limit, and no probe after it
+    two = [P(0.70, 1, True), P(0.48, 1, True, 0.63e-9)]
+    assert margin.probe_step(two, vref, shift_of)[1:] == (pytest.approx(0.72e-9), False)
+    three = two + [P(0.448, 1, True, 0.72e-9)]
+    target, shift, last = margin.probe_step(three, vref, shift_of)
+    assert target == pytest.approx(0.416) and shift == margin.SHIFT_MAX and last
+    # already probed at the limit and still a match: nothing left, S0 repeated
+    assert margin.probe_step(three + [P(0.42, 1, True, margin.SHIFT_MAX)], vref, shift_of) == (None, 0.0, True)
+    # upward, out of reach after a miss at the limit
+    up = [P(0.70, 0, True), P(0.95, 0, True, -margin.SHIFT_MAX)]
+    assert margin.probe_step(up, vref, shift_of) == (None, 0.0, True)
+
+
+def test_settle_plan_both_gaps():
+    import margin_settle
+    for gap in (0, 1):
+        plan = margin_settle.settle_plan(7, gap)
+        src = margin.sources(plan, VDD)
+        code = lambda t: sum(round(level_at(src[f"VTRIM{b}"], t) / VDD) << b for b in range(4))
+        h1, a = plan.slot("H1"), plan.slot("A")
+        read = plan.read_time(h1)
+        assert plan.edges[a.edge] == pytest.approx(read + gap * PERIOD)
+        assert code(read + margin.SKEW - 1e-12) == 7 and code(read + margin.SKEW + margin.EDGE) == 8
+        assert [s.name for s in plan.slots] == ["H0", "H1", "A", "B", "C", "D"]
+        c, d = plan.slot("C"), plan.slot("D")
+        assert plan.edges[d.edge] - plan.read_time(c) == pytest.approx(PERIOD)       # D after one idle cycle
+        assert plan.edges[plan.slot("B").edge] == pytest.approx(plan.read_time(a))    # B and C back to back
+    with pytest.raises(ValueError):
+        margin_settle.settle_plan(7, 2)
+
+
+def test_settle_report_takes_the_reference_that_follows_what_a_follows():
+    import margin_settle
+    found = {"H1": (0.500, 0, 0), "A": (0.545, 0, 0), "B": (0.531, 0, 0), "C": (0.530, 0, 0), "D": (0.540, 0, 0)}
+    # gap 1: A (after an idle cycle) against D: +5 mV of a 30 mV code; gap 0: against C: +15 mV
+    assert "+5.00 mV from D (+16.7 % of a code)" in margin_settle.report(found, 7, 1)
+    assert "+15.00 mV from C (+50.0 % of a code)" in margin_settle.report(found, 7, 0)
+    with pytest.raises(ValueError):
+        margin_settle.report(found | {"C": (0.49, 0, 0)}, 7, 1)       # a code step that lowers the level
+
+
+RUSAGE_TEXT = """Total iterations = 4040
+Transient iterations = 3825
+Transient timepoints = 893
+Accepted timepoints = 720
+Rejected timepoints = 173
+Transient analysis time = 41.5
+Transient load time = 31.125
+Transient iterations for the last time point = 0
+"""
+
+
+def test_rusage_and_the_phase_cost():
+    now = margin.rusage(RUSAGE_TEXT)
+    assert now == {"points": 893, "rejected": 173, "iterations": 3825, "analysis": 41.5, "load": 31.125}
+    line = margin.cost_line("scan", now, None, 16e-9, 50.0)
+    assert "41.5 s for 16.0 ns (2.59 s a simulated ns)" in line and "893 time points (173 rejected, 56 a ns)" in line
+    assert "4.3 Newton iterations a point, 10.8 ms an iteration, device load 75 %" in line
+    # the second phase is the difference of the totals
+    later = {"points": 1893, "rejected": 273, "iterations": 7825, "analysis": 91.5, "load": 71.125}
+    assert "50.0 s for 20.0 ns (2.50 s a simulated ns), 1000 time points (100 rejected" in \
+        margin.cost_line("corner", later, now, 20e-9, 60.0)
+    with pytest.raises(ngsession.SessionError):
+        margin.rusage(RUSAGE_TEXT.replace("Transient load time", "Transient lode time"))
+    with pytest.raises(ngsession.SessionError):
+        margin.cost_line("corner", now, now, 20e-9, 1.0)            # nothing counted in the phase
+
+
+# ---- the fixture's share of sl_drv
+
+ROOT = os.path.join(os.path.dirname(__file__), "..")
+
+
+def devices(path, subckt=None):
+    """[(name, [nodes], model, {param: value})] of the kit devices in a file (or in one subcircuit of it)."""
+    found, inside = [], subckt is None
+    for line in re.sub(r"\n\+", " ", open(path).read()).split("\n"):
+        words = line.split("$")[0].split()
+        if not words:
+            continue
+        if words[0].lower() == ".subckt":
+            inside = subckt is None or words[1] == subckt
+        elif words[0].lower() == ".ends":
+            inside = subckt is None
+        elif inside and words[0][0] in "Xx" and len(words) > 5 and words[5].startswith("sky130_fd_pr__"):
+            params = dict(word.split("=") for word in words[6:])
+            found.append((words[0], words[1:5], words[5], {k: float(v) for k, v in params.items()}))
+    return found
+
+
+def test_the_fixture_clock_buffer_is_sl_drvs():
+    bank = {name: (nodes, model, params) for name, nodes, model, params in devices(os.path.join(ROOT, "netlist", "sl_drv.sp"), "sl_drv")}
+    fixture = {name: (nodes, model, params) for name, nodes, model, params in devices(margin.FIXTURE)}
+    for ours, theirs in (("XSLB1N", "XCB1N"), ("XSLB1P", "XCB1P"), ("XSLB2N", "XCB2N"), ("XSLB2P", "XCB2P")):
+        assert fixture[ours] == bank[theirs]
+    assert len(bank) == 4
+
+
+def test_the_held_columns_clock_loads_are_15_register_bits():
+    per_bit = {}
+    for _, (d, g, s, b), model, params in devices(os.path.join(ROOT, "netlist", "reg_bit.sp")):
+        if g in ("CK", "CKB"):
+            assert params["l"] == 0.15
+            key = (g, model)
+            per_bit[key] = per_bit.get(key, 0.0) + params["w"]
+    loads = {(nodes[1], model): params for name, nodes, model, params in devices(margin.FIXTURE) if name.startswith("XLCK")}
+    assert set(loads) == set(per_bit) and len(loads) == 4
+    for key, w in per_bit.items():
+        assert loads[key]["w"] == pytest.approx(15 * w) and loads[key]["l"] == 0.15
