@@ -8,7 +8,7 @@ by `/usr/bin/time -v signoff sim signoff/jerit.toml BENCH --corner C -j 1` unles
 |---|---|---|---|---|
 | macro (deck, 5 corners) | whole macro on transistors; VDDA rises from 0 while current pulses set the sequencer awake, the registers at 0 and the array's states; two words written (one twice) from the complement of their data; eight searches and a refused request of tests/cases/macro_case.txt; 43.6 ns simulated, a 20 ps maximum step | errors, search_ns, energy_pj, energy_total_pj, vref_kick_mv | 9 min, 45 ns | tt: 12 min 8 s wall, 715 s CPU, 6.9 GB; ff_hot: 12 min 5 s, 713 s CPU |
 | wake (deck, 5 corners) | whole macro; starts awake as the macro does; power-down through the sequencer with CLK stopped after the accepting edge, IREF off, every input at 1; leakage in a 5 ns window; wake at t0 and searches until a correct VALID; every stored bit read; 67.6 ns simulated (65 ns from the first clock edge), 40 ps maximum step | leak_ua, inpin_ua, vddp_mv, wake_ns, errors | 11 min, 65 ns | tt: 11 min 37 s, 686 s CPU; ff_hot: 10 min 34 s, 624 s CPU; 6.7 GB |
-| margin (command, 30 samples at ss_cold and ff_hot) | one ngspice session and one expansion a mismatch sample: trim scan at 1.8 V, 27 C ending two codes after the first match, then the frozen and mid-scale codes at the corner and V_SENSE from the latch's own decisions | match_setup_ps, miss_hold_ps, untrimmed twins, trim_code, trim_rejected, V_SENSE bracket | 1 min a sample | see below |
+| margin (command, 30 samples at ss_cold and ff_hot) | one ngspice session and one expansion a mismatch sample: trim scan at 1.8 V, 27 C ending two codes after the first match, then the frozen and mid-scale codes at the corner and V_SENSE from the latch's own decisions | match_setup_ps, miss_hold_ps, untrimmed twins, trim_code, trim_rejected, V_SENSE bracket | 1 min a sample | 3.1 to 3.8 min of CPU and 1.35 GB a sample (`signoff sim -j 2 ... margin --samples 2` at tt, ff_hot, ss_cold) |
 | seq (command) | Icarus: the sequencer's self-checking bench on the RTL and on the gate netlist's functional models | failures, unknown_outputs | 3 min | under 1 s |
 | flow (command) | the sequencer through the stock OpenROAD flow, sky130hd, slow and fast Liberty, 2 ns, 5 % derate | slacks, route_violations, derate_pct, period_ns | 3 min | about 2 min |
 | fault (function_tt at tt) | the macro bench on a copy with tests/faults/write_x_xor.patch | function_tt must fail | 9 min | as the macro at tt |
@@ -30,4 +30,12 @@ bench uses 20 ps. The wake bench keeps 40 ps: its figure (wake_ns) was not measu
   Simulated time is at its least for two writes of word 1, one of word 0, eight searches and the supply ramp.
 - The wake bench is at its budget at tt and ff_hot; its 2.6 ns of supply ramp before the first edge are outside
   the 65 ns.
+- The margin bench takes 3.1 to 3.8 CPU-minutes a sample against 1 (60 samples: about 205 CPU-minutes). Its
+  fixture is 1,554 transistors (the sequencer alone is 758): one search-line column with the 15 static pairs tied
+  to the rails, the left-out words' gates as one kit device a line; load 4 to 7 s, scan 92 to 142 s for 50 to 56
+  ns, corner phase 74 to 88 s for 32 to 41 ns: 1.8 to 2.6 CPU-s a simulated ns, the time points clustering at
+  the clock edges. Before this cut a sample took 290 to 400 s. Tried and not taken: ngspice's bypass (moved the
+  replica's levels by 7.7 mV), looser tolerances (more iterations), a 100 ps scan step (4.5 mV), back-to-back scan
+  searches (the replica 87 mV, three codes, off settled). The plan's "about 1,000 transistors, 1 minute a sample"
+  does not hold against these measurements.
 - CI's time: see the README (the last line of `.ci/run` prints it).
