@@ -21,36 +21,30 @@ sequencer of kit standard cells runs writes (one cycle), searches (two cycles), 
 
 ## Results
 
-Every row of the specification, as `signoff run signoff/jerit.toml` judged it in the run named in the last column
-(`make check`, which CI runs). "Open" rows stand in `signoff/pending` with their reason and best figure.
+Every row of the specification with its best figure so far. "sim" is `signoff sim signoff/jerit.toml BENCH
+--corner C -j 1` on this tree (margin: `--samples 2 -j 2`); "CI" is `.ci/run`, which runs `signoff run` whole
+(its log prints every row). Rows not met stand in `signoff/pending` with their reason. Every transistor figure is
+from the schematic with estimated wire loads (no layout yet).
 
-| Row | Figure | Limit | Met | Source | Run |
-|---|---|---|---|---|---|
-| function_tt | macro.errors at tt | 0 | open: the whole-macro bench runs outside CI | schematic (transistors) | no completed run |
-| function | macro.errors, five corners | 0 | open (as function_tt) | schematic | no completed run |
-| search_time | macro.search_ns, worst corner | 3 ns | open (as function_tt) | schematic | no completed run |
-| match_margin | margin.match_setup_ps, 30 samples at ss_cold, ff_hot | 150 ps | open: the margin bench runs outside CI | schematic | one tt sample (not a row corner): 1090 ps |
-| miss_margin | margin.miss_hold_ps | 300 ps | open (as match_margin) | schematic | one tt sample: 1318 ps |
-| match/miss margins untrimmed (reported) | margin.*_untrimmed_ps | none | not measured in CI | schematic | one tt sample: 747 / 1319 ps |
-| energy | macro.energy_pj at tt | 8 pJ | open (as function_tt) | schematic | no completed run |
-| energy_stretch | macro.energy_pj | 4 pJ (stretch) | not measured | schematic | |
-| wake_time | wake.wake_ns | 50 ns | open: the wake bench runs outside CI | schematic | no completed run |
-| wake_function | wake.errors | 0 | open (as wake_time) | schematic | no completed run |
-| leakage | leak.leak_ua at ff_hot | 5 uA | open: the leak bench runs outside CI | schematic | block benches: array about 4.0 uA |
-| leakage_stretch | leak.leak_ua | 1 uA (stretch) | not measured | | |
-| model_agreement | model.error_pct | 15 % | open: the model is not built | model | |
-| seq_bench | seq.failures | 0 | met: 0 | RTL and gate netlist (Icarus) | `make check` |
-| seq_reset | seq.unknown_outputs | 0 | met: 0 | RTL and gate netlist | `make check` |
-| flow_setup_slow | flow.setup_slack_slow_ns | >= 0 | open: -1.14 ns | routed netlist | `make check` (flow/run.sh) |
-| flow_hold_slow | flow.hold_slack_slow_ns | >= 0 | open: -0.24 ns | routed netlist | `make check` |
-| flow_setup_fast | flow.setup_slack_fast_ns | >= 0 | met: 0.33 ns | routed netlist | `make check` |
-| flow_hold_fast | flow.hold_slack_fast_ns | >= 0 | open: -0.11 ns | routed netlist | `make check` |
-| flow_route | flow.route_violations | 0 | met: 0 | routed layout | `make check` |
-| flow_derate | flow.derate_pct | >= 5 % | met: 5 % | flow setting, measured | `make check` |
-| flow_period | flow.period_ns | <= 2 ns | met: 2 ns | flow setting | `make check` |
-
-The margin figures come from one tt mismatch sample of `signoff sim bench/benches.toml margin --corner tt
---samples 2` (sample 1), with the first-cut timing; the flow figures from `flow/run.sh` in `make check`.
+| Row | Figure | Limit | Standing | Run |
+|---|---|---|---|---|
+| function_tt | macro.errors at tt | 0 | met: 0 | sim macro tt; CI |
+| function | macro.errors, five corners | 0 | 0 at tt, ff_hot, fs_hot; 36 at ss_cold and sf_cold (no match read: the first cut's latch); open | sim macro at each corner; CI |
+| search_time | macro.search_ns | 3 ns | 2.83 (tt), 2.62 (ff_hot), 3.0005 (fs_hot), 4 (ss_cold, sf_cold: one search without VALID); open | sim macro; CI |
+| match_margin | margin.match_setup_ps, 30 samples at ss_cold and ff_hot | 150 ps | ff_hot: at least 856 and 1227 ps; ss_cold: -690, -733 ps (latch undecided); open | sim margin, 2 samples a corner; CI (30) |
+| miss_margin | margin.miss_hold_ps | 300 ps | ff_hot: 1165 ps and a failing -1372 ps (no decided miss below V_SENSE); ss_cold: -689, -731 ps; open | as above |
+| untrimmed margins (reported) | margin.*_untrimmed_ps | none | ff_hot: 1309 / 1158 and 1465 / -1370 ps; ss_cold failing | as above |
+| energy | macro.energy_pj at tt | 8 pJ | 9.64 pJ; open | sim macro tt |
+| energy_stretch | macro.energy_pj at tt | 4 pJ (stretch) | 9.64 pJ, not met | sim macro tt |
+| wake_time | wake.wake_ns | 50 ns | 34.5 (tt), 34.2 (ff_hot); no correct search at ss_cold; open | sim wake; CI |
+| wake_function | wake.errors | 0 | 0 at tt and ff_hot; open at ss_cold | sim wake; CI |
+| leakage | wake.leak_ua at ff_hot | 5 uA | 43.6 uA; open | sim wake ff_hot |
+| leakage_stretch | wake.leak_ua at ff_hot | 1 uA (stretch) | 43.6 uA, not met | sim wake ff_hot |
+| model_agreement | model.error_pct | 15 % | not built; open | |
+| seq_bench, seq_reset | seq.failures, seq.unknown_outputs | 0, 0 | met: 0, 0 | sim seq; CI |
+| flow_setup_slow, flow_hold_slow | flow slacks at ss_n40C_1v60 | >= 0 | -0.98, -0.27 ns; open | sim flow; CI |
+| flow_setup_fast, flow_hold_fast | flow slacks at ff_100C_1v95 | >= 0 | 0.34 ns met; -0.05 ns open | sim flow; CI |
+| flow_route, flow_derate, flow_period | violations, derate, period | 0, >= 5 %, <= 2 ns | met: 0, 5 %, 2 ns | sim flow; CI |
 
 ## Commands
 
