@@ -11,7 +11,7 @@ import pytest
 sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "bench"))
 import macro_post  # noqa: E402
 import measure  # noqa: E402
-import stimulus  # noqa: E402
+import stored_bits  # noqa: E402
 
 VDD = 1.8
 STEP = 10e-12
@@ -65,12 +65,7 @@ def logged(p, energies=(3e-12, 5e-12), wrong=()):
     found = {}
     for n, e in enumerate(energies):
         found[f"e_per_{n}"], found[f"e_vdd_{n}"] = e, 1e-12
-    for w, pattern in p["stored"].items():
-        for i in range(16):
-            x, y = stimulus.cell_state(pattern[15 - i])
-            if (int(w), i) in wrong:
-                x = 1 - x
-            found[f"sx_{w}_{i}"], found[f"sy_{w}_{i}"] = x * VDD, y * VDD
+    found.update(stored_bits.measures(p["stored"], VDD, wrong))
     return found
 
 

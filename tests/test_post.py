@@ -7,7 +7,7 @@ import pytest
 
 sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "bench"))
 import measure  # noqa: E402
-import stimulus  # noqa: E402
+import stored_bits  # noqa: E402
 import wake_post  # noqa: E402
 
 VDD = 1.8
@@ -17,12 +17,7 @@ PATTERN = "1010011001011001"
 
 def logged(p, wrong=()):
     found = {"e_per_0": 3e-12, "e_vdd_0": 1e-12}
-    for w, pattern in p["stored"].items():
-        for i in range(16):
-            x, y = stimulus.cell_state(pattern[15 - i])
-            if (int(w), i) in wrong:
-                x = 1 - x
-            found[f"sx_{w}_{i}"], found[f"sy_{w}_{i}"] = x * VDD, y * VDD
+    found.update(stored_bits.measures(p["stored"], VDD, wrong))
     return found
 
 
