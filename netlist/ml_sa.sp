@@ -1,44 +1,67 @@
-* ml_sa: current-race match-line sense amplifier, a latched inverter pair with a pfet input pair.
+* ml_sa: match-line sense latch, a StrongARM latched comparator with an nfet input pair, and its completion.
 * Ports:
-*   ML VREF             match line, sense reference
-*   SAE                 sense enable
-*   MATCH               flag out, 0 in reset
+*   ML VREF             match line, sense reference (VREF: the input pair's threshold plus 0.15 to 0.2 V)
+*   SAE                 sense enable: low precharges, the rising edge decides, high holds
+*   MATCH               flag out: 1 when ML > VREF at SAE's rise; 0 while SAE is low
+*   CMPL                completion: 1 once either latch node has fallen; 0 while both are precharged
 *   VDDP VSS            gated periphery rail, ground
-* Function: at SAE's rising edge it latches ML > VREF as MATCH = 1 and holds it while SAE stays high.
-* Reset while SAE is low: tail off, both latch nodes A and B pulled to VSS. When SAE rises the tail feeds the
-* input pair; the side whose input gate is lower charges faster: ML below VREF (a miss) wins A, ML above VREF
-* (a match) wins B, and the cross-coupled pair latches it. The input pair sits under the latch pfets (a
-* StrongARM order), so once decided the losing side has no path from the tail: the latch holds without static
-* current while SAE stays high, whatever ML does afterwards (MLPRE grounds it). MATCH = B through two inverters.
-* pfet inputs because ML and VREF sit at 0.3 to 0.6 V, below an nfet's threshold at the cold corners.
-* Figures at tt (1.8 V, 27 C; VREF 0.45 V, ML 50 mV above or below it, SAE edge 80 ps, MATCH into 15 fF), one
-* ngspice run of this cell alone: tail current peak 280 to 290 uA with 0.48 V across the tail; the winning latch
-* node crosses half the supply 0.26 to 0.27 ns after SAE's midpoint; on a match MATCH does 0.45 ns after it.
-* Junctions: end diffusion 0.29 um, shared diffusion 0.21 um.
-.subckt ml_sa ML VREF SAE MATCH VDDP VSS
-* ---------------- local SAE inverter: drives the tail and the two reset gates (about 5 fF) ----------------
-XIP SAEB SAE VDDP VDDP sky130_fd_pr__pfet_01v8 l=0.15 w=0.84 ad=0.2436 as=0.2436 pd=2.26 ps=2.26    $ 2x the nfet: equal edges
-XIN SAEB SAE VSS VSS sky130_fd_pr__nfet_01v8 l=0.15 w=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42      $ min
+* Function: at SAE's rising edge it decides ML > VREF as MATCH = 1, signals CMPL, and holds both with no static
+* current while SAE stays high, whatever ML does afterwards (MLPRE grounds ML after DONE).
+* Order from the bottom: the tail nfet XT (gate SAEL, the local copy of SAE), the input pair XIM (ML) and XIR
+* (VREF) from T to XM and XR, the cross-coupled inverters XNM/XPM and XNR/XPR on the latch nodes OM and OR.
+* While SAE is low the tail is off and XCM, XCR hold OM and OR at VDDP. When SAE rises the pair discharges
+* both sides at rates set by ML and VREF; ML above VREF (a match) pulls OM down first, ML below (a miss) OR,
+* and the cross-coupled pair restores the other node to VDDP. The winning node falls at the input device's
+* current (about 35 uA at VREF 0.9 V, ss_cold), so IM/IR (inverters skewed to trip early), the NOR NC and the
+* inverter CMPL signal completion once a node is below about 0.7 V; CMPL then turns on XBM and XBR, which
+* short both input devices: the winning node completes at the tail's full current and the pair becomes a
+* static CMOS latch whose low side reaches ground through XBM or XBR and the tail, not through ML. So the
+* decision holds with ML at 0 V, and with one node at VSS and the other at VDDP no path conducts.
+* Kick: when the tail turns on, T falls by about 0.5 V (it floats up to VREF less a threshold while SAE is
+* low) and the input devices' gate charge pulls ML and VREF down; XKM and XKR (nfet gate capacitors on ML and
+* VREF, channel on SAEL) give back part of that charge as SAEL rises.
+* Junctions: end diffusion 0.29 um on every device (no shared diffusion assumed).
+.subckt ml_sa ML VREF SAE MATCH CMPL VDDP VSS
+* ---------------- local SAE buffer: the SAE line sees one small inverter (2.6 fF a latch) ----------------
+XS1N SAEB SAE VSS VSS sky130_fd_pr__nfet_01v8 l=0.15 w=0.84 ad=0.2436 as=0.2436 pd=2.26 ps=2.26   $ nfet strong: SAEB falls fast on SAE's rise (the deciding edge)
+XS1P SAEB SAE VDDP VDDP sky130_fd_pr__pfet_01v8 l=0.15 w=0.84 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ as the nfet: SAE's fall starts the precharge
+XS2N SAEL SAEB VSS VSS sky130_fd_pr__nfet_01v8 l=0.15 w=0.84 ad=0.2436 as=0.2436 pd=2.26 ps=2.26   $ W 0.84: SAEL's fall turns the tail off and the precharge on
+XS2P SAEL SAEB VDDP VDDP sky130_fd_pr__pfet_01v8 l=0.15 w=2.5 ad=0.725 as=0.725 pd=5.58 ps=5.58   $ W 2.5: SAEL rises on ~8 fF (tail, precharge and kick gates) in ~40 ps at ss_cold
 * ---------------- tail ----------------
-XT T SAEB VDDP VDDP sky130_fd_pr__pfet_01v8 l=0.15 w=4 ad=1.16 as=1.16 pd=8.58 ps=8.58              $ W 4 L 0.15, fully on while SAE is high: the race's current, 280 to 290 uA peak at tt with 0.48 V across it
+XT T SAEL VSS VSS sky130_fd_pr__nfet_01v8 l=0.15 w=3 ad=0.87 as=0.87 pd=6.58 ps=6.58              $ W 3: T within 20 mV of VSS at the pair's 2 x 35 uA (ss_cold), so the pair has VREF's full overdrive
 * ---------------- input pair ----------------
-* W*L = 0.6 um2 holds the pair's threshold spread near 6 mV (one sigma), 1/50 of the 0.3 V between V_SENSE and
-* a one-bit miss (sizing/tables/gm_id.md, pfet rows at strong inversion; the decision needs speed more than gm/ID)
-XP1 AP ML T T sky130_fd_pr__pfet_01v8 l=0.3 w=2 ad=0.42 as=0.42 pd=2.42 ps=2.42                     $ W 2 L 0.3: offset above; L 0.3 keeps short-channel offset terms small
-XP2 BP VREF T T sky130_fd_pr__pfet_01v8 l=0.3 w=2 ad=0.42 as=0.42 pd=2.42 ps=2.42                   $ as XP1
-* ---------------- latch ----------------
-XLA A B AP AP sky130_fd_pr__pfet_01v8 l=0.15 w=3 ad=0.87 as=0.63 pd=6.58 ps=3.42                    $ W 3 L 0.15 (W/L 20, three times the input pair's 6.7): 0.1 V across it at the current's peak at tt, so the pair's current reaches A and B
-XLB B A BP BP sky130_fd_pr__pfet_01v8 l=0.15 w=3 ad=0.87 as=0.63 pd=6.58 ps=3.42                    $ as XLA
-XNA A B VSS VSS sky130_fd_pr__nfet_01v8 l=0.15 w=0.84 ad=0.1764 as=0.2436 pd=1.26 ps=2.26           $ W 0.84: pulls the losing side down hard once the winner passes its threshold
-XNB B A VSS VSS sky130_fd_pr__nfet_01v8 l=0.15 w=0.84 ad=0.1764 as=0.2436 pd=1.26 ps=2.26           $ as XNA
-* ---------------- reset ----------------
-XRA A SAEB VSS VSS sky130_fd_pr__nfet_01v8 l=0.15 w=0.42 ad=0.0882 as=0.1218 pd=0.84 ps=1.42        $ min: A, B and (through the on latch pfets) AP, BP fall within ~100 ps of SAE low
-XRB B SAEB VSS VSS sky130_fd_pr__nfet_01v8 l=0.15 w=0.42 ad=0.0882 as=0.1218 pd=0.84 ps=1.42        $ as XRA
-* ---------------- output: B through two inverters to MATCH; A carries a dummy of the first ----------------
-XO1P BN B VDDP VDDP sky130_fd_pr__pfet_01v8 l=0.15 w=0.84 ad=0.2436 as=0.2436 pd=2.26 ps=2.26      $ first inverter, min nfet and 2x pfet: a light load on the latch node
-XO1N BN B VSS VSS sky130_fd_pr__nfet_01v8 l=0.15 w=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42        $ min
-XO2P MATCH BN VDDP VDDP sky130_fd_pr__pfet_01v8 l=0.15 w=1.68 ad=0.4872 as=0.4872 pd=3.94 ps=3.94  $ second inverter at twice the first: drives out_iso and its wire (~15 fF)
-XO2N MATCH BN VSS VSS sky130_fd_pr__nfet_01v8 l=0.15 w=0.84 ad=0.2436 as=0.2436 pd=2.26 ps=2.26    $ as XO2P
-XDP AN A VDDP VDDP sky130_fd_pr__pfet_01v8 l=0.15 w=0.84 ad=0.2436 as=0.2436 pd=2.26 ps=2.26        $ dummy of XO1P: A sees the same load as B
-XDN AN A VSS VSS sky130_fd_pr__nfet_01v8 l=0.15 w=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42          $ dummy of XO1N
+* W 2 L 0.3 as the VREF generator's nfet in ml_bias, so VREF = threshold + 0.15 to 0.2 V tracks this pair; W*L
+* 0.6 um2 gives about 6 mV of threshold spread (one sigma)
+XIM XM ML T VSS sky130_fd_pr__nfet_01v8 l=0.3 w=2 ad=0.58 as=0.58 pd=4.58 ps=4.58                $ W 2 L 0.3: see above
+XIR XR VREF T VSS sky130_fd_pr__nfet_01v8 l=0.3 w=2 ad=0.58 as=0.58 pd=4.58 ps=4.58              $ as XIM
+* ---------------- cross-coupled inverters: latch nodes OM (falls on a match) and OR (falls on a miss) ----------------
+* small, because the winning node falls at the input pair's current: every fF on OM and OR adds ~25 ps at ss_cold
+XNM OM OR XM VSS sky130_fd_pr__nfet_01v8 l=0.15 w=0.64 ad=0.1856 as=0.1856 pd=1.86 ps=1.86         $ W 0.64: regenerates with ~0.1 V across it at the pair's current
+XNR OR OM XR VSS sky130_fd_pr__nfet_01v8 l=0.15 w=0.64 ad=0.1856 as=0.1856 pd=1.86 ps=1.86         $ as XNM
+XPM OM OR VDDP VDDP sky130_fd_pr__pfet_01v8 l=0.15 w=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42      $ min: restores the losing node; larger only fights the winner
+XPR OR OM VDDP VDDP sky130_fd_pr__pfet_01v8 l=0.15 w=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42      $ as XPM
+* ---------------- precharge (SAE low) ----------------
+XCM OM SAEL VDDP VDDP sky130_fd_pr__pfet_01v8 l=0.15 w=0.84 ad=0.2436 as=0.2436 pd=2.26 ps=2.26    $ W 0.84: OM, XM and T (~20 fF) back within 10% of VDDP in ~0.4 ns at ss_cold
+XCR OR SAEL VDDP VDDP sky130_fd_pr__pfet_01v8 l=0.15 w=0.84 ad=0.2436 as=0.2436 pd=2.26 ps=2.26    $ as XCM
+* ---------------- kick return: nfet gate capacitors, channel on SAEL ----------------
+XKM SAEL ML SAEL VSS sky130_fd_pr__nfet_01v8 l=0.3 w=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42      $ W 0.42 L 0.3: ~0.3 fC back onto ML as SAEL rises; more pushes ML and VREF up by more than the tail pulls them down
+XKR SAEL VREF SAEL VSS sky130_fd_pr__nfet_01v8 l=0.3 w=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42    $ as XKM, on VREF: the pair sees the same return on both sides
+* ---------------- completion: IM/IR, NOR, inverter; CMPL shorts the input pair ----------------
+XIMP IM OM VDDP VDDP sky130_fd_pr__pfet_01v8 l=0.15 w=1.26 ad=0.3654 as=0.3654 pd=3.16 ps=3.16     $ p/n 3: trips with OM near 0.7 V at ss_cold, so completion does not wait for OM to reach ground
+XIMN IM OM VSS VSS sky130_fd_pr__nfet_01v8 l=0.15 w=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42        $ min
+XIRP IR OR VDDP VDDP sky130_fd_pr__pfet_01v8 l=0.15 w=1.26 ad=0.3654 as=0.3654 pd=3.16 ps=3.16     $ as XIMP: OR carries the same load as OM
+XIRN IR OR VSS VSS sky130_fd_pr__nfet_01v8 l=0.15 w=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42        $ min
+XNO1P NQ IM VDDP VDDP sky130_fd_pr__pfet_01v8 l=0.15 w=1.26 ad=0.3654 as=0.3654 pd=3.16 ps=3.16     $ series pfets: NC's rise is the precharge's, not timed
+XNO2P NC IR NQ VDDP sky130_fd_pr__pfet_01v8 l=0.15 w=1.26 ad=0.3654 as=0.3654 pd=3.16 ps=3.16       $ as XNO1P
+XNO1N NC IM VSS VSS sky130_fd_pr__nfet_01v8 l=0.15 w=0.64 ad=0.1856 as=0.1856 pd=1.86 ps=1.86       $ W 0.64: NC falls on ~5 fF (CMPL driver) in ~20 ps
+XNO2N NC IR VSS VSS sky130_fd_pr__nfet_01v8 l=0.15 w=0.64 ad=0.1856 as=0.1856 pd=1.86 ps=1.86       $ as XNO1N
+XCP CMPL NC VDDP VDDP sky130_fd_pr__pfet_01v8 l=0.15 w=2.5 ad=0.725 as=0.725 pd=5.58 ps=5.58        $ W 2.5: CMPL rises on up to 15 fF of wire, a tree input and XBM/XBR in ~80 ps at ss_cold
+XCN CMPL NC VSS VSS sky130_fd_pr__nfet_01v8 l=0.15 w=0.84 ad=0.2436 as=0.2436 pd=2.26 ps=2.26        $ W 0.84: CMPL's fall follows the precharge
+XBM XM CMPL T VSS sky130_fd_pr__nfet_01v8 l=0.15 w=0.84 ad=0.2436 as=0.2436 pd=2.26 ps=2.26         $ W 0.84: with CMPL high, the winner's path to the tail no longer runs through ML's device
+XBR XR CMPL T VSS sky130_fd_pr__nfet_01v8 l=0.15 w=0.84 ad=0.2436 as=0.2436 pd=2.26 ps=2.26         $ as XBM
+* ---------------- MATCH: IM through two inverters (IM is already NOT OM) ----------------
+XM1P MB IM VDDP VDDP sky130_fd_pr__pfet_01v8 l=0.15 w=0.84 ad=0.2436 as=0.2436 pd=2.26 ps=2.26      $ 2x n: a light load on IM
+XM1N MB IM VSS VSS sky130_fd_pr__nfet_01v8 l=0.15 w=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42        $ min
+XM2P MATCH MB VDDP VDDP sky130_fd_pr__pfet_01v8 l=0.15 w=1.68 ad=0.4872 as=0.4872 pd=3.94 ps=3.94   $ drives out_iso and its wire (~15 fF)
+XM2N MATCH MB VSS VSS sky130_fd_pr__nfet_01v8 l=0.15 w=0.84 ad=0.2436 as=0.2436 pd=2.26 ps=2.26     $ as XM2P
 .ends ml_sa
