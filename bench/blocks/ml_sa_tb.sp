@@ -41,7 +41,7 @@ Cml ml 0 35f
 XSA ml vref sae match cmpl vddp vss ml_sa
 Cmat match 0 15f
 Ccw cmpl 0 15f
-XTN tn cmpl vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=1.26 ad=0.3654 as=0.3654 pd=3.16 ps=3.16
+XTN tn cmpl vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=3.36 ad=0.9744 as=0.9744 pd=7.3 ps=7.3
 XTP tn cmpl vddp vddp sky130_fd_pr__pfet_01v8 l=0.15 w=0.84 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 .ends lat
 Vd1 d1 0 PWL(0 -0.05 2n -0.05 2.1n 0.05)
