@@ -53,9 +53,9 @@ XIRP IR OR VDDP VDDP sky130_fd_pr__pfet_01v8 l=0.15 w=1.26 ad=0.3654 as=0.3654 p
 XIRN IR OR VSS VSS sky130_fd_pr__nfet_01v8 l=0.15 w=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42        $ min
 XNO1P NQ IM VDDP VDDP sky130_fd_pr__pfet_01v8 l=0.15 w=1.26 ad=0.3654 as=0.3654 pd=3.16 ps=3.16     $ series pfets: NC's rise is the precharge's, not timed
 XNO2P NC IR NQ VDDP sky130_fd_pr__pfet_01v8 l=0.15 w=1.26 ad=0.3654 as=0.3654 pd=3.16 ps=3.16       $ as XNO1P
-XNO1N NC IM VSS VSS sky130_fd_pr__nfet_01v8 l=0.15 w=0.64 ad=0.1856 as=0.1856 pd=1.86 ps=1.86       $ W 0.64: NC falls on ~5 fF (CMPL driver) in ~20 ps
-XNO2N NC IR VSS VSS sky130_fd_pr__nfet_01v8 l=0.15 w=0.64 ad=0.1856 as=0.1856 pd=1.86 ps=1.86       $ as XNO1N
-XCP CMPL NC VDDP VDDP sky130_fd_pr__pfet_01v8 l=0.15 w=2.5 ad=0.725 as=0.725 pd=5.58 ps=5.58        $ W 2.5: CMPL rises on up to 15 fF of wire, a tree input and XBM/XBR in ~80 ps at ss_cold
+XNO1N NC IM VSS VSS sky130_fd_pr__nfet_01v8 l=0.15 w=1.26 ad=0.3654 as=0.3654 pd=3.16 ps=3.16       $ W 1.26: NC falls on CMPL's driver (~10 fF) in ~20 ps
+XNO2N NC IR VSS VSS sky130_fd_pr__nfet_01v8 l=0.15 w=1.26 ad=0.3654 as=0.3654 pd=3.16 ps=3.16       $ as XNO1N
+XCP CMPL NC VDDP VDDP sky130_fd_pr__pfet_01v8 l=0.15 w=6 ad=1.74 as=1.74 pd=12.58 ps=12.58          $ W 6: CMPL rises on up to 15 fF of wire, a tree NAND3 input (~6 fF) and XBM/XBR with a sharp edge: the tree's first stack waits on it
 XCN CMPL NC VSS VSS sky130_fd_pr__nfet_01v8 l=0.15 w=0.84 ad=0.2436 as=0.2436 pd=2.26 ps=2.26        $ W 0.84: CMPL's fall follows the precharge
 XBM XM CMPL T VSS sky130_fd_pr__nfet_01v8 l=0.15 w=0.84 ad=0.2436 as=0.2436 pd=2.26 ps=2.26         $ W 0.84: with CMPL high, the winner's path to the tail no longer runs through ML's device
 XBR XR CMPL T VSS sky130_fd_pr__nfet_01v8 l=0.15 w=0.84 ad=0.2436 as=0.2436 pd=2.26 ps=2.26         $ as XBM

@@ -2,7 +2,8 @@
 * VREF is the corner's (0.9 V below 0 C: ss_cold, sf_cold; 0.65 V above 60 C: ff_hot, fs_hot; 0.75 V at tt),
 * chosen from the simulator's temperature, through 2.5 kohm (the VREF follower's 1/gm) onto 1 pF.
 * Each ML: 35 fF, held from its source through 10 kohm (a one-bit miss's R_miss, so a kick stays for the
-* decision). MATCH into 15 fF; CMPL into 15 fF of wire (17 rows of 4.5 kmu) and one DONE-tree input.
+* decision). MATCH into 15 fF; CMPL into 15 fF of wire (17 rows of 4.5 um) and one DONE-tree input (the
+* first NAND3 of ctl_drv: nfet 3.36, pfet 0.84).
 * SAE from a 500 ohm source (a kit driver's output) with 80 ps edges: high 1-3 ns and 5-7.5 ns.
 * Six latches share VREF, loaded as the 17 of the macro (below):
 *   x1  ML -50 mV in the first decision, +50 mV in the second (timed): a match after a miss
