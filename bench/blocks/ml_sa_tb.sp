@@ -1,10 +1,12 @@
 * ml_sa_tb: the match-line latch's decision, completion, hold, precharge, kickback, energy and offset.
-* VREF is the corner's (0.9 V below 0 C: ss_cold, sf_cold; 0.65 V above 60 C: ff_hot, fs_hot; 0.75 V at tt),
-* chosen from the simulator's temperature, through 2.5 kohm (the VREF follower's 1/gm) onto 1 pF.
+* VREF from the generator's formula: the gate of a diode-connected nfet of the input pair's size (W 2 L 0.3)
+* carrying 20 uA (a set current density from IREF), so VREF is the pair's threshold plus its overdrive at that
+* density at every corner (about 0.85 V at ss_cold, 0.8 V at tt); copied by a unit buffer (bench side) and fed
+* through 2.5 kohm (the VREF follower's 1/gm) onto 1 pF.
 * Each ML: 35 fF, held from its source through 10 kohm (a one-bit miss's R_miss, so a kick stays for the
 * decision). MATCH into 15 fF; CMPL into 15 fF of wire (17 rows of 4.5 um) and one DONE-tree input (the
 * first NAND3 of ctl_drv: nfet 3.36, pfet 0.84).
-* SAE from a 500 ohm source (a kit driver's output) with 80 ps edges: high 1-3 ns and 5-7.5 ns.
+* SAE from a 500 ohm source (a kit driver's output) with 80 ps edges: high 1-3 ns and 5-12 ns.
 * Six latches share VREF, loaded as the 17 of the macro (below):
 *   x1  ML -50 mV in the first decision, +50 mV in the second (timed): a match after a miss
 *   x2  +50 mV, then -50 mV (timed): a miss after a match
@@ -15,19 +17,27 @@
 * x0 alone on its own VREF (1 pF): the kick of one latch. The ML sources move between decisions (at 2 ns),
 * while SAE is high, so the first decisions also show the hold with ML moving.
 * Timed figures are from SAE's 50% rise at 5 ns to the winning node's 50% fall (node), to MATCH's 50% rise and
-* to CMPL's 50% rise. errors counts wrong flags at 2.9 ns and 7.4 ns (x0-x5) and a missing completion.
+* to CMPL's 50% rise. errors counts wrong flags at 2.9 ns and 7.4 ns (x0-x5), a missing completion, a flag or
+* completion not at 0 while precharged, and x5's ML not grounded.
+* hold_current_na: the supply current of x2-x5, xo and x0 (x1 has its own supply) averaged over 11.5-11.9 ns,
+* 6.5 ns into the hold (precharged_current_na: the same over 0.5-0.9 ns, before the first decision, for the
+* leakage it should equal); energy_fj: x1's supply charge from 4.9 to 14 ns (one decision, 7 ns of hold and the
+* precharge that follows), times VDDP.
 * precharge_ps: SAE's 50% fall at 3 ns to the fallen node of x1 and x2 back at 90% of VDDP (the later of the two).
-* Offset: ten bisection steps of d between -60 and +60 mV (0.12 mV), one transient each to 2.2 ns (first
-* decision only); offset_mv is the d at which xo's decision flips (positive: ML must exceed VREF by it).
+* Offset: ten bisection steps of d between -60 and +60 mV (0.12 mV), one transient each to 3 ns (first
+* decision only, read at 2.9 ns); offset_mv is the d at which xo's decision flips (positive: ML must exceed
+* VREF by it).
 .include ../../netlist/ml_sa.sp
 .param tr=80p
 VDDP vddp 0 {vdd}
 VDDP1 vddp1 0 {vdd}
 VSS vss 0 0
 * ---------------- SAE, VREF ----------------
-Vsae sae_s 0 PWL(0 0 1n 0 {1n+tr} {vdd} 3n {vdd} {3n+tr} 0 5n 0 {5n+tr} {vdd} 7.5n {vdd} {7.5n+tr} 0)
+Vsae sae_s 0 PWL(0 0 1n 0 {1n+tr} {vdd} 3n {vdd} {3n+tr} 0 5n 0 {5n+tr} {vdd} 12n {vdd} {12n+tr} 0)
 Rsae sae_s sae 500
-Bvr vr_s 0 V=temper < 0 ? 0.9 : (temper > 60 ? 0.65 : 0.75)
+Ivr 0 vg 20u
+XVG vg vg vss vss sky130_fd_pr__nfet_01v8 l=0.3 w=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Evr vr_s 0 vg 0 1
 * the six latches x1-x5, xo stand for the 17 on VREF: each latch's share of 1 pF and of the follower's
 * conductance (6/17 of 1 pF through 17/6 of 2.5 kohm), so VREF moves as when all 17 fire together
 Rvr vr_s vref 7.083k
@@ -62,7 +72,7 @@ X0 dp vr_s vref0 sae ml0 mat0 cmp0 vddp vss lat
 * x5's match line pulled to ground from 6 ns by a word's MLPRE switch (nfet W 1 L 0.15)
 Vpre pre 0 PWL(0 0 6n 0 {6n+tr} {vdd})
 XPRE ml5 pre vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-.tran 5p 8.5n
+.tran 5p 14n
 .save v(sae) v(vref) v(vref0) v(vr_s) v(ml1) v(x1.xsa.om) v(x1.xsa.or) v(x2.xsa.om) v(x2.xsa.or)
 + v(x3.xsa.om) v(x3.xsa.or) v(x4.xsa.om) v(x4.xsa.or) v(ml5)
 + v(mat0) v(mat1) v(mat2) v(mat3) v(mat4) v(mat5) v(cmp1) v(cmp2) v(cmp3) v(cmp4) v(cmp5) v(cmp0)
@@ -117,8 +127,9 @@ meas tran ml1_0 find v(ml1) at=4.95n
 meas tran ml1_lo min v(ml1) from=5n to=5.8n
 meas tran ml1_hi max v(ml1) from=5n to=5.8n
 * ---------------- hold current (x2-x5, xo, x0 on VDDP, ML of x5 grounded) and x1's energy a decision ----------------
-meas tran i_hold avg i(vddp) from=7.2n to=7.4n
-meas tran q1 integ i(vddp1) from=4.9n to=8.4n
+meas tran i_hold avg i(vddp) from=11.5n to=11.9n
+meas tran i_pre avg i(vddp) from=0.5n to=0.9n
+meas tran q1 integ i(vddp1) from=4.9n to=14n
 let decide_50mv_ps = ((t50m_n+t50x_n+abs(t50m_n-t50x_n))/2)*1e12
 let node_match_50mv_ps = t50m_n*1e12
 let match_50mv_ps = t50m_m*1e12
@@ -146,6 +157,7 @@ let kmd = ml1_0-ml1_lo
 let kmu = ml1_hi-ml1_0
 let ml_kick_mv = ((kmd+kmu+abs(kmd-kmu))/2)*1000
 let hold_current_na = -i_hold*1e9
+let precharged_current_na = -i_pre*1e9
 let energy_fj = -q1*2*vh*1e15
 let vref_mv = vr17_0*1000
 print vref_mv
@@ -167,6 +179,7 @@ print vref_kick17_mv
 print vref_kick1_mv
 print ml_kick_mv
 print hold_current_na
+print precharged_current_na
 print energy_fj
 * ---------------- offset: bisection of d on xo, first decision only ----------------
 set vhs = "$&vh"
@@ -179,8 +192,8 @@ while k < 10
   setplot const
   let mid = (lo+hi)/2
   alter vdo dc = $&mid
-  tran 5p 2.2n
-  meas tran bis_mato find v(mato) at=2.1n
+  tran 5p 3n
+  meas tran bis_mato find v(mato) at=2.9n
   if bis_mato gt vhc
     setplot const
     let hi = mid
