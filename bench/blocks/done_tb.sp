@@ -1,7 +1,7 @@
 * done_tb: the DONE tree driven by 17 latches (16 words and the replica), the replica's decision late.
-* At ss_cold (run at other corners too). VREF as in ml_sa_tb (0.9 V below 0 C, 0.65 V above 60 C, 0.75 V at tt)
-* through 2.5 kohm onto 1 pF. Each ML: 35 fF from its source through 10 kohm; words 0-15 at VREF + 50 mV (even)
-* or - 50 mV (odd). MATCH into 15 fF. Each latch's CMPL runs to ctl_drv over its row's wire: row i (i + 1) x
+* At ss_cold (runs at the other corners too). VREF as in ml_sa_tb: a W 2 L 0.3 nfet diode at 20 uA, copied by a
+* unit buffer (bench side), through 2.5 kohm onto 1 pF. Each ML: 35 fF from its source through 10 kohm; words
+* 0-15 at VREF + 50 mV (even) or - 50 mV (odd). MATCH into 15 fF. Each latch's CMPL runs to ctl_drv over its row's wire: row i (i + 1) x
 * 4.5 um at 0.2 fF/um, lumped (its ~70 ohm at most adds ~1 ps).
 * SAE: words 0-15 from a 500 ohm source with 80 ps edges, high 1-4 ns and 6-9 ns; the replica (x16: longest wire,
 * bottom of its NAND3) gets its own SAE 0.4 ns later and sits 10 mV above VREF, so its completion is the last
@@ -19,7 +19,9 @@ Vsae sae_s 0 PWL(0 0 1n 0 {1n+tr} {vdd} 4n {vdd} {4n+tr} 0 6n 0 {6n+tr} {vdd} 9n
 Rsae sae_s sae 500
 Vsae16 sae16_s 0 PWL(0 0 1.4n 0 {1.4n+tr} {vdd} 4n {vdd} {4n+tr} 0 6.4n 0 {6.4n+tr} {vdd} 9n {vdd} {9n+tr} 0)
 Rsae16 sae16_s sae16 500
-Bvr vr_s 0 V=temper < 0 ? 0.9 : (temper > 60 ? 0.65 : 0.75)
+Ivr 0 vg 20u
+XVG vg vg vss vss sky130_fd_pr__nfet_01v8 l=0.3 w=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Evr vr_s 0 vg 0 1
 Rvr vr_s vref 2.5k
 Cvr vref 0 1p
 Vdp dp 0 0.05

@@ -17,8 +17,9 @@
 * x0 alone on its own VREF (1 pF): the kick of one latch. The ML sources move between decisions (at 2 ns),
 * while SAE is high, so the first decisions also show the hold with ML moving.
 * Timed figures are from SAE's 50% rise at 5 ns to the winning node's 50% fall (node), to MATCH's 50% rise and
-* to CMPL's 50% rise. errors counts wrong flags at 2.9 ns and 7.4 ns (x0-x5), a missing completion, a flag or
-* completion not at 0 while precharged, and x5's ML not grounded.
+* to CMPL's 50% rise. errors counts wrong flags at 2.9 ns and 7.4 ns (x0, x1, x2, x5), a missing completion, a
+* flag or completion not at 0 while precharged, and x5's ML not grounded; errors_10mv the wrong flags of x3 and
+* x4 (10 mV from VREF: a mismatch draw of about 1.5 sigma flips one, so with mismatch it is a count, not a miss).
 * hold_current_na: the supply current of x2-x5, xo and x0 (x1 has its own supply) averaged over 11.5-11.9 ns,
 * 6.5 ns into the hold (precharged_current_na: the same over 0.5-0.9 ns, before the first decision, for the
 * leakage it should equal); energy_fj: x1's supply charge from 4.9 to 14 ns (one decision, 7 ns of hold and the
@@ -143,8 +144,9 @@ let node_miss_10mv_ps = t10x_n*1e12
 let cmpl_miss_10mv_ps = t10x_c*1e12
 let cmpl_worst_ps = ((t50m_c+t50x_c+abs(t50m_c-t50x_c))/2)*1e12
 let precharge_ps = ((tpre1+tpre2+abs(tpre1-tpre2))/2)*1e12
-let errors = (f1a gt vh) + (f2a lt vh) + (f3a gt vh) + (f4a lt vh) + (f0a lt vh)
-let errors = errors + (f1b lt vh) + (f2b gt vh) + (f3b lt vh) + (f4b gt vh) + (f5b lt vh)
+let errors = (f1a gt vh) + (f2a lt vh) + (f0a lt vh)
+let errors = errors + (f1b lt vh) + (f2b gt vh) + (f5b lt vh)
+let errors_10mv = (f3a gt vh) + (f4a lt vh) + (f3b lt vh) + (f4b gt vh)
 let errors = errors + (c1b lt vh) + (c2b lt vh) + (c3b lt vh) + (c4b lt vh) + (c5b lt vh)
 let errors = errors + (ma0 gt vh) + (ma1 gt vh) + (ca1 gt vh) + (f_ml5 gt 0.3)
 let k17d = vr17_0-vr17_lo
@@ -175,6 +177,7 @@ print cmpl_miss_10mv_ps
 print cmpl_worst_ps
 print precharge_ps
 print errors
+print errors_10mv
 print vref_kick17_mv
 print vref_kick1_mv
 print ml_kick_mv
