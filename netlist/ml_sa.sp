@@ -12,36 +12,39 @@
 * While SAE is low the tail is off and XCM, XCR hold OM and OR at VDDP. When SAE rises the pair discharges
 * both sides at rates set by ML and VREF; ML above VREF (a match) pulls OM down first, ML below (a miss) OR,
 * and the cross-coupled pair restores the other node to VDDP. The winning node falls at the input device's
-* current (about 35 uA at VREF 0.9 V, ss_cold), so IM/IR (inverters skewed to trip early), the NOR NC and the
-* inverter CMPL signal completion once a node is below about 0.7 V; CMPL then turns on XBM and XBR, which
-* short both input devices: the winning node completes at the tail's full current and the pair becomes a
-* static CMOS latch whose low side reaches ground through XBM or XBR and the tail, not through ML. So the
-* decision holds with ML at 0 V, and with one node at VSS and the other at VDDP no path conducts.
+* current (about 20 uA at VREF, the generator's current density), so IM/IR (inverters skewed to trip early),
+* the NOR NC and the inverter CMPL signal completion once a node is below about 0.7 V; CMPL then turns on XBM
+* and XBR, which short both input devices: the winning node completes at the tail's full current and the pair
+* becomes a static CMOS latch whose low side reaches ground through XBM or XBR and the tail, not through ML.
+* So the decision holds with ML at 0 V, and with one node at VSS and the other at VDDP no path conducts.
 * Kick: when the tail turns on, T falls by about 0.5 V (it floats up to VREF less a threshold while SAE is
 * low) and the input devices' gate charge pulls ML and VREF down; XKM and XKR (nfet gate capacitors on ML and
 * VREF, channel on SAEL) give back part of that charge as SAEL rises.
+* Figures (bench/blocks/ml_sa_tb.sp, VREF from a W 2 L 0.3 diode at 20 uA, ML 50 mV from VREF): SAE's midpoint
+* to the winning node's midpoint 0.30 to 0.39 ns at ss_cold and tt, to CMPL 0.56 to 0.69 ns at ss_cold; offset
+* sigma about 7 mV at tt; 31 transistors.
 * Junctions: end diffusion 0.29 um on every device (no shared diffusion assumed).
 .subckt ml_sa ML VREF SAE MATCH CMPL VDDP VSS
-* ---------------- local SAE buffer: the SAE line sees one small inverter (2.6 fF a latch) ----------------
+* ---------------- local SAE buffer: the SAE line sees one small inverter (~2.5 fF a latch) ----------------
 XS1N SAEB SAE VSS VSS sky130_fd_pr__nfet_01v8 l=0.15 w=0.84 ad=0.2436 as=0.2436 pd=2.26 ps=2.26   $ nfet strong: SAEB falls fast on SAE's rise (the deciding edge)
 XS1P SAEB SAE VDDP VDDP sky130_fd_pr__pfet_01v8 l=0.15 w=0.84 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ as the nfet: SAE's fall starts the precharge
 XS2N SAEL SAEB VSS VSS sky130_fd_pr__nfet_01v8 l=0.15 w=0.84 ad=0.2436 as=0.2436 pd=2.26 ps=2.26   $ W 0.84: SAEL's fall turns the tail off and the precharge on
 XS2P SAEL SAEB VDDP VDDP sky130_fd_pr__pfet_01v8 l=0.15 w=2.5 ad=0.725 as=0.725 pd=5.58 ps=5.58   $ W 2.5: SAEL rises on ~8 fF (tail, precharge and kick gates) in ~40 ps at ss_cold
 * ---------------- tail ----------------
-XT T SAEL VSS VSS sky130_fd_pr__nfet_01v8 l=0.15 w=3 ad=0.87 as=0.87 pd=6.58 ps=6.58              $ W 3: T within 20 mV of VSS at the pair's 2 x 35 uA (ss_cold), so the pair has VREF's full overdrive
+XT T SAEL VSS VSS sky130_fd_pr__nfet_01v8 l=0.15 w=3 ad=0.87 as=0.87 pd=6.58 ps=6.58              $ W 3: T within 10 mV of VSS at the pair's 2 x 20 uA, so the pair has VREF's full overdrive
 * ---------------- input pair ----------------
 * W 2 L 0.3 as the VREF generator's nfet in ml_bias, so VREF = threshold + 0.15 to 0.2 V tracks this pair; W*L
 * 0.6 um2 gives about 6 mV of threshold spread (one sigma)
 XIM XM ML T VSS sky130_fd_pr__nfet_01v8 l=0.3 w=2 ad=0.58 as=0.58 pd=4.58 ps=4.58                $ W 2 L 0.3: see above
 XIR XR VREF T VSS sky130_fd_pr__nfet_01v8 l=0.3 w=2 ad=0.58 as=0.58 pd=4.58 ps=4.58              $ as XIM
 * ---------------- cross-coupled inverters: latch nodes OM (falls on a match) and OR (falls on a miss) ----------------
-* small, because the winning node falls at the input pair's current: every fF on OM and OR adds ~25 ps at ss_cold
+* small, because the winning node falls at the input pair's current: every fF on OM and OR adds ~40 ps
 XNM OM OR XM VSS sky130_fd_pr__nfet_01v8 l=0.15 w=0.64 ad=0.1856 as=0.1856 pd=1.86 ps=1.86         $ W 0.64: regenerates with ~0.1 V across it at the pair's current
 XNR OR OM XR VSS sky130_fd_pr__nfet_01v8 l=0.15 w=0.64 ad=0.1856 as=0.1856 pd=1.86 ps=1.86         $ as XNM
 XPM OM OR VDDP VDDP sky130_fd_pr__pfet_01v8 l=0.15 w=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42      $ min: restores the losing node; larger only fights the winner
 XPR OR OM VDDP VDDP sky130_fd_pr__pfet_01v8 l=0.15 w=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42      $ as XPM
 * ---------------- precharge (SAE low) ----------------
-XCM OM SAEL VDDP VDDP sky130_fd_pr__pfet_01v8 l=0.15 w=0.84 ad=0.2436 as=0.2436 pd=2.26 ps=2.26    $ W 0.84: OM, XM and T (~20 fF) back within 10% of VDDP in ~0.4 ns at ss_cold
+XCM OM SAEL VDDP VDDP sky130_fd_pr__pfet_01v8 l=0.15 w=0.84 ad=0.2436 as=0.2436 pd=2.26 ps=2.26    $ W 0.84: OM with XM and T (~20 fF) back within 10% of VDDP in 0.47 ns at ss_cold
 XCR OR SAEL VDDP VDDP sky130_fd_pr__pfet_01v8 l=0.15 w=0.84 ad=0.2436 as=0.2436 pd=2.26 ps=2.26    $ as XCM
 * ---------------- kick return: nfet gate capacitors, channel on SAEL ----------------
 XKM SAEL ML SAEL VSS sky130_fd_pr__nfet_01v8 l=0.3 w=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42      $ W 0.42 L 0.3: ~0.3 fC back onto ML as SAEL rises; more pushes ML and VREF up by more than the tail pulls them down
