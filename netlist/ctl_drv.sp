@@ -6,11 +6,12 @@
 *   DONE                    to the sequencer's kit-cell input (one sky130_fd_sc_hd input, ~50 fF of wire)
 *   VDDP VSS                gated periphery rail, ground
 * Function: SAE = SAE_I and MLPRE = MLPRE_I (two matched inverter pairs); DONE = AND of CMPL0..CMPL16.
-* Drivers: each line carries 80 fF of wire plus 17 gate loads (~30-35 fF), ~115 fF. Effort 115/6 ~ 20: two
-* stages of FO ~4.5 (four stages would take 297 ps at ss_cold against the 0.25 ns budget).
+* Drivers: each line carries 80 fF of wire plus 17 gate loads (~30-45 fF: a latch's SAE input is nfet 0.84 and
+* pfet 0.84), ~115-125 fF. Effort ~20: two stages of FO ~4.5 (four stages would take 297 ps at ss_cold).
 * DONE tree: an AND of 17 in static CMOS with at most three inputs a gate needs an even number of inverting
 * levels, and 17 > 4 x 4 rules out two levels with at most four in a stack, so it is NAND3 (6, the sixth with
-* one input tied high), NOR2 (3), a larger NAND3 (1) and an inverter that drives the sequencer's input and its wire.
+* one input tied high), NOR2 (3), a larger NAND3 (1) and an inverter that drives the sequencer's input and
+* its wire: four stages, 0.24 ns from the last completion to DONE at ss_cold (bench/blocks/done_tb.sp).
 * Every gate is skewed for DONE's rise (the completion edge): NAND pull-downs, NOR pull-ups and the output
 * pull-up strong; DONE's fall follows SAE's fall, with a cycle to spare. CMPL16 (the replica, the longest
 * wire) sits on the bottom of its NAND3, the slowest position, so a late replica is the tree's worst case.
