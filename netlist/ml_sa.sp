@@ -21,8 +21,8 @@
 * low) and the input devices' gate charge pulls ML and VREF down; XKM and XKR (nfet gate capacitors on ML and
 * VREF, channel on SAEL) give back part of that charge as SAEL rises.
 * Figures (bench/blocks/ml_sa_tb.sp, VREF from a W 2 L 0.3 diode at 20 uA, ML 50 mV from VREF): SAE's midpoint
-* to the winning node's midpoint 0.30 to 0.39 ns at ss_cold and tt, to CMPL 0.56 to 0.69 ns at ss_cold; offset
-* sigma about 7 mV at tt; 31 transistors.
+* to the winning node's midpoint 0.26 to 0.43 ns over the five corners (0.39 ns at ss_cold), to CMPL 0.43 to
+* 0.68 ns; offset sigma 6.9 mV at tt (10 draws); 31 transistors.
 * Junctions: end diffusion 0.29 um on every device (no shared diffusion assumed).
 .subckt ml_sa ML VREF SAE MATCH CMPL VDDP VSS
 * ---------------- local SAE buffer: the SAE line sees one small inverter (~2.5 fF a latch) ----------------
@@ -47,8 +47,8 @@ XPR OR OM VDDP VDDP sky130_fd_pr__pfet_01v8 l=0.15 w=0.42 ad=0.1218 as=0.1218 pd
 XCM OM SAEL VDDP VDDP sky130_fd_pr__pfet_01v8 l=0.15 w=0.84 ad=0.2436 as=0.2436 pd=2.26 ps=2.26    $ W 0.84: OM with XM and T (~20 fF) back within 10% of VDDP in 0.47 ns at ss_cold
 XCR OR SAEL VDDP VDDP sky130_fd_pr__pfet_01v8 l=0.15 w=0.84 ad=0.2436 as=0.2436 pd=2.26 ps=2.26    $ as XCM
 * ---------------- kick return: nfet gate capacitors, channel on SAEL ----------------
-XKM SAEL ML SAEL VSS sky130_fd_pr__nfet_01v8 l=0.3 w=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42      $ W 0.42 L 0.3: ~0.3 fC back onto ML as SAEL rises; more pushes ML and VREF up by more than the tail pulls them down
-XKR SAEL VREF SAEL VSS sky130_fd_pr__nfet_01v8 l=0.3 w=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42    $ as XKM, on VREF: the pair sees the same return on both sides
+XKM SAEL ML SAEL VSS sky130_fd_pr__nfet_01v8 l=0.3 w=0.64 ad=0.1856 as=0.1856 pd=1.86 ps=1.86      $ W 0.64 L 0.3: ~0.5 fC back onto ML as SAEL rises, VREF's kick (17 latches) within 17 mV at every corner; W 0.84 pushes ML up more than the tail pulls it down
+XKR SAEL VREF SAEL VSS sky130_fd_pr__nfet_01v8 l=0.3 w=0.64 ad=0.1856 as=0.1856 pd=1.86 ps=1.86    $ as XKM, on VREF: the pair sees the same return on both sides
 * ---------------- completion: IM/IR, NOR, inverter; CMPL shorts the input pair ----------------
 XIMP IM OM VDDP VDDP sky130_fd_pr__pfet_01v8 l=0.15 w=1.26 ad=0.3654 as=0.3654 pd=3.16 ps=3.16     $ p/n 3: trips with OM near 0.7 V at ss_cold, so completion does not wait for OM to reach ground
 XIMN IM OM VSS VSS sky130_fd_pr__nfet_01v8 l=0.15 w=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42        $ min
