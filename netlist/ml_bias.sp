@@ -1,97 +1,118 @@
 * ml_bias: the match-line current bias, the low-voltage cascode bias, the sense reference VREF and the TRIM
 * inverters, on the gated rail VDDP.
 * Ports:
-*   IREF                the host sinks 20 uA from it
-*   TRIM0..TRIM3        trim code in
+*   IREF                the host sinks 20 uA from it while awake; 0 in power-down
+*   TRIM0..TRIM3        trim code in (each enters on an inverter's gates)
 *   VBP VBC             unit gate biases to the 17 slices
 *   VREF                sense reference to the 17 latches
-*   TRIMB0..TRIMB3      trim code, inverted, to the 17 slices
+*   TRIMB0..TRIMB3      trim code, inverted, to the 17 slices' unit switches
 *   VDDP VSS            gated periphery rail, ground
-* Function: VBP and VBC from IREF by counts of identical units, VREF from an nfet diode and follower, TRIMB.
-* IREF: the pin sees only a small pfet diode (12 units); a plain pfet copy of it hands 20 uA to an nfet diode,
-* whose x2 copy pulls 40 uA through the strong VBP diode of 24 cascoded units. The 17 slices' 323 unit gates
-* thus hang on the strong diode, apart from the pin's 1 pF, and VBP settles in C/gm of that diode. Every ratio
-* is a count of identical units, each unit its own instance (Vittoz, Enz and Krummenacher, "A Basic Property of
-* MOS Transistors and its Circuit Implications", section 6).
-* Units: the slices' cascoded pfet unit (ml_unit, source W 0.5 L 1 under cascode W 0.5 L 0.5, at the same
-* 1.67 uA, so the VBP diode reproduces the slice's current density exactly); a plain pfet unit W 0.5 L 1 and an
-* nfet unit W 0.5 L 1 at 1.67 uA.
-* Low-voltage cascode (same paper, section 6, Fig. 3): VBC comes from series stacks of three pfet source units
-* at the unit current; a stack of three behaves as one unit of a third the W/L (the lower units' body effect
-* adds to it, which is why three and not four), so its gate-source voltage exceeds a unit's by about an
-* overdrive, and each unit source under a cascode sits just above saturation, leaving the match line the most
-* swing at 1.62 V.
-* VREF: the difference of an nfet diode's and an nfet follower's gate-source voltages (thresholds cancel), from
-* the follower's low impedance so it settles in a few ns after wake, decoupled by nfet_01v8 gate capacitance of
-* more than 1 pF against the 17 latches' kickback.
-* Junctions: end diffusion 0.29 um, shared diffusion 0.21 um.
+* Function: VBP and VBC such that every ml_unit carries I_LSB = IREF/12 with its source unit V_DSAT + 0.1 V
+* or more into saturation; VREF = VTn + 0.15 to 0.2 V of the latch's input-pair device; TRIMB = NOT TRIM.
+* Current path: the pin feeds a small diode of 12 pfet units (1.67 uA each) through an nfet whose gate is on
+* VDDP; 12 copies hand 20 uA to the nfet diode NB (12 nfet units); 48 nfet units pull 48 x 1.67 uA = 80 uA
+* through the strong VBP diode of 48 ml_units. The 17 slices' 391 unit gates hang on that strong diode, apart from the
+* pin's load, so VBP settles in C/gm of it. Every ratio is a count of identical units, each its own instance
+* (Vittoz, Enz and Krummenacher, "A Basic Property of MOS Transistors and its Circuit Implications", section 6).
+* The VBP diode is built of ml_units, trim switch (held on) and cascode included, and is tapped at the cascode
+* drain: its source units see the slices' switch drop and the slices' drain voltage, so it copies their
+* gate-source voltage at the same current density.
+* Low-voltage cascode bias (same paper, section 6, Fig. 3): VBC comes from twelve legs, each a held-on switch, a
+* source unit T1 on VBP and a cascode stack T3 on VBC that is diode-connected at VBC; ten nfet units sink
+* 5/6 of a unit current from each of twelve legs. T1 thus carries 5/6 of the current it would carry saturated, which sets
+* its drain a fixed fraction of the way into saturation; T3, six cascode units in series, runs at 4.8 times the
+* slice cascode's current density per unit of W/L, so the slice cascode's source (the source unit's drain)
+* sits further from the rail than T1's drain, the paper's "reducing the size of T3". Result: source units at
+* V_DSAT + 0.12 to 0.17 V at every corner, VBC 0.11 V at sf_cold. The sink holds its current down to VBC near
+* 0.1 V (93% of it at sf_cold); a sink that loses current lets T1 out of saturation less, which moves VBC up.
+* VREF: the latch's input-pair device (nfet W 2 L 0.3) as a diode at 18 x 1.67 uA = 30 uA from 18 ml_units,
+* so VREF follows the pair's threshold; decoupled by nfet gate capacitance against the 17 latches' kickback.
+* Power-down: VDDP = 0 and the host removes IREF. The pin touches only the source of the nfet XISO (n+ in the
+* substrate, gate on VDDP), never a p+ diffusion in the unpowered n-well, so a host pin left at 0 to 0.5 V
+* forward-biases no junction.
+* Junctions: end diffusion 0.29 um, shared diffusion 0.21 um split between its two devices (as ml_unit).
 .include ml_unit.sp
 
-* ml_bias_pu: one plain pfet unit of the IREF mirror.
-* Ports: D (drain); G (gate); VDDP (source, n-well)
-* Function: 1.67 uA at the mirror's gate voltage, the same W and L as ml_unit's source unit.
-.subckt ml_bias_pu D G VDDP
-XP D G VDDP VDDP sky130_fd_pr__pfet_01v8 l=1 w=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ W 0.5 L 1: the slices' source unit, so the pin diode and its copy run at their current density
+* ml_bias_pu: one plain pfet unit of the pin mirror.
+* Ports: D (drain); G (gate); VDDP (supply, n-well); VSS (the held-on switch's gate)
+* Function: 1.67 uA at the pin diode's gate voltage: ml_unit's switch and source unit, without a cascode, so
+* the pin's current reaches NB whatever VBC is (no loop through VBC, hence no zero-current state).
+.subckt ml_bias_pu D G VDDP VSS
+XW S VSS VDDP VDDP sky130_fd_pr__pfet_01v8 l=0.18 w=1 ad=0.105 as=0.29 pd=1.21 ps=2.58  $ ml_unit's switch, held on
+XS D G S VDDP sky130_fd_pr__pfet_01v8 l=0.5 w=2 ad=0.58 as=0.21 pd=4.58 ps=2.21         $ ml_unit's source unit
 .ends ml_bias_pu
 
 * ml_bias_nu: one nfet unit of the mirrors to VSS.
 * Ports: D (drain); G (gate); VSS (source, body)
 * Function: 1.67 uA at NB's voltage.
 .subckt ml_bias_nu D G VSS
-XN D G VSS VSS sky130_fd_pr__nfet_01v8 l=1 w=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ W 0.5 L 1, the pfet units' size: every nfet ratio is a count of this unit
+XN D G VSS VSS sky130_fd_pr__nfet_01v8 l=4 w=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ W 0.5 L 4: L 4 for drain-voltage independence (a copy at 0.33 V and at 1.0 V carries 0.98 and 1.01 times the diode's current; 0.95 and 1.06 at L 1), so the VBP diode's current holds from cold to hot; 2 um2, so the 39 units put ~0.7 pF on NB
 .ends ml_bias_nu
 
-* ml_bias_stack: three pfet source units in series, gates common, one leg of the VBC generator.
-* Ports: D (top drain); G (the three gates); VDDP (source, n-well)
-* Function: at one unit current its gate-source voltage exceeds a unit's by about an overdrive.
-.subckt ml_bias_stack D G VDDP
-XS0 A G VDDP VDDP sky130_fd_pr__pfet_01v8 l=1 w=0.5 ad=0.105 as=0.145 pd=0.92 ps=1.58 $ source unit size: the stack is one unit of a third the W/L
-XS1 B G A VDDP sky130_fd_pr__pfet_01v8 l=1 w=0.5 ad=0.105 as=0.105 pd=0.92 ps=0.92    $ as XS0, both diffusions shared
-XS2 D G B VDDP sky130_fd_pr__pfet_01v8 l=1 w=0.5 ad=0.145 as=0.105 pd=1.58 ps=0.92    $ as XS0
-.ends ml_bias_stack
+* ml_bias_vbc: one leg of the VBC generator (T1 and T3 of the low-voltage cascode bias).
+* Ports: VBC (the diode-connected bottom of the stack); VBP; VDDP; VSS (the held-on switch's gate)
+* Function: at 5/6 of a unit current the stack drops T1's drain voltage and T3's gate-source voltage.
+.subckt ml_bias_vbc VBC VBP VDDP VSS
+XW S VSS VDDP VDDP sky130_fd_pr__pfet_01v8 l=0.18 w=1 ad=0.105 as=0.29 pd=1.21 ps=2.58     $ ml_unit's switch, held on: T1 sees the slices' source drop
+XT1 N0 VBP S VDDP sky130_fd_pr__pfet_01v8 l=0.5 w=2 ad=0.21 as=0.21 pd=2.21 ps=2.21         $ ml_unit's source unit; at 5/6 of its saturated current
+XT3A N1 VBC N0 VDDP sky130_fd_pr__pfet_01v8 l=0.15 w=0.5 ad=0.0525 as=0.0525 pd=0.71 ps=0.71 $ T3: six of ml_unit's cascode in series (W/L a sixth); each one adds ~30 to 40 mV of drain voltage to the slices' source units
+XT3B N2 VBC N1 VDDP sky130_fd_pr__pfet_01v8 l=0.15 w=0.5 ad=0.0525 as=0.0525 pd=0.71 ps=0.71 $ as XT3A
+XT3C N3 VBC N2 VDDP sky130_fd_pr__pfet_01v8 l=0.15 w=0.5 ad=0.0525 as=0.0525 pd=0.71 ps=0.71 $ as XT3A
+XT3D N4 VBC N3 VDDP sky130_fd_pr__pfet_01v8 l=0.15 w=0.5 ad=0.0525 as=0.0525 pd=0.71 ps=0.71 $ as XT3A
+XT3E N5 VBC N4 VDDP sky130_fd_pr__pfet_01v8 l=0.15 w=0.5 ad=0.0525 as=0.0525 pd=0.71 ps=0.71 $ as XT3A
+XT3F VBC VBC N5 VDDP sky130_fd_pr__pfet_01v8 l=0.15 w=0.5 ad=0.145 as=0.0525 pd=1.58 ps=0.71 $ as XT3A, drain on VBC
+.ends ml_bias_vbc
 
-* ml_bias_dcap: one nfet gate capacitor of VREF's decoupling.
+* ml_bias_ncap: one nfet gate capacitor of VREF's decoupling.
 * Ports: G (the decoupled node); VSS (source, drain and body)
-* Function: about 0.25 pF of oxide (30 um2).
-.subckt ml_bias_dcap G VSS
-XC VSS G VSS VSS sky130_fd_pr__nfet_01v8 l=5 w=6 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ W 6 L 5: 30 um2 of gate; at 0.45 V on the gate, moderately inverted, eight of them give more than 1 pF
-.ends ml_bias_dcap
+* Function: about 0.33 pF of oxide (40 um2), inverted at VREF (0.8 to 0.9 V, against a threshold near 0.6 V).
+.subckt ml_bias_ncap G VSS
+XC VSS G VSS VSS sky130_fd_pr__nfet_01v8 l=5 w=8 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ W 8 L 5: 40 um2; L 5 keeps the channel's RC near 0.1 ns
+.ends ml_bias_ncap
+
+* ml_bias_pcap: one pfet gate capacitor of VBP's and VBC's decoupling, to VDDP.
+* Ports: G (the decoupled node); VDDP (source, drain and n-well)
+* Function: about 0.13 pF of oxide (16 um2), inverted at VBP (0.9 to 1.2 V below VDDP) and at VBC (0.95 to 1.35 V).
+.subckt ml_bias_pcap G VDDP
+XC VDDP G VDDP VDDP sky130_fd_pr__pfet_01v8 l=4 w=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ W 4 L 4: 16 um2; to VDDP, so VBP follows the rail and the units' gate-source voltage holds when VDDP droops
+.ends ml_bias_pcap
 
 * ml_bias_inv: one TRIM inverter.
 * Ports: A (in); Y (out); VDDP VSS
-* Function: Y = NOT A, a static line to the 17 slices' trim switches.
+* Function: Y = NOT A, a static line to 17 x 15 unit switches; fast to rise, slow to fall.
 .subckt ml_bias_inv A Y VDDP VSS
-XP Y A VDDP VDDP sky130_fd_pr__pfet_01v8 l=0.15 w=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ min: the line is static, speed does not matter
-XN Y A VSS VSS sky130_fd_pr__nfet_01v8 l=0.15 w=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ min
+XP Y A VDDP VDDP sky130_fd_pr__pfet_01v8 l=0.15 w=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ W 1 L 0.15: TRIMB rises (its group goes off) in a few ns, and follows VDDP up at wake, so no off group conducts while VDDP ramps
+XN Y A VSS VSS sky130_fd_pr__nfet_01v8 l=16 w=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ W 0.42 L 16, weak on purpose: TRIMB falls (its group comes on) over ~150 ns into 0.3 pF, so the 8 x 17 switches turn on over many of the VBP diode's time constants; at wake TRIMB starts and stays at 0
 .ends ml_bias_inv
 
 .subckt ml_bias IREF TRIM0 TRIM1 TRIM2 TRIM3 VBP VBC VREF TRIMB0 TRIMB1 TRIMB2 TRIMB3 VDDP VSS
-* ---------------- pin diode: 12 pfet units, gate = drain = IREF (20 uA, 1.67 uA a unit) ----------------
-XDP0 IREF IREF VDDP ml_bias_pu
-XDP1 IREF IREF VDDP ml_bias_pu
-XDP2 IREF IREF VDDP ml_bias_pu
-XDP3 IREF IREF VDDP ml_bias_pu
-XDP4 IREF IREF VDDP ml_bias_pu
-XDP5 IREF IREF VDDP ml_bias_pu
-XDP6 IREF IREF VDDP ml_bias_pu
-XDP7 IREF IREF VDDP ml_bias_pu
-XDP8 IREF IREF VDDP ml_bias_pu
-XDP9 IREF IREF VDDP ml_bias_pu
-XDP10 IREF IREF VDDP ml_bias_pu
-XDP11 IREF IREF VDDP ml_bias_pu
-* ---------------- copy of the pin diode: 12 pfet units, 20 uA into the nfet diode NB ----------------
-XMP0 NB IREF VDDP ml_bias_pu
-XMP1 NB IREF VDDP ml_bias_pu
-XMP2 NB IREF VDDP ml_bias_pu
-XMP3 NB IREF VDDP ml_bias_pu
-XMP4 NB IREF VDDP ml_bias_pu
-XMP5 NB IREF VDDP ml_bias_pu
-XMP6 NB IREF VDDP ml_bias_pu
-XMP7 NB IREF VDDP ml_bias_pu
-XMP8 NB IREF VDDP ml_bias_pu
-XMP9 NB IREF VDDP ml_bias_pu
-XMP10 NB IREF VDDP ml_bias_pu
-XMP11 NB IREF VDDP ml_bias_pu
+* ---------------- pin: isolation nfet, then the pin diode of 12 plain pfet units (20 uA) ----------------
+XISO PD VDDP IREF VSS sky130_fd_pr__nfet_01v8 l=0.5 w=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ W 4 L 0.5, gate on VDDP: ~20 mV at 20 uA when awake (triode); off with VDDP at 0, its source on the pin is n+ in the substrate
+XDP0 PD PD VDDP VSS ml_bias_pu
+XDP1 PD PD VDDP VSS ml_bias_pu
+XDP2 PD PD VDDP VSS ml_bias_pu
+XDP3 PD PD VDDP VSS ml_bias_pu
+XDP4 PD PD VDDP VSS ml_bias_pu
+XDP5 PD PD VDDP VSS ml_bias_pu
+XDP6 PD PD VDDP VSS ml_bias_pu
+XDP7 PD PD VDDP VSS ml_bias_pu
+XDP8 PD PD VDDP VSS ml_bias_pu
+XDP9 PD PD VDDP VSS ml_bias_pu
+XDP10 PD PD VDDP VSS ml_bias_pu
+XDP11 PD PD VDDP VSS ml_bias_pu
+* ---------------- copy of the pin diode: 12 plain pfet units, 20 uA into NB ----------------
+XMP0 NB PD VDDP VSS ml_bias_pu
+XMP1 NB PD VDDP VSS ml_bias_pu
+XMP2 NB PD VDDP VSS ml_bias_pu
+XMP3 NB PD VDDP VSS ml_bias_pu
+XMP4 NB PD VDDP VSS ml_bias_pu
+XMP5 NB PD VDDP VSS ml_bias_pu
+XMP6 NB PD VDDP VSS ml_bias_pu
+XMP7 NB PD VDDP VSS ml_bias_pu
+XMP8 NB PD VDDP VSS ml_bias_pu
+XMP9 NB PD VDDP VSS ml_bias_pu
+XMP10 NB PD VDDP VSS ml_bias_pu
+XMP11 NB PD VDDP VSS ml_bias_pu
 * ---------------- nfet diode NB: 12 nfet units at 20 uA ----------------
 XDN0 NB NB VSS ml_bias_nu
 XDN1 NB NB VSS ml_bias_nu
@@ -105,108 +126,207 @@ XDN8 NB NB VSS ml_bias_nu
 XDN9 NB NB VSS ml_bias_nu
 XDN10 NB NB VSS ml_bias_nu
 XDN11 NB NB VSS ml_bias_nu
-* ---------------- x2 copy: 24 nfet units sink 40 uA from the VBP diode ----------------
-XMNB0 VBP NB VSS ml_bias_nu
-XMNB1 VBP NB VSS ml_bias_nu
-XMNB2 VBP NB VSS ml_bias_nu
-XMNB3 VBP NB VSS ml_bias_nu
-XMNB4 VBP NB VSS ml_bias_nu
-XMNB5 VBP NB VSS ml_bias_nu
-XMNB6 VBP NB VSS ml_bias_nu
-XMNB7 VBP NB VSS ml_bias_nu
-XMNB8 VBP NB VSS ml_bias_nu
-XMNB9 VBP NB VSS ml_bias_nu
-XMNB10 VBP NB VSS ml_bias_nu
-XMNB11 VBP NB VSS ml_bias_nu
-XMNB12 VBP NB VSS ml_bias_nu
-XMNB13 VBP NB VSS ml_bias_nu
-XMNB14 VBP NB VSS ml_bias_nu
-XMNB15 VBP NB VSS ml_bias_nu
-XMNB16 VBP NB VSS ml_bias_nu
-XMNB17 VBP NB VSS ml_bias_nu
-XMNB18 VBP NB VSS ml_bias_nu
-XMNB19 VBP NB VSS ml_bias_nu
-XMNB20 VBP NB VSS ml_bias_nu
-XMNB21 VBP NB VSS ml_bias_nu
-XMNB22 VBP NB VSS ml_bias_nu
-XMNB23 VBP NB VSS ml_bias_nu
-* ---------------- strong VBP diode: 24 cascoded pfet units at 40 uA ----------------
-* VBP taken at the cascode drain (low-voltage cascode connection), so the diode's source units see the same
-* drain voltage as the slices' units
-XB0 VBP VBP VBC VDDP ml_unit
-XB1 VBP VBP VBC VDDP ml_unit
-XB2 VBP VBP VBC VDDP ml_unit
-XB3 VBP VBP VBC VDDP ml_unit
-XB4 VBP VBP VBC VDDP ml_unit
-XB5 VBP VBP VBC VDDP ml_unit
-XB6 VBP VBP VBC VDDP ml_unit
-XB7 VBP VBP VBC VDDP ml_unit
-XB8 VBP VBP VBC VDDP ml_unit
-XB9 VBP VBP VBC VDDP ml_unit
-XB10 VBP VBP VBC VDDP ml_unit
-XB11 VBP VBP VBC VDDP ml_unit
-XB12 VBP VBP VBC VDDP ml_unit
-XB13 VBP VBP VBC VDDP ml_unit
-XB14 VBP VBP VBC VDDP ml_unit
-XB15 VBP VBP VBC VDDP ml_unit
-XB16 VBP VBP VBC VDDP ml_unit
-XB17 VBP VBP VBC VDDP ml_unit
-XB18 VBP VBP VBC VDDP ml_unit
-XB19 VBP VBP VBC VDDP ml_unit
-XB20 VBP VBP VBC VDDP ml_unit
-XB21 VBP VBP VBC VDDP ml_unit
-XB22 VBP VBP VBC VDDP ml_unit
-XB23 VBP VBP VBC VDDP ml_unit
-* ---------------- VBC: 4 nfet units sink 6.7 uA from four stacks of three pfet source units (1.67 uA a stack) ----------------
-XMNC0 VBC NB VSS ml_bias_nu
-XMNC1 VBC NB VSS ml_bias_nu
-XMNC2 VBC NB VSS ml_bias_nu
-XMNC3 VBC NB VSS ml_bias_nu
-XCS0 VBC VBC VDDP ml_bias_stack
-XCS1 VBC VBC VDDP ml_bias_stack
-XCS2 VBC VBC VDDP ml_bias_stack
-XCS3 VBC VBC VDDP ml_bias_stack
-* ---------------- VREF = VGS(diode, strong inversion) - VGS(follower, weak inversion) ----------------
-* Both thresholds cancel, so VREF stays near 0.45 V from cold to hot, and the follower's 1/gm (about 2.5 kohm
-* at 20 uA) with the decoupling below settles it in a few ns after wake. 12 cascoded pfet units (20 uA) feed
-* the diode.
-XR0 RG VBP VBC VDDP ml_unit
-XR1 RG VBP VBC VDDP ml_unit
-XR2 RG VBP VBC VDDP ml_unit
-XR3 RG VBP VBC VDDP ml_unit
-XR4 RG VBP VBC VDDP ml_unit
-XR5 RG VBP VBC VDDP ml_unit
-XR6 RG VBP VBC VDDP ml_unit
-XR7 RG VBP VBC VDDP ml_unit
-XR8 RG VBP VBC VDDP ml_unit
-XR9 RG VBP VBC VDDP ml_unit
-XR10 RG VBP VBC VDDP ml_unit
-XR11 RG VBP VBC VDDP ml_unit
-XDR0 RG RG VSS VSS sky130_fd_pr__nfet_01v8 l=2 w=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ reference diode drawn as two devices, W/L 0.42 in all: 20 uA puts them about 0.6 V above threshold (sizing/tables/gm_id.md, nfet strong-inversion rows), RG near 1.1 V at tt, under the cascoded source's 0.5 V of headroom even at 1.62 V
-XDR1 RG RG VSS VSS sky130_fd_pr__nfet_01v8 l=2 w=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ the diode's second device, as XDR0
-XFR VDDP RG VREF VSS sky130_fd_pr__nfet_01v8 l=0.5 w=8 ad=2.32 as=2.32 pd=16.58 ps=16.58   $ follower, W 8 L 0.5: in weak inversion at 20 uA, so its VGS is about a threshold less 50 mV; drain on VDDP
-* follower load: 12 nfet units mirrored from NB sink 20 uA from VREF
-XMNR0 VREF NB VSS ml_bias_nu
-XMNR1 VREF NB VSS ml_bias_nu
-XMNR2 VREF NB VSS ml_bias_nu
-XMNR3 VREF NB VSS ml_bias_nu
-XMNR4 VREF NB VSS ml_bias_nu
-XMNR5 VREF NB VSS ml_bias_nu
-XMNR6 VREF NB VSS ml_bias_nu
-XMNR7 VREF NB VSS ml_bias_nu
-XMNR8 VREF NB VSS ml_bias_nu
-XMNR9 VREF NB VSS ml_bias_nu
-XMNR10 VREF NB VSS ml_bias_nu
-XMNR11 VREF NB VSS ml_bias_nu
-* ---------------- VREF decoupling: 8 gate capacitors, 240 um2, about 2 pF of oxide ----------------
-XCR0 VREF VSS ml_bias_dcap
-XCR1 VREF VSS ml_bias_dcap
-XCR2 VREF VSS ml_bias_dcap
-XCR3 VREF VSS ml_bias_dcap
-XCR4 VREF VSS ml_bias_dcap
-XCR5 VREF VSS ml_bias_dcap
-XCR6 VREF VSS ml_bias_dcap
-XCR7 VREF VSS ml_bias_dcap
+* ---------------- 48 nfet units sink 48 x 1.67 uA from the VBP diode ----------------
+XMB0 VBP NB VSS ml_bias_nu
+XMB1 VBP NB VSS ml_bias_nu
+XMB2 VBP NB VSS ml_bias_nu
+XMB3 VBP NB VSS ml_bias_nu
+XMB4 VBP NB VSS ml_bias_nu
+XMB5 VBP NB VSS ml_bias_nu
+XMB6 VBP NB VSS ml_bias_nu
+XMB7 VBP NB VSS ml_bias_nu
+XMB8 VBP NB VSS ml_bias_nu
+XMB9 VBP NB VSS ml_bias_nu
+XMB10 VBP NB VSS ml_bias_nu
+XMB11 VBP NB VSS ml_bias_nu
+XMB12 VBP NB VSS ml_bias_nu
+XMB13 VBP NB VSS ml_bias_nu
+XMB14 VBP NB VSS ml_bias_nu
+XMB15 VBP NB VSS ml_bias_nu
+XMB16 VBP NB VSS ml_bias_nu
+XMB17 VBP NB VSS ml_bias_nu
+XMB18 VBP NB VSS ml_bias_nu
+XMB19 VBP NB VSS ml_bias_nu
+XMB20 VBP NB VSS ml_bias_nu
+XMB21 VBP NB VSS ml_bias_nu
+XMB22 VBP NB VSS ml_bias_nu
+XMB23 VBP NB VSS ml_bias_nu
+XMB24 VBP NB VSS ml_bias_nu
+XMB25 VBP NB VSS ml_bias_nu
+XMB26 VBP NB VSS ml_bias_nu
+XMB27 VBP NB VSS ml_bias_nu
+XMB28 VBP NB VSS ml_bias_nu
+XMB29 VBP NB VSS ml_bias_nu
+XMB30 VBP NB VSS ml_bias_nu
+XMB31 VBP NB VSS ml_bias_nu
+XMB32 VBP NB VSS ml_bias_nu
+XMB33 VBP NB VSS ml_bias_nu
+XMB34 VBP NB VSS ml_bias_nu
+XMB35 VBP NB VSS ml_bias_nu
+XMB36 VBP NB VSS ml_bias_nu
+XMB37 VBP NB VSS ml_bias_nu
+XMB38 VBP NB VSS ml_bias_nu
+XMB39 VBP NB VSS ml_bias_nu
+XMB40 VBP NB VSS ml_bias_nu
+XMB41 VBP NB VSS ml_bias_nu
+XMB42 VBP NB VSS ml_bias_nu
+XMB43 VBP NB VSS ml_bias_nu
+XMB44 VBP NB VSS ml_bias_nu
+XMB45 VBP NB VSS ml_bias_nu
+XMB46 VBP NB VSS ml_bias_nu
+XMB47 VBP NB VSS ml_bias_nu
+* ---------------- strong VBP diode: 48 ml_units, switches held on, tapped at the cascode drain ----------------
+XB0 VBP VSS VBP VBC VDDP ml_unit
+XB1 VBP VSS VBP VBC VDDP ml_unit
+XB2 VBP VSS VBP VBC VDDP ml_unit
+XB3 VBP VSS VBP VBC VDDP ml_unit
+XB4 VBP VSS VBP VBC VDDP ml_unit
+XB5 VBP VSS VBP VBC VDDP ml_unit
+XB6 VBP VSS VBP VBC VDDP ml_unit
+XB7 VBP VSS VBP VBC VDDP ml_unit
+XB8 VBP VSS VBP VBC VDDP ml_unit
+XB9 VBP VSS VBP VBC VDDP ml_unit
+XB10 VBP VSS VBP VBC VDDP ml_unit
+XB11 VBP VSS VBP VBC VDDP ml_unit
+XB12 VBP VSS VBP VBC VDDP ml_unit
+XB13 VBP VSS VBP VBC VDDP ml_unit
+XB14 VBP VSS VBP VBC VDDP ml_unit
+XB15 VBP VSS VBP VBC VDDP ml_unit
+XB16 VBP VSS VBP VBC VDDP ml_unit
+XB17 VBP VSS VBP VBC VDDP ml_unit
+XB18 VBP VSS VBP VBC VDDP ml_unit
+XB19 VBP VSS VBP VBC VDDP ml_unit
+XB20 VBP VSS VBP VBC VDDP ml_unit
+XB21 VBP VSS VBP VBC VDDP ml_unit
+XB22 VBP VSS VBP VBC VDDP ml_unit
+XB23 VBP VSS VBP VBC VDDP ml_unit
+XB24 VBP VSS VBP VBC VDDP ml_unit
+XB25 VBP VSS VBP VBC VDDP ml_unit
+XB26 VBP VSS VBP VBC VDDP ml_unit
+XB27 VBP VSS VBP VBC VDDP ml_unit
+XB28 VBP VSS VBP VBC VDDP ml_unit
+XB29 VBP VSS VBP VBC VDDP ml_unit
+XB30 VBP VSS VBP VBC VDDP ml_unit
+XB31 VBP VSS VBP VBC VDDP ml_unit
+XB32 VBP VSS VBP VBC VDDP ml_unit
+XB33 VBP VSS VBP VBC VDDP ml_unit
+XB34 VBP VSS VBP VBC VDDP ml_unit
+XB35 VBP VSS VBP VBC VDDP ml_unit
+XB36 VBP VSS VBP VBC VDDP ml_unit
+XB37 VBP VSS VBP VBC VDDP ml_unit
+XB38 VBP VSS VBP VBC VDDP ml_unit
+XB39 VBP VSS VBP VBC VDDP ml_unit
+XB40 VBP VSS VBP VBC VDDP ml_unit
+XB41 VBP VSS VBP VBC VDDP ml_unit
+XB42 VBP VSS VBP VBC VDDP ml_unit
+XB43 VBP VSS VBP VBC VDDP ml_unit
+XB44 VBP VSS VBP VBC VDDP ml_unit
+XB45 VBP VSS VBP VBC VDDP ml_unit
+XB46 VBP VSS VBP VBC VDDP ml_unit
+XB47 VBP VSS VBP VBC VDDP ml_unit
+* ---------------- VBC: 10 nfet units sink 5/6 of a unit current from each of 12 legs ----------------
+XMC0 VBC NB VSS ml_bias_nu
+XMC1 VBC NB VSS ml_bias_nu
+XMC2 VBC NB VSS ml_bias_nu
+XMC3 VBC NB VSS ml_bias_nu
+XMC4 VBC NB VSS ml_bias_nu
+XMC5 VBC NB VSS ml_bias_nu
+XMC6 VBC NB VSS ml_bias_nu
+XMC7 VBC NB VSS ml_bias_nu
+XMC8 VBC NB VSS ml_bias_nu
+XMC9 VBC NB VSS ml_bias_nu
+XC0 VBC VBP VDDP VSS ml_bias_vbc
+XC1 VBC VBP VDDP VSS ml_bias_vbc
+XC2 VBC VBP VDDP VSS ml_bias_vbc
+XC3 VBC VBP VDDP VSS ml_bias_vbc
+XC4 VBC VBP VDDP VSS ml_bias_vbc
+XC5 VBC VBP VDDP VSS ml_bias_vbc
+XC6 VBC VBP VDDP VSS ml_bias_vbc
+XC7 VBC VBP VDDP VSS ml_bias_vbc
+XC8 VBC VBP VDDP VSS ml_bias_vbc
+XC9 VBC VBP VDDP VSS ml_bias_vbc
+XC10 VBC VBP VDDP VSS ml_bias_vbc
+XC11 VBC VBP VDDP VSS ml_bias_vbc
+* ---------------- VREF: 18 ml_units (30 uA) into the latch's input-pair device as a diode ----------------
+XR0 VREF VSS VBP VBC VDDP ml_unit
+XR1 VREF VSS VBP VBC VDDP ml_unit
+XR2 VREF VSS VBP VBC VDDP ml_unit
+XR3 VREF VSS VBP VBC VDDP ml_unit
+XR4 VREF VSS VBP VBC VDDP ml_unit
+XR5 VREF VSS VBP VBC VDDP ml_unit
+XR6 VREF VSS VBP VBC VDDP ml_unit
+XR7 VREF VSS VBP VBC VDDP ml_unit
+XR8 VREF VSS VBP VBC VDDP ml_unit
+XR9 VREF VSS VBP VBC VDDP ml_unit
+XR10 VREF VSS VBP VBC VDDP ml_unit
+XR11 VREF VSS VBP VBC VDDP ml_unit
+XR12 VREF VSS VBP VBC VDDP ml_unit
+XR13 VREF VSS VBP VBC VDDP ml_unit
+XR14 VREF VSS VBP VBC VDDP ml_unit
+XR15 VREF VSS VBP VBC VDDP ml_unit
+XR16 VREF VSS VBP VBC VDDP ml_unit
+XR17 VREF VSS VBP VBC VDDP ml_unit
+XREF VREF VREF VSS VSS sky130_fd_pr__nfet_01v8 l=0.3 w=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ the latch's input-pair size, W 2 L 0.3: at 30 uA its gate sits 0.15 V (cold) to 0.22 V (hot) above its threshold
+* ---------------- VREF decoupling: 5 nfet gate capacitors, 200 um2, about 1.6 pF ----------------
+XCR0 VREF VSS ml_bias_ncap
+XCR1 VREF VSS ml_bias_ncap
+XCR2 VREF VSS ml_bias_ncap
+XCR3 VREF VSS ml_bias_ncap
+XCR4 VREF VSS ml_bias_ncap
+* ---------------- VBP decoupling: 48 pfet gate capacitors to VDDP, 768 um2, about 4.5 pF ----------------
+XCP0 VBP VDDP ml_bias_pcap
+XCP1 VBP VDDP ml_bias_pcap
+XCP2 VBP VDDP ml_bias_pcap
+XCP3 VBP VDDP ml_bias_pcap
+XCP4 VBP VDDP ml_bias_pcap
+XCP5 VBP VDDP ml_bias_pcap
+XCP6 VBP VDDP ml_bias_pcap
+XCP7 VBP VDDP ml_bias_pcap
+XCP8 VBP VDDP ml_bias_pcap
+XCP9 VBP VDDP ml_bias_pcap
+XCP10 VBP VDDP ml_bias_pcap
+XCP11 VBP VDDP ml_bias_pcap
+XCP12 VBP VDDP ml_bias_pcap
+XCP13 VBP VDDP ml_bias_pcap
+XCP14 VBP VDDP ml_bias_pcap
+XCP15 VBP VDDP ml_bias_pcap
+XCP16 VBP VDDP ml_bias_pcap
+XCP17 VBP VDDP ml_bias_pcap
+XCP18 VBP VDDP ml_bias_pcap
+XCP19 VBP VDDP ml_bias_pcap
+XCP20 VBP VDDP ml_bias_pcap
+XCP21 VBP VDDP ml_bias_pcap
+XCP22 VBP VDDP ml_bias_pcap
+XCP23 VBP VDDP ml_bias_pcap
+XCP24 VBP VDDP ml_bias_pcap
+XCP25 VBP VDDP ml_bias_pcap
+XCP26 VBP VDDP ml_bias_pcap
+XCP27 VBP VDDP ml_bias_pcap
+XCP28 VBP VDDP ml_bias_pcap
+XCP29 VBP VDDP ml_bias_pcap
+XCP30 VBP VDDP ml_bias_pcap
+XCP31 VBP VDDP ml_bias_pcap
+XCP32 VBP VDDP ml_bias_pcap
+XCP33 VBP VDDP ml_bias_pcap
+XCP34 VBP VDDP ml_bias_pcap
+XCP35 VBP VDDP ml_bias_pcap
+XCP36 VBP VDDP ml_bias_pcap
+XCP37 VBP VDDP ml_bias_pcap
+XCP38 VBP VDDP ml_bias_pcap
+XCP39 VBP VDDP ml_bias_pcap
+XCP40 VBP VDDP ml_bias_pcap
+XCP41 VBP VDDP ml_bias_pcap
+XCP42 VBP VDDP ml_bias_pcap
+XCP43 VBP VDDP ml_bias_pcap
+XCP44 VBP VDDP ml_bias_pcap
+XCP45 VBP VDDP ml_bias_pcap
+XCP46 VBP VDDP ml_bias_pcap
+XCP47 VBP VDDP ml_bias_pcap
+* ---------------- VBC decoupling: 4 pfet gate capacitors to VDDP, 64 um2, about 0.4 pF ----------------
+XCC0 VBC VDDP ml_bias_pcap
+XCC1 VBC VDDP ml_bias_pcap
+XCC2 VBC VDDP ml_bias_pcap
+XCC3 VBC VDDP ml_bias_pcap
 * ---------------- TRIM inverters ----------------
 XT0 TRIM0 TRIMB0 VDDP VSS ml_bias_inv
 XT1 TRIM1 TRIMB1 VDDP VSS ml_bias_inv
