@@ -9,7 +9,7 @@
 *   VDDP VSS            gated periphery rail, ground
 * Function: VBP and VBC such that every ml_unit carries I_LSB = IREF/12 with its source unit V_DSAT + 0.1 V
 * or more into saturation; VREF = VTn + 0.15 to 0.2 V of the latch's input-pair device; TRIMB = NOT TRIM.
-* Current path: the pin feeds a small diode of 12 pfet units (1.67 uA each) through an nfet whose gate is on
+* Current path: the pin feeds a small diode of 12 composite pfet units (1.67 uA each) through an nfet whose gate is on
 * VDDP; 12 copies hand 20 uA to the nfet diode NB (12 nfet units); 48 nfet units pull 48 x 1.67 uA = 80 uA
 * through the strong VBP diode of 48 ml_units. The 17 slices' 391 unit gates hang on that strong diode, apart from the
 * pin's load, so VBP settles in C/gm of it. Every ratio is a count of identical units, each its own instance
@@ -23,30 +23,41 @@
 * its drain a fixed fraction of the way into saturation; T3, six cascode units in series, runs at 4.8 times the
 * slice cascode's current density per unit of W/L, so the slice cascode's source (the source unit's drain)
 * sits further from the rail than T1's drain, the paper's "reducing the size of T3". Result: source units at
-* V_DSAT + 0.12 to 0.17 V at every corner, VBC 0.11 V at sf_cold. The sink holds its current down to VBC near
-* 0.1 V (93% of it at sf_cold); a sink that loses current lets T1 out of saturation less, which moves VBC up.
-* VREF: the latch's input-pair device (nfet W 2 L 0.3) as a diode at 18 x 1.67 uA = 30 uA from 18 ml_units,
+* V_DSAT + 0.12 V (sf_cold) to + 0.22 V (ff_hot), VBC 0.19 V at sf_cold. There the sink (nfet units at 0.19 V)
+* carries ~86% of its nominal current, which lets T1 out of saturation a little less and lifts VBC by ~30 mV:
+* the generator keeps its current and VBC down to that level.
+* VREF: the latch's input-pair device (nfet W 2 L 0.3) as a diode at 20 x 1.67 uA = 33 uA from 20 ml_units,
 * so VREF follows the pair's threshold; decoupled by nfet gate capacitance against the 17 latches' kickback.
+* Trim-code changes: a unit's source node falls ~0.5 V while its switch is off and comes back when it turns on,
+* pulling charge through the source unit's gate. VBP is decoupled to VDDP (3.7 pF, 7.4 pF with the slices'
+* gates) and VBC to VDDP (0.5 pF), and the TRIM inverters turn groups on slowly (TRIMB falls over 110 to 250 ns),
+* so a 7-to-8 change moves VBP and VBC by under 10 mV at every corner.
+* Wake: VBP and VBC ride up with VDDP and come down on their sinks (80 uA into VBP's 7.4 pF, 8.3 uA into VBC's
+* 0.55 pF), so I_ML settles 90 to 115 ns after VDDP has ramped (ml_bias_tb): slower than the wake budget.
 * Power-down: VDDP = 0 and the host removes IREF. The pin touches only the source of the nfet XISO (n+ in the
 * substrate, gate on VDDP), never a p+ diffusion in the unpowered n-well, so a host pin left at 0 to 0.5 V
 * forward-biases no junction.
 * Junctions: end diffusion 0.29 um, shared diffusion 0.21 um split between its two devices (as ml_unit).
 .include ml_unit.sp
 
-* ml_bias_pu: one plain pfet unit of the pin mirror.
+* ml_bias_pu: one pfet unit of the pin mirror, a series composite.
 * Ports: D (drain); G (gate); VDDP (supply, n-well); VSS (the held-on switch's gate)
-* Function: 1.67 uA at the pin diode's gate voltage: ml_unit's switch and source unit, without a cascode, so
+* Function: 1.67 uA at the pin diode's gate voltage. ml_unit's switch and source unit, under an upper device on
+* the same gate with twice its W/L (the series composition of Vittoz, Enz and Krummenacher, section 6): the
+* upper device stays saturated and holds the source unit's drain a few tens of mV below its source, alike in the
+* pin diode and in its copy, so the copy's current does not follow NB's voltage. No cascode bias is needed, so
 * the pin's current reaches NB whatever VBC is (no loop through VBC, hence no zero-current state).
 .subckt ml_bias_pu D G VDDP VSS
 XW S VSS VDDP VDDP sky130_fd_pr__pfet_01v8 l=0.18 w=1 ad=0.105 as=0.29 pd=1.21 ps=2.58  $ ml_unit's switch, held on
-XS D G S VDDP sky130_fd_pr__pfet_01v8 l=0.5 w=2 ad=0.58 as=0.21 pd=4.58 ps=2.21         $ ml_unit's source unit
+XS X G S VDDP sky130_fd_pr__pfet_01v8 l=0.5 w=2 ad=0.21 as=0.21 pd=2.21 ps=2.21          $ ml_unit's source unit, here in triode: the composite's lower part
+XU D G X VDDP sky130_fd_pr__pfet_01v8 l=0.5 w=4 ad=1.16 as=0.42 pd=8.58 ps=4.21          $ upper part, W 4 L 0.5 (m = 2): saturated while D is 0.1 V or more below its gate's VT + X, true for NB at every corner
 .ends ml_bias_pu
 
 * ml_bias_nu: one nfet unit of the mirrors to VSS.
 * Ports: D (drain); G (gate); VSS (source, body)
 * Function: 1.67 uA at NB's voltage.
 .subckt ml_bias_nu D G VSS
-XN D G VSS VSS sky130_fd_pr__nfet_01v8 l=4 w=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ W 0.5 L 4: L 4 for drain-voltage independence (a copy at 0.33 V and at 1.0 V carries 0.98 and 1.01 times the diode's current; 0.95 and 1.06 at L 1), so the VBP diode's current holds from cold to hot; 2 um2, so the 39 units put ~0.7 pF on NB
+XN D G VSS VSS sky130_fd_pr__nfet_01v8 l=4 w=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ W 0.5 L 4: L 4 for drain-voltage independence (a copy at 0.33 V and at 1.0 V carries 0.98 and 1.01 times the diode's current; 0.95 and 1.06 at L 1), so the VBP diode's current holds from cold to hot; 2 um2, so the 70 units put ~1.2 pF on NB
 .ends ml_bias_nu
 
 * ml_bias_vbc: one leg of the VBC generator (T1 and T3 of the low-voltage cascode bias).
@@ -72,9 +83,9 @@ XC VSS G VSS VSS sky130_fd_pr__nfet_01v8 l=5 w=8 ad=2.32 as=2.32 pd=16.58 ps=16.
 
 * ml_bias_pcap: one pfet gate capacitor of VBP's and VBC's decoupling, to VDDP.
 * Ports: G (the decoupled node); VDDP (source, drain and n-well)
-* Function: about 0.13 pF of oxide (16 um2), inverted at VBP (0.9 to 1.2 V below VDDP) and at VBC (0.95 to 1.35 V).
+* Function: about 0.27 pF of oxide (32 um2), inverted at VBP (0.9 to 1.2 V below VDDP) and at VBC (0.95 to 1.35 V).
 .subckt ml_bias_pcap G VDDP
-XC VDDP G VDDP VDDP sky130_fd_pr__pfet_01v8 l=4 w=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ W 4 L 4: 16 um2; to VDDP, so VBP follows the rail and the units' gate-source voltage holds when VDDP droops
+XC VDDP G VDDP VDDP sky130_fd_pr__pfet_01v8 l=4 w=8 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ W 8 L 4: 32 um2; to VDDP, so VBP follows the rail and the units' gate-source voltage holds when VDDP droops
 .ends ml_bias_pcap
 
 * ml_bias_inv: one TRIM inverter.
@@ -86,7 +97,7 @@ XN Y A VSS VSS sky130_fd_pr__nfet_01v8 l=16 w=0.42 ad=0.1218 as=0.1218 pd=1.42 p
 .ends ml_bias_inv
 
 .subckt ml_bias IREF TRIM0 TRIM1 TRIM2 TRIM3 VBP VBC VREF TRIMB0 TRIMB1 TRIMB2 TRIMB3 VDDP VSS
-* ---------------- pin: isolation nfet, then the pin diode of 12 plain pfet units (20 uA) ----------------
+* ---------------- pin: isolation nfet, then the pin diode of 12 composite pfet units (20 uA) ----------------
 XISO PD VDDP IREF VSS sky130_fd_pr__nfet_01v8 l=0.5 w=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ W 4 L 0.5, gate on VDDP: ~20 mV at 20 uA when awake (triode); off with VDDP at 0, its source on the pin is n+ in the substrate
 XDP0 PD PD VDDP VSS ml_bias_pu
 XDP1 PD PD VDDP VSS ml_bias_pu
@@ -100,7 +111,7 @@ XDP8 PD PD VDDP VSS ml_bias_pu
 XDP9 PD PD VDDP VSS ml_bias_pu
 XDP10 PD PD VDDP VSS ml_bias_pu
 XDP11 PD PD VDDP VSS ml_bias_pu
-* ---------------- copy of the pin diode: 12 plain pfet units, 20 uA into NB ----------------
+* ---------------- copy of the pin diode: 12 composite pfet units, 20 uA into NB ----------------
 XMP0 NB PD VDDP VSS ml_bias_pu
 XMP1 NB PD VDDP VSS ml_bias_pu
 XMP2 NB PD VDDP VSS ml_bias_pu
@@ -247,7 +258,7 @@ XC8 VBC VBP VDDP VSS ml_bias_vbc
 XC9 VBC VBP VDDP VSS ml_bias_vbc
 XC10 VBC VBP VDDP VSS ml_bias_vbc
 XC11 VBC VBP VDDP VSS ml_bias_vbc
-* ---------------- VREF: 18 ml_units (30 uA) into the latch's input-pair device as a diode ----------------
+* ---------------- VREF: 20 ml_units (33 uA) into the latch's input-pair device as a diode ----------------
 XR0 VREF VSS VBP VBC VDDP ml_unit
 XR1 VREF VSS VBP VBC VDDP ml_unit
 XR2 VREF VSS VBP VBC VDDP ml_unit
@@ -266,14 +277,16 @@ XR14 VREF VSS VBP VBC VDDP ml_unit
 XR15 VREF VSS VBP VBC VDDP ml_unit
 XR16 VREF VSS VBP VBC VDDP ml_unit
 XR17 VREF VSS VBP VBC VDDP ml_unit
-XREF VREF VREF VSS VSS sky130_fd_pr__nfet_01v8 l=0.3 w=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ the latch's input-pair size, W 2 L 0.3: at 30 uA its gate sits 0.15 V (cold) to 0.22 V (hot) above its threshold
+XR18 VREF VSS VBP VBC VDDP ml_unit
+XR19 VREF VSS VBP VBC VDDP ml_unit
+XREF VREF VREF VSS VSS sky130_fd_pr__nfet_01v8 l=0.3 w=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ the latch's input-pair size, W 2 L 0.3: at 33 uA its gate sits ~0.15 V (cold) to ~0.23 V (hot) above its threshold
 * ---------------- VREF decoupling: 5 nfet gate capacitors, 200 um2, about 1.6 pF ----------------
 XCR0 VREF VSS ml_bias_ncap
 XCR1 VREF VSS ml_bias_ncap
 XCR2 VREF VSS ml_bias_ncap
 XCR3 VREF VSS ml_bias_ncap
 XCR4 VREF VSS ml_bias_ncap
-* ---------------- VBP decoupling: 48 pfet gate capacitors to VDDP, 768 um2, about 4.5 pF ----------------
+* ---------------- VBP decoupling: 32 pfet gate capacitors to VDDP, 1024 um2, about 3.7 pF ----------------
 XCP0 VBP VDDP ml_bias_pcap
 XCP1 VBP VDDP ml_bias_pcap
 XCP2 VBP VDDP ml_bias_pcap
@@ -306,27 +319,9 @@ XCP28 VBP VDDP ml_bias_pcap
 XCP29 VBP VDDP ml_bias_pcap
 XCP30 VBP VDDP ml_bias_pcap
 XCP31 VBP VDDP ml_bias_pcap
-XCP32 VBP VDDP ml_bias_pcap
-XCP33 VBP VDDP ml_bias_pcap
-XCP34 VBP VDDP ml_bias_pcap
-XCP35 VBP VDDP ml_bias_pcap
-XCP36 VBP VDDP ml_bias_pcap
-XCP37 VBP VDDP ml_bias_pcap
-XCP38 VBP VDDP ml_bias_pcap
-XCP39 VBP VDDP ml_bias_pcap
-XCP40 VBP VDDP ml_bias_pcap
-XCP41 VBP VDDP ml_bias_pcap
-XCP42 VBP VDDP ml_bias_pcap
-XCP43 VBP VDDP ml_bias_pcap
-XCP44 VBP VDDP ml_bias_pcap
-XCP45 VBP VDDP ml_bias_pcap
-XCP46 VBP VDDP ml_bias_pcap
-XCP47 VBP VDDP ml_bias_pcap
-* ---------------- VBC decoupling: 4 pfet gate capacitors to VDDP, 64 um2, about 0.4 pF ----------------
+* ---------------- VBC decoupling: 2 pfet gate capacitors to VDDP, 64 um2, about 0.5 pF ----------------
 XCC0 VBC VDDP ml_bias_pcap
 XCC1 VBC VDDP ml_bias_pcap
-XCC2 VBC VDDP ml_bias_pcap
-XCC3 VBC VDDP ml_bias_pcap
 * ---------------- TRIM inverters ----------------
 XT0 TRIM0 TRIMB0 VDDP VSS ml_bias_inv
 XT1 TRIM1 TRIMB1 VDDP VSS ml_bias_inv

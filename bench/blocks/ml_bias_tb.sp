@@ -10,8 +10,11 @@
 *   vbp_tau_ns vbc_tau_ns       C/g of VBP and VBC with the 17 slices' load, from .ac (C at 1 MHz, g at 1 kHz)
 *   kick78_vbp_mv ..            largest excursion of VBP and VBC from their value before a TRIM change 7 to 8
 *   kick87_vbp_mv ..            and back 8 to 7 (every group switches; limit 10 mV)
-*   pd_pin0_ua pd_pin05_ua      power-down (VDDP 0, IREF source off, TRIM pins held at the supply): current
+*   pd_pin0_na pd_pin05_na      power-down (VDDP 0, IREF source off, TRIM pins held at the supply): current
 *                               out of the host's pin with the pin forced to 0 V and to 0.5 V
+*   wake_iml_ns wake_vbp_ns     wake at code 8: VDDP ramps from 0 over 8 ns (from 2 ns) while the host's sink
+*   wake_vbc_ns                 ramps to 20 uA; time from VDDP at 99% until XS1's current stays within 1% of
+*                               its value at 400 ns, and VBP, VBC within 2 mV of theirs
 .param vddp_v={vdd-0.08}
 .include ../../netlist/ml_slice.sp
 .include ../../netlist/ml_bias.sp
@@ -36,9 +39,9 @@ XC8 ML VBC N8 VDDP sky130_fd_pr__pfet_01v8 l=0.15 w=64 ad=18.56 as=6.72 pd=202.2
 .ends load16
 
 * ---------------- supplies, host ----------------
-VDDP VDDP 0 {vddp_v}
+VDDP VDDP 0 PWL(0 {vddp_v} 1 {vddp_v})
 VSS VSS 0 0
-IHOST IREF VSS 20u
+IHOST IREF VSS PWL(0 20u 1 20u)
 RHOST IREF HP 1meg
 VHP HP 0 0
 CHOST IREF VSS 1p
@@ -50,7 +53,8 @@ VT3 TRIM3 0 PWL(0 0 20n 0 20.08n {vddp_v} 420n {vddp_v} 420.08n 0)
 * ---------------- bias, one slice, 16 lumped slices ----------------
 XBIAS IREF TRIM0 TRIM1 TRIM2 TRIM3 VBP VBC VREF TRIMB0 TRIMB1 TRIMB2 TRIMB3 VDDP VSS ml_bias
 XS1 ML1 TRIMB0 TRIMB1 TRIMB2 TRIMB3 VBP VBC VDDP VSS ml_slice
-XCL ML1 VDDP VSS VSS sky130_fd_pr__nfet_01v8 l=0.15 w=1.5 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XCL ML1 VDDP CLS VSS sky130_fd_pr__nfet_01v8 l=0.15 w=1.5 ad=0.435 as=0.435 pd=3.58 ps=3.58
+VSNS CLS VSS 0
 XL16 MLL TRIMB0 TRIMB1 TRIMB2 TRIMB3 VBP VBC VDDP VSS load16
 VMLL MLL 0 0.03
 CW0 TRIMB0 VSS 80f
@@ -78,6 +82,8 @@ set v90s = $&v90
 set v10s = $&v10
 let vh = v(vddp) + 0.08
 set vhs = $&vh
+let vp = v(vddp)
+set vps = $&vp
 * ---- capacitances and time constants ----
 alter iacr ac = 1
 ac dec 1 1meg 10meg
@@ -147,10 +153,58 @@ alter vt1 dc = $vhs
 alter vt2 dc = $vhs
 alter vt3 dc = $vhs
 dc vhp 0 0.5 0.5
-let ipin = -i(vhp)*1e6
+let ipin = -i(vhp)*1e9
 let i0 = ipin[0]
 let i5 = ipin[1]
-echo "pd_pin0_ua = $&i0"
-echo "pd_pin05_ua = $&i5"
+echo "pd_pin0_na = $&i0"
+echo "pd_pin05_na = $&i5"
+destroy
+* ---- wake at code 8: VDDP and the host's sink ramp from 0 ----
+alter rhost = 1meg
+alter vhp dc = 0
+alter @vddp[pwl] = [ 0 0 2e-9 0 10e-9 $vps 1 $vps ]
+alter @ihost[pwl] = [ 0 0 2e-9 0 10e-9 20e-6 1 20e-6 ]
+alter @vt0[pwl] = [ 0 0 1 0 ]
+alter @vt1[pwl] = [ 0 0 1 0 ]
+alter @vt2[pwl] = [ 0 0 1 0 ]
+alter @vt3[pwl] = [ 0 $vhs 1 $vhs ]
+tran 50p 400n 0 200p
+let tv = time
+let iml = i(vsns)
+let vb = v(vbp)
+let vc = v(vbc)
+let n = length(tv)
+let ifin = iml[n-1]
+let bfin = vb[n-1]
+let cfin = vc[n-1]
+let ti = 0
+let tb = 0
+let tc = 0
+let k = 0
+while k < n
+  if abs(iml[k]/ifin - 1) > 0.01
+    let ti = tv[k]
+  end
+  if abs(vb[k] - bfin) > 0.002
+    let tb = tv[k]
+  end
+  if abs(vc[k] - cfin) > 0.002
+    let tc = tv[k]
+  end
+  let k = k + 1
+end
+* VDDP reaches 99% at 2 + 0.99 x 8 = 9.92 ns
+let wi = (ti - 9.92e-9)*1e9
+let wb = (tb - 9.92e-9)*1e9
+let wc = (tc - 9.92e-9)*1e9
+let ifu = ifin*1e6
+echo "wake_iml_final_ua = $&ifu"
+if ti > 300e-9
+  echo "FAIL wake_iml_ns: not settled within 300 ns"
+else
+  echo "wake_iml_ns = $&wi"
+end
+echo "wake_vbp_ns = $&wb"
+echo "wake_vbc_ns = $&wc"
 .endc
 .end

@@ -1,11 +1,15 @@
 * ml_slice_tb: match-line current against ML voltage and code, unit mismatch, and the word's ML clamp
 * Run: python3 bench/blocks/run_block.py bench/blocks/ml_slice_tb.sp CORNER [--vdd V --temp T] [--mismatch --seed N]
-* The real bias (ml_bias from a 20 uA host sink) feeds three slices. VDDP = supply - 80 mV, the header's drop.
+* The real bias (ml_bias from a 20 uA host sink) feeds two slices. VDDP = supply - 80 mV, the header's drop.
 * XS1: I_ML against ML from 0 to 1.0 V (VREF + 0.1 V or more) at codes 0, 8 and 15; flat_cN = largest
 *      |I_ML(ML) / I_ML(0.3 V) - 1| in % for ML from 0.3 V to VREF (limit 5); the source unit's and cascode's
 *      V_DS - V_DSAT at ML = VREF and code 15 (src_margin_mv >= 100, cas_margin_mv > 0); I_ML(code) at 0.3 V.
-* XS1, XS2: I_ML at code 8, ML = 0.3 V, each slice its own draw under --mismatch (iml8_s1, iml8_s2).
-* XS3: the word's ML clamp (nfet gated by MLPRE = VDDP) alone on its slice: ML at code 15 (clamp_mv, limit 60).
+* XS2: the word's ML clamp (nfet W 1.5 L 0.15 gated by MLPRE = VDDP) alone on its slice: ML at code 15
+*      (clamp_mv, limit 60 mV) and at code 8 (clamp8_mv).
+* XS1, XS2: I_ML at code 8 (iml8_s1 at ML = 0.3 V; iml8_s2 into the clamp at ML = clamp8_mv), each slice its
+*      own draw under --mismatch; their difference less its value without mismatch is one sample of the
+*      slice-to-slice spread.
+* cml_slice_ff: the slice's own capacitance on ML (23 cascode drains) at code 8, ML = 0.3 V, .ac at 10 MHz.
 * A figure that cannot be formed is printed as a failure line, never as a value.
 .param vddp_v={vdd-0.08}
 .include ../../netlist/ml_slice.sp
@@ -20,15 +24,13 @@ VT0 TRIM0 0 0
 VT1 TRIM1 0 0
 VT2 TRIM2 0 0
 VT3 TRIM3 0 {vddp_v}
-* ---------------- bias and three slices ----------------
+* ---------------- bias and two slices ----------------
 XBIAS IREF TRIM0 TRIM1 TRIM2 TRIM3 VBP VBC VREF TRIMB0 TRIMB1 TRIMB2 TRIMB3 VDDP VSS ml_bias
 XS1 ML1 TRIMB0 TRIMB1 TRIMB2 TRIMB3 VBP VBC VDDP VSS ml_slice
 XS2 ML2 TRIMB0 TRIMB1 TRIMB2 TRIMB3 VBP VBC VDDP VSS ml_slice
-XS3 ML3 TRIMB0 TRIMB1 TRIMB2 TRIMB3 VBP VBC VDDP VSS ml_slice
 VML1 ML1 0 0.3
-VML2 ML2 0 0.3
 * ---------------- the word's ML clamp under test ----------------
-XCL ML3 VDDP VSS VSS sky130_fd_pr__nfet_01v8 l=0.15 w=1.5 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XCL ML2 VDDP VSS VSS sky130_fd_pr__nfet_01v8 l=0.15 w=1.5 ad=0.435 as=0.435 pd=3.58 ps=3.58
 .control
 set noaskquit
 * ---- code 8, ML = 0.3 V: two slices (mismatch), bias figures ----
@@ -40,14 +42,21 @@ set vrefs = $&vref0
 let vbp0 = v(vbp)
 let vbc0 = v(vbc)
 let s1 = i(vml1)*1e6
-let s2 = i(vml2)*1e6
-let clamp8 = v(ml3)*1000
+let s2 = @m.xcl.msky130_fd_pr__nfet_01v8[id]*1e6
+let clamp8 = v(ml2)*1000
 echo "vref = $&vref0"
 echo "vbp = $&vbp0"
 echo "vbc = $&vbc0"
 echo "iml8_s1 = $&s1"
 echo "iml8_s2 = $&s2"
 echo "clamp8_mv = $&clamp8"
+* ---- the slice's capacitance on ML at code 8, ML = 0.3 V, from .ac at 10 MHz ----
+alter vml1 ac = 1
+ac dec 1 1meg 10meg
+let cml = abs(imag(i(vml1)[1]))/(2*pi*10e6)*1e15
+echo "cml_slice_ff = $&cml"
+destroy
+alter vml1 ac = 0
 * ---- I_ML(code) at ML = 0.3 V, codes 0..15 ----
 foreach c 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
   let cc = $c
@@ -63,7 +72,7 @@ foreach c 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
   let ic = i(vml1)*1e6
   echo "iml_c$c = $&ic"
   if $c = 15
-    let cl = v(ml3)*1000
+    let cl = v(ml2)*1000
     echo "clamp_mv = $&cl"
   end
 end
