@@ -20,12 +20,13 @@
 * Low-voltage cascode bias (same paper, section 6, Fig. 3): VBC comes from twelve legs, each a held-on switch, a
 * source unit T1 on VBP and a cascode stack T3 on VBC that is diode-connected at VBC; ten nfet units sink
 * 5/6 of a unit current from each of twelve legs. T1 thus carries 5/6 of the current it would carry saturated, which sets
-* its drain a fixed fraction of the way into saturation; T3, six cascode units in series, runs at 4.8 times the
+* its drain a fixed fraction of the way into saturation; T3, seven cascode units in series, runs at 5.8 times the
 * slice cascode's current density per unit of W/L, so the slice cascode's source (the source unit's drain)
 * sits further from the rail than T1's drain, the paper's "reducing the size of T3". Result: source units at
-* V_DSAT + 0.12 V (sf_cold) to + 0.22 V (ff_hot), VBC 0.19 V at sf_cold. There the sink (nfet units at 0.19 V)
-* carries ~86% of its nominal current, which lets T1 out of saturation a little less and lifts VBC by ~30 mV:
-* the generator keeps its current and VBC down to that level.
+* V_DSAT + 0.13 V (sf_cold) or more, VBC 0.175 V at sf_cold. There the sink (nfet units at 0.175 V) carries
+* ~85% of its nominal current, which lets T1 out of saturation a little less and lifts VBC by ~30 mV: the
+* generator keeps its current and VBC down to that level. Seven in T3, not six: 13 mV more for the source units
+* at sf_cold, 30 mV less for the cascodes at fs_hot, which balances the two under mismatch.
 * VREF: the latch's input-pair device (nfet W 2 L 0.3) as a diode at 20 x 1.67 uA = 33 uA from 20 ml_units,
 * so VREF follows the pair's threshold; decoupled by nfet gate capacitance against the 17 latches' kickback.
 * Trim-code changes: a unit's source node falls ~0.5 V while its switch is off and comes back when it turns on,
@@ -66,12 +67,13 @@ XN D G VSS VSS sky130_fd_pr__nfet_01v8 l=4 w=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.
 .subckt ml_bias_vbc VBC VBP VDDP VSS
 XW S VSS VDDP VDDP sky130_fd_pr__pfet_01v8 l=0.18 w=1 ad=0.105 as=0.29 pd=1.21 ps=2.58     $ ml_unit's switch, held on: T1 sees the slices' source drop
 XT1 N0 VBP S VDDP sky130_fd_pr__pfet_01v8 l=0.5 w=2 ad=0.21 as=0.21 pd=2.21 ps=2.21         $ ml_unit's source unit; at 5/6 of its saturated current
-XT3A N1 VBC N0 VDDP sky130_fd_pr__pfet_01v8 l=0.15 w=0.5 ad=0.0525 as=0.0525 pd=0.71 ps=0.71 $ T3: six of ml_unit's cascode in series (W/L a sixth); each one adds ~30 to 40 mV of drain voltage to the slices' source units
+XT3A N1 VBC N0 VDDP sky130_fd_pr__pfet_01v8 l=0.15 w=0.5 ad=0.0525 as=0.0525 pd=0.71 ps=0.71 $ T3: seven of ml_unit's cascode in series (W/L a seventh); each one adds ~30 to 40 mV of drain voltage to the slices' source units
 XT3B N2 VBC N1 VDDP sky130_fd_pr__pfet_01v8 l=0.15 w=0.5 ad=0.0525 as=0.0525 pd=0.71 ps=0.71 $ as XT3A
 XT3C N3 VBC N2 VDDP sky130_fd_pr__pfet_01v8 l=0.15 w=0.5 ad=0.0525 as=0.0525 pd=0.71 ps=0.71 $ as XT3A
 XT3D N4 VBC N3 VDDP sky130_fd_pr__pfet_01v8 l=0.15 w=0.5 ad=0.0525 as=0.0525 pd=0.71 ps=0.71 $ as XT3A
 XT3E N5 VBC N4 VDDP sky130_fd_pr__pfet_01v8 l=0.15 w=0.5 ad=0.0525 as=0.0525 pd=0.71 ps=0.71 $ as XT3A
-XT3F VBC VBC N5 VDDP sky130_fd_pr__pfet_01v8 l=0.15 w=0.5 ad=0.145 as=0.0525 pd=1.58 ps=0.71 $ as XT3A, drain on VBC
+XT3F N6 VBC N5 VDDP sky130_fd_pr__pfet_01v8 l=0.15 w=0.5 ad=0.0525 as=0.0525 pd=0.71 ps=0.71 $ as XT3A
+XT3G VBC VBC N6 VDDP sky130_fd_pr__pfet_01v8 l=0.15 w=0.5 ad=0.145 as=0.0525 pd=1.58 ps=0.71 $ as XT3A, drain on VBC
 .ends ml_bias_vbc
 
 * ml_bias_ncap: one nfet gate capacitor of VREF's decoupling.

@@ -2,8 +2,9 @@
 * Run: python3 bench/blocks/run_block.py bench/blocks/ml_slice_tb.sp CORNER [--vdd V --temp T] [--mismatch --seed N]
 * The real bias (ml_bias from a 20 uA host sink) feeds two slices. VDDP = supply - 80 mV, the header's drop.
 * XS1: I_ML against ML from 0 to 1.0 V (VREF + 0.1 V or more) at codes 0, 8 and 15; flat_cN = largest
-*      |I_ML(ML) / I_ML(0.3 V) - 1| in % for ML from 0.3 V to VREF (limit 5); the source unit's and cascode's
-*      V_DS - V_DSAT at ML = VREF and code 15 (src_margin_mv >= 100, cas_margin_mv > 0); I_ML(code) at 0.3 V.
+*      |I_ML(ML) / I_ML(0.3 V) - 1| in % for ML from 0.3 V to VREF (limit 5); the smallest source-unit and
+*      cascode V_DS - V_DSAT over XS1's 23 units at ML = VREF and code 15 (src_margin_mv >= 100,
+*      cas_margin_mv > 0); I_ML(code) at 0.3 V.
 * XS2: the word's ML clamp (nfet W 1.5 L 0.15 gated by MLPRE = VDDP) alone on its slice: ML at code 15
 *      (clamp_mv, limit 60 mV) and at code 8 (clamp8_mv).
 * XS1, XS2: I_ML at code 8 (iml8_s1 at ML = 0.3 V; iml8_s2 into the clamp at ML = clamp8_mv), each slice its
@@ -79,19 +80,19 @@ end
 * ---- headroom at ML = VREF, code 15 (all units on) ----
 alter vml1 dc = $vrefs
 op
-let sm_a = (v(xs1.xa0.s) - v(xs1.xa0.n) - @m.xs1.xa0.xs.msky130_fd_pr__pfet_01v8[vdsat])*1000
-let sm_g = (v(xs1.xg8_0.s) - v(xs1.xg8_0.n) - @m.xs1.xg8_0.xs.msky130_fd_pr__pfet_01v8[vdsat])*1000
-let cm_a = (v(xs1.xa0.n) - v(ml1) - @m.xs1.xa0.xc.msky130_fd_pr__pfet_01v8[vdsat])*1000
-let cm_g = (v(xs1.xg8_0.n) - v(ml1) - @m.xs1.xg8_0.xc.msky130_fd_pr__pfet_01v8[vdsat])*1000
+let src_m = 1e3
+let cas_m = 1e3
+foreach u xa0 xa1 xa2 xa3 xa4 xa5 xa6 xa7 xg1_0 xg2_0 xg2_1 xg4_0 xg4_1 xg4_2 xg4_3 xg8_0 xg8_1 xg8_2 xg8_3 xg8_4 xg8_5 xg8_6 xg8_7
+  let sm = (v(xs1.{$u}.s) - v(xs1.{$u}.n) - @m.xs1.{$u}.xs.msky130_fd_pr__pfet_01v8[vdsat])*1000
+  let cm = (v(xs1.{$u}.n) - v(ml1) - @m.xs1.{$u}.xc.msky130_fd_pr__pfet_01v8[vdsat])*1000
+  if sm < src_m
+    let src_m = sm
+  end
+  if cm < cas_m
+    let cas_m = cm
+  end
+end
 let vsw = ($vps - v(xs1.xa0.s))*1000
-let src_m = sm_a
-if sm_g < src_m
-  let src_m = sm_g
-end
-let cas_m = cm_a
-if cm_g < cas_m
-  let cas_m = cm_g
-end
 echo "src_margin_mv = $&src_m"
 echo "cas_margin_mv = $&cas_m"
 echo "switch_drop_mv = $&vsw"

@@ -27,27 +27,31 @@ window between the speed and miss bounds while leaving +-45% of range for the re
 
 ## The unit and its current density
 
-Source unit W 2 L 0.5 at 1.67 uA, 0.42 uA a square: near weak inversion (IC about 5 to 9 at the cold corners,
+Source unit W 2 L 0.5 at 1.67 uA, 0.42 uA a square: near weak inversion (IC about 4 at the cold corners,
 T-unit-sf_cold-19/20 and T-unit-ss_cold-19/20 give V_DSAT 81 to 117 mV at 1 to 2 uA; the kit's own vdsat at the
 operating point is 0.10 to 0.14 V), so it needs little headroom; 1 um2 of gate for matching and 5 fF on VBP. The
-cascode W 0.5 L 0.15 has the lowest threshold the kit offers, which keeps VBC at 0.19 V at sf_cold (L 0.18
-would need 0.16 V, L 0.3 0.07 V) and adds little drain capacitance to ML (the slice's 23 drains: 6.3 to 7.4 fF).
+cascode W 0.5 L 0.15 has the lowest threshold the kit offers, which keeps VBC at 0.175 V at sf_cold (L 0.18
+needs ~0.03 V less, L 0.3 ~0.12 V less) and adds little drain capacitance to ML (the slice's 23 drains: 6.3 to 7.4 fF).
 The switch W 1 L 0.18 drops 6 to 10 mV at 1.67 uA with its gate at 0 V and leaks ~0.45 nA/um off at ff_hot.
 
 ## Headroom per corner (ML = VREF, code 15, ml_slice_tb)
 
-Budget at sf_cold: VDDP 1.54 V - VREF 0.83 V = 0.71 V = switch 0.01 + source unit V_DSAT 0.10 + 0.12 margin +
+Budget at sf_cold: VDDP 1.54 V - VREF 0.83 V = 0.71 V = switch 0.01 + source unit (V_DSAT 0.10 + 0.13) +
 cascode (0.47 V, of which V_DSAT 0.13). The low-voltage cascode bias places the source unit's drain; the
 cascode takes whatever is left.
 
 | corner | VDDP V | VREF V | VBP V | VBC V | switch mV | source V_DS - V_DSAT mV | cascode V_DS - V_DSAT mV | I_ML flat 0.3 V..VREF |
 |---|---|---|---|---|---|---|---|---|
-| tt | 1.72 | 0.851 | 0.676 | 0.563 | 7.5 | 181 | 402 | 0.52 % |
-| ss_cold | 1.54 | 0.889 | 0.366 | 0.236 | 9.6 | 136 | 259 | 0.55 % |
-| ff_hot | 1.90 | 0.812 | 1.009 | 0.940 | 6.4 | 219 | 548 | 0.54 % |
-| sf_cold | 1.54 | 0.828 | 0.329 | 0.192 | 9.7 | 121 | 347 | 0.66 % |
-| fs_hot | 1.54 | 0.868 | 0.686 | 0.619 | 8.0 | 194 | 140 | 0.52 % |
+| tt | 1.72 | 0.851 | 0.677 | 0.531 | 7.5 | 208 | 375 | 0.49 % |
+| ss_cold | 1.54 | 0.889 | 0.366 | 0.216 | 9.6 | 152 | 242 | 0.52 % |
+| ff_hot | 1.90 | 0.812 | 1.010 | 0.905 | 6.4 | 247 | 520 | 0.52 % |
+| sf_cold | 1.54 | 0.828 | 0.329 | 0.175 | 9.7 | 134 | 333 | 0.63 % |
+| fs_hot | 1.54 | 0.868 | 0.686 | 0.583 | 8.0 | 223 | 111 | 0.50 % |
 
+Margins are the smallest over the slice's 23 units (the bench loops over them). With mismatch (--mismatch), the
+worst unit of a slice keeps 73 to 104 mV beyond V_DSAT at sf_cold (seeds 1 to 6) and its cascode 74 to 84 mV
+at fs_hot (seeds 1 to 4): each unit's cascode threshold (W 0.5 L 0.15) moves its source unit's drain. Flatness
+stays at 0.63 to 0.66 % and 0.50 % there.
 Flatness is the largest |I_ML(ML)/I_ML(0.3 V) - 1| from 0.3 V to VREF, the same at codes 0, 8 and 15 (limit 5%).
 
 ## The cascode bias after the reference
@@ -56,11 +60,12 @@ Vittoz, Enz and Krummenacher, "A Basic Property of MOS Transistors and its Circu
 Fig. 3: a unit T1 on the mirror's gate that is held a set fraction into saturation fixes the drain of every
 source unit T5 through a cascode generator T3 matched to the cascodes T4; "the drain voltage of T5 may be further
 increased by reducing the size of T3". Here each of 12 legs is a held-on switch, T1 (a source unit on VBP) and
-T3 (six cascode units in series, gates on VBC, diode-connected at VBC); 10 nfet units sink 5/6 of a unit current
-from each leg. T1 carries 5/6 of its saturated current, which sets its drain; T3's six-fold length raises its
-gate-source voltage, so the slice cascodes (at a sixth of T3's length per current) hold the source units' drains
-further from the rail: 121 to 219 mV beyond V_DSAT over the corners. The generator has no zero-current state: the
-sink comes from the pin's mirror, which does not depend on VBC. At sf_cold VBC is 0.19 V and the sink keeps ~86%
+T3 (seven cascode units in series, gates on VBC, diode-connected at VBC); 10 nfet units sink 5/6 of a unit
+current from each leg. T1 carries 5/6 of its saturated current, which sets its drain; T3's seven-fold length
+raises its gate-source voltage, so the slice cascodes hold the source units' drains further from the rail: 134 to
+247 mV beyond V_DSAT over the corners (six in T3 gave 121 mV at sf_cold and 140 mV of cascode margin at fs_hot;
+seven trades 30 mV of the latter for 13 mV of the former, the two limits under mismatch). The generator has no zero-current state: the
+sink comes from the pin's mirror, which does not depend on VBC. At sf_cold VBC is 0.175 V and the sink keeps ~85%
 of its current there; the loss moves T1 a little less into saturation and VBC up by ~30 mV, which the margin
 above includes. The strong VBP diode (48 ml_units, switches held on, tapped at the cascode drain) sees the same
 switch drop and drain voltage as the slices' units.
@@ -69,12 +74,12 @@ switch drop and drain voltage as the slices' units.
 
 | condition | I_LSB uA | code 0 | code 8 | code 15 | steps |
 |---|---|---|---|---|---|
-| tt (1.80 V, 27 C) | 1.687 | 13.49 | 26.99 | 38.79 | equal to 0.001 uA |
+| tt (1.80 V, 27 C) | 1.686 | 13.49 | 26.98 | 38.79 | equal to 0.0001 uA |
 | ss_cold | 1.590 | 12.72 | 25.44 | 36.58 | equal |
-| ff_hot | 1.768 | 14.16 | 28.31 | 40.68 | equal |
+| ff_hot | 1.767 | 14.16 | 28.30 | 40.67 | equal |
 | sf_cold | 1.587 | 12.69 | 25.39 | 36.50 | equal |
-| fs_hot | 1.676 | 13.44 | 26.84 | 38.57 | equal |
-| tester (1.8 V, 27 C): tt / ss / ff / sf / fs | 1.687 / 1.676 / 1.698 / 1.680 / 1.693 | | 26.99 / 26.82 / 27.17 / 26.88 / 27.08 | | |
+| fs_hot | 1.676 | 13.43 | 26.84 | 38.57 | equal |
+| tester (1.8 V, 27 C): tt / ss / ff / sf / fs | 1.686 / 1.676 / 1.697 / 1.680 / 1.692 | | 26.98 / 26.82 / 27.16 / 26.88 / 27.08 | | |
 
 At the tester's condition the processes agree within 1.3%. Over the corners the current moves -6% (cold) to +5%
 (ff_hot) with temperature and supply: the nfet mirror's copies sit at VBP (0.33 V cold, 1.0 V hot) against NB's
@@ -84,17 +89,18 @@ At the tester's condition the processes agree within 1.3%. Over the corners the 
 ## Mismatch (tt, --mismatch, seeds 1 to 8)
 
 Each run draws every device once; XS1 (ML = 0.3 V) and XS2 (into the clamp, ML ~15 mV) share one bias. The
-difference XS2 - XS1, less its value without mismatch (+0.067 uA), is one sample of the slice-to-slice spread; the
+difference XS2 - XS1, less its value without mismatch (+0.064 uA), is one sample of the slice-to-slice spread; the
 pair's mean moves with the bias's own draw, which is common to all 17 slices and which the trim takes out.
 
 | seed | 1 | 2 | 3 | 4 | 5 | 6 | 7 | 8 |
 |---|---|---|---|---|---|---|---|---|
-| XS1 uA | 25.93 | 27.35 | 26.88 | 26.53 | 27.49 | 27.75 | 26.53 | 27.21 |
-| XS2 uA | 25.92 | 27.66 | 27.12 | 26.65 | 27.97 | 27.44 | 26.38 | 27.45 |
-| XS2 - XS1 - 0.067 uA | -0.08 | +0.24 | +0.18 | +0.06 | +0.42 | -0.38 | -0.21 | +0.17 |
+| XS1 uA | 25.49 | 27.38 | 26.69 | 26.31 | 27.40 | 27.78 | 26.44 | 27.41 |
+| XS2 uA | 26.15 | 27.59 | 26.47 | 26.88 | 28.42 | 27.36 | 26.07 | 27.05 |
+| XS2 - XS1 - 0.064 uA | +0.60 | +0.15 | -0.28 | +0.50 | +0.96 | -0.49 | -0.44 | -0.42 |
 
-Slice-to-slice sigma of I_ML at code 8: rms difference 0.25 uA / sqrt 2 = 0.18 uA, 0.65% (8 samples, so known
-to about +-25%); the bias's common draw moves I_ML by 0.64 uA (2.4%) sigma.
+Slice-to-slice sigma of I_ML at code 8: rms difference 0.53 uA / sqrt 2 = 0.37 uA, 1.4% (8 samples, known to
+about +-25%; the same slice under the previous bias, seeds 1 to 8, gave 0.18 uA; the 16 pooled give 1.1%). The
+bias's common draw moves I_ML by 0.73 uA (2.7%) sigma.
 
 ## VREF (ml_bias_tb)
 
@@ -115,14 +121,14 @@ from IREF cannot hold the window at all five corners; a current falling with tem
 
 | corner | tt | ss_cold | ff_hot | sf_cold | fs_hot |
 |---|---|---|---|---|---|
-| code 7 to 8: VBP / VBC mV | 6.8 / 6.7 | 5.7 / 6.1 | 7.7 / 7.7 | 6.4 / 6.9 | 7.5 / 5.9 |
-| code 8 to 7: VBP / VBC mV | 7.4 / 4.9 | 5.9 / 3.7 | 8.6 / 7.3 | 6.0 / 3.6 | 8.4 / 6.4 |
+| code 7 to 8: VBP / VBC mV | 6.8 / 6.7 | 5.7 / 6.4 | 7.7 / 7.5 | 6.4 / 7.2 | 7.5 / 5.7 |
+| code 8 to 7: VBP / VBC mV | 7.4 / 4.8 | 5.9 / 3.7 | 8.6 / 7.1 | 6.0 / 3.7 | 8.4 / 6.3 |
 | TRIMB fall ns (10-90%) | 146 | 141 | 162 | 111 | 248 |
-| VBP C pF / tau ns | 7.37 / 8.0 | 7.74 / 7.8 | 6.88 / 8.2 | 7.85 / 7.8 | 6.75 / 8.5 |
-| VBC C pF / tau ns | 0.56 / 14.3 | 0.63 / 10.0 | 0.50 / 13.9 | 0.65 / 8.2 | 0.49 / 14.3 |
+| VBP C pF / tau ns | 7.37 / 8.0 | 7.70 / 7.7 | 6.89 / 8.2 | 7.83 / 7.7 | 6.74 / 8.5 |
+| VBC C pF / tau ns | 0.57 / 15.3 | 0.65 / 9.4 | 0.52 / 15.0 | 0.66 / 7.8 | 0.51 / 15.3 |
 | pin voltage, awake V | 0.60 | 0.31 | 0.90 | 0.27 | 0.57 |
 | pin current, power-down, pin at 0 / 0.5 V | 0 / 0.7 pA | 0 / 0.5 pA | 0 / 34 pA | 0 / 0.5 pA | 0 / 20 pA |
-| wake: I_ML within 1% after VDDP at 99% ns | 105 | 116 | 125 | 115 | 153 |
+| wake: I_ML within 1% after VDDP at 99% ns | 97 | 116 | 117 | 115 | 150 |
 
 A unit's source node falls ~0.5 V while its switch is off; turning the group back on pulls that charge through
 the source units' gates. VBP is decoupled to VDDP (32 pfet gate capacitors, 3.7 pF: the units' gate-source
@@ -139,7 +145,7 @@ first cut's W 1 gave 52 mV there.
 ## Open
 
 - Wake: VBP and VBC ride up with VDDP and come down on their sinks (80 uA into 7.4 pF, 8.3 uA into 0.55 pF);
-  I_ML settles 105 to 153 ns after VDDP has ramped, against a 16 ns bias-settling budget and the 50 ns wake
+  I_ML settles 97 to 150 ns after VDDP has ramped, against a 16 ns bias-settling budget and the 50 ns wake
   limit. A trial wake pull-down on VBP (detector and inverter) brought it to 57 to 80 ns and was left out.
 - Bias current 162 uA (pin 20, copy 20, VBP 80, VBC 8.3, VREF 33): 1.2 pJ a 4 ns search at 1.8 V against the
   0.5 pJ bias budget.
