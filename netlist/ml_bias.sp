@@ -18,15 +18,16 @@
 * drain: its source units see the slices' switch drop and the slices' drain voltage, so it copies their
 * gate-source voltage at the same current density.
 * Low-voltage cascode bias (same paper, section 6, Fig. 3): VBC comes from twelve legs, each a held-on switch, a
-* source unit T1 on VBP and a cascode stack T3 on VBC that is diode-connected at VBC; ten nfet units sink
-* 5/6 of a unit current from each of twelve legs. T1 thus carries 5/6 of the current it would carry saturated, which sets
-* its drain a fixed fraction of the way into saturation; T3, seven cascode units in series, runs at 5.8 times the
-* slice cascode's current density per unit of W/L, so the slice cascode's source (the source unit's drain)
-* sits further from the rail than T1's drain, the paper's "reducing the size of T3". Result: source units at
-* V_DSAT + 0.13 V (sf_cold) or more, VBC 0.175 V at sf_cold. There the sink (nfet units at 0.175 V) carries
-* ~85% of its nominal current, which lets T1 out of saturation a little less and lifts VBC by ~30 mV: the
-* generator keeps its current and VBC down to that level. Seven in T3, not six: 13 mV more for the source units
-* at sf_cold, 30 mV less for the cascodes at fs_hot, which balances the two under mismatch.
+* source unit on VBP (the figure's unit transistor on the mirror's gate) and a stack of cascode units on VBC,
+* diode-connected at VBC (the figure's cascode generator); ten nfet units sink 5/6 of a unit current from each
+* leg. The leg's source unit thus carries 5/6 of the current it would carry saturated, which sets its drain a
+* fixed fraction of the way into saturation; the stack, seven cascode units in series, runs at 5.8 times the
+* slice cascode's current density per unit of W/L, so the slice cascode's source (the source unit's drain) sits
+* further from the rail than the leg unit's drain, the paper's "reducing the size" of the generator. Result:
+* source units at V_DSAT + 0.13 V (sf_cold) or more, VBC 0.175 V at sf_cold. There the sink (nfet units at
+* 0.175 V) carries ~85% of its nominal current, which lets the leg unit out of saturation a little less and
+* lifts VBC by ~30 mV: the generator keeps its current and VBC down to that level. Seven in the stack balances
+* the source units' margin at sf_cold against the cascodes' at fs_hot, the two limits under mismatch.
 * VREF: the latch's input-pair device (nfet W 2 L 0.3) as a diode at 20 x 1.67 uA = 33 uA from 20 ml_units,
 * so VREF follows the pair's threshold; decoupled by nfet gate capacitance against the 17 latches' kickback.
 * Trim-code changes: a unit's source node falls ~0.5 V while its switch is off and comes back when it turns on,
@@ -61,19 +62,19 @@ XU D G X VDDP sky130_fd_pr__pfet_01v8 l=0.5 w=4 ad=1.16 as=0.42 pd=8.58 ps=4.21 
 XN D G VSS VSS sky130_fd_pr__nfet_01v8 l=4 w=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ W 0.5 L 4: L 4 for drain-voltage independence (a copy at 0.33 V and at 1.0 V carries 0.98 and 1.01 times the diode's current; 0.95 and 1.06 at L 1), so the VBP diode's current holds from cold to hot; 2 um2, so the 70 units put ~1.2 pF on NB
 .ends ml_bias_nu
 
-* ml_bias_vbc: one leg of the VBC generator (T1 and T3 of the low-voltage cascode bias).
+* ml_bias_vbc: one leg of the VBC generator of the low-voltage cascode bias.
 * Ports: VBC (the diode-connected bottom of the stack); VBP; VDDP; VSS (the held-on switch's gate)
-* Function: at 5/6 of a unit current the stack drops T1's drain voltage and T3's gate-source voltage.
+* Function: at 5/6 of a unit current the leg drops its source unit's drain voltage and its stack's gate-source voltage.
 .subckt ml_bias_vbc VBC VBP VDDP VSS
-XW S VSS VDDP VDDP sky130_fd_pr__pfet_01v8 l=0.18 w=1 ad=0.105 as=0.29 pd=1.21 ps=2.58     $ ml_unit's switch, held on: T1 sees the slices' source drop
-XT1 N0 VBP S VDDP sky130_fd_pr__pfet_01v8 l=0.5 w=2 ad=0.21 as=0.21 pd=2.21 ps=2.21         $ ml_unit's source unit; at 5/6 of its saturated current
-XT3A N1 VBC N0 VDDP sky130_fd_pr__pfet_01v8 l=0.15 w=0.5 ad=0.0525 as=0.0525 pd=0.71 ps=0.71 $ T3: seven of ml_unit's cascode in series (W/L a seventh); each one adds ~30 to 40 mV of drain voltage to the slices' source units
-XT3B N2 VBC N1 VDDP sky130_fd_pr__pfet_01v8 l=0.15 w=0.5 ad=0.0525 as=0.0525 pd=0.71 ps=0.71 $ as XT3A
-XT3C N3 VBC N2 VDDP sky130_fd_pr__pfet_01v8 l=0.15 w=0.5 ad=0.0525 as=0.0525 pd=0.71 ps=0.71 $ as XT3A
-XT3D N4 VBC N3 VDDP sky130_fd_pr__pfet_01v8 l=0.15 w=0.5 ad=0.0525 as=0.0525 pd=0.71 ps=0.71 $ as XT3A
-XT3E N5 VBC N4 VDDP sky130_fd_pr__pfet_01v8 l=0.15 w=0.5 ad=0.0525 as=0.0525 pd=0.71 ps=0.71 $ as XT3A
-XT3F N6 VBC N5 VDDP sky130_fd_pr__pfet_01v8 l=0.15 w=0.5 ad=0.0525 as=0.0525 pd=0.71 ps=0.71 $ as XT3A
-XT3G VBC VBC N6 VDDP sky130_fd_pr__pfet_01v8 l=0.15 w=0.5 ad=0.145 as=0.0525 pd=1.58 ps=0.71 $ as XT3A, drain on VBC
+XW S VSS VDDP VDDP sky130_fd_pr__pfet_01v8 l=0.18 w=1 ad=0.105 as=0.29 pd=1.21 ps=2.58     $ ml_unit's switch, held on: the leg unit sees the slices' source drop
+XU N0 VBP S VDDP sky130_fd_pr__pfet_01v8 l=0.5 w=2 ad=0.21 as=0.21 pd=2.21 ps=2.21         $ ml_unit's source unit; at 5/6 of its saturated current
+XC1 N1 VBC N0 VDDP sky130_fd_pr__pfet_01v8 l=0.15 w=0.5 ad=0.0525 as=0.0525 pd=0.71 ps=0.71 $ stack: seven of ml_unit's cascode in series (W/L a seventh); each one adds ~30 to 40 mV of drain voltage to the slices' source units
+XC2 N2 VBC N1 VDDP sky130_fd_pr__pfet_01v8 l=0.15 w=0.5 ad=0.0525 as=0.0525 pd=0.71 ps=0.71 $ as XC1
+XC3 N3 VBC N2 VDDP sky130_fd_pr__pfet_01v8 l=0.15 w=0.5 ad=0.0525 as=0.0525 pd=0.71 ps=0.71 $ as XC1
+XC4 N4 VBC N3 VDDP sky130_fd_pr__pfet_01v8 l=0.15 w=0.5 ad=0.0525 as=0.0525 pd=0.71 ps=0.71 $ as XC1
+XC5 N5 VBC N4 VDDP sky130_fd_pr__pfet_01v8 l=0.15 w=0.5 ad=0.0525 as=0.0525 pd=0.71 ps=0.71 $ as XC1
+XC6 N6 VBC N5 VDDP sky130_fd_pr__pfet_01v8 l=0.15 w=0.5 ad=0.0525 as=0.0525 pd=0.71 ps=0.71 $ as XC1
+XC7 VBC VBC N6 VDDP sky130_fd_pr__pfet_01v8 l=0.15 w=0.5 ad=0.145 as=0.0525 pd=1.58 ps=0.71 $ as XC1, drain on VBC
 .ends ml_bias_vbc
 
 * ml_bias_ncap: one nfet gate capacitor of VREF's decoupling.
