@@ -34,8 +34,8 @@
 * pulling charge through the source unit's gate. VBP is decoupled to VDDP (3.7 pF, 7.4 pF with the slices'
 * gates) and VBC to VDDP (0.5 pF), and the TRIM inverters turn groups on slowly (TRIMB falls over 110 to 250 ns),
 * so a 7-to-8 change moves VBP and VBC by under 10 mV at every corner.
-* Wake: VBP and VBC ride up with VDDP and come down on their sinks (80 uA into VBP's 7.4 pF, 8.3 uA into VBC's
-* 0.55 pF), so I_ML settles 90 to 115 ns after VDDP has ramped (ml_bias_tb): slower than the wake budget.
+* Wake: VBP and VBC ride up with VDDP and come down on their sinks (80 uA into VBP's 7.4 pF, 17 uA into VBC's
+* 0.55 pF), so I_ML settles 97 to 150 ns after VDDP has ramped (ml_bias_tb): slower than the wake budget.
 * Power-down: VDDP = 0 and the host removes IREF. The pin touches only the source of the nfet XISO (n+ in the
 * substrate, gate on VDDP), never a p+ diffusion in the unpowered n-well, so a host pin left at 0 to 0.5 V
 * forward-biases no junction.

@@ -139,15 +139,16 @@ In power-down the pin reaches only XISO's n+ source in the substrate; the first 
 ## Word's ML clamp
 
 nfet W 1.5 L 0.15 gated by MLPRE (= VDDP): ML at code 15 is 21.8 / 21.2 / 23.0 / 17.6 / 32.8 mV at tt / ss_cold /
-ff_hot / sf_cold / fs_hot (limit 60 mV). fs_hot (slow nfet, hot, 1.62 V) is the worst corner, not ff_hot; the
-first cut's W 1 gave 52 mV there.
+ff_hot / sf_cold / fs_hot (limit 60 mV). fs_hot (slow nfet, hot, 1.62 V) is the worst corner, not ff_hot; W 1
+(the word's present clamp) gives 52 mV there with this slice's current.
 
 ## Open
 
-- Wake: VBP and VBC ride up with VDDP and come down on their sinks (80 uA into 7.4 pF, 8.3 uA into 0.55 pF);
+- Wake: VBP and VBC ride up with VDDP and come down on their sinks (80 uA into 7.4 pF, 17 uA into 0.55 pF);
   I_ML settles 97 to 150 ns after VDDP has ramped, against a 16 ns bias-settling budget and the 50 ns wake
   limit. A trial wake pull-down on VBP (detector and inverter) brought it to 57 to 80 ns and was left out.
-- Bias current 162 uA (pin 20, copy 20, VBP 80, VBC 8.3, VREF 33): 1.2 pJ a 4 ns search at 1.8 V against the
-  0.5 pJ bias budget.
+- Bias current from VDDP 167 uA at tt, 159 to 171 uA over the corners (pin 20, copy 20, VBP diode 80, VBC
+  generator 17, VREF 33): 1.15 pJ a 4 ns search at tt against the 0.5 pJ bias budget.
 - VREF's overdrive window (above) and the corner drift of I_ML (-6% to +5% against the tester).
-- Block benches peak at 0.58 GB (slice) and 0.63 GB (bias): the bias alone is 491 kit devices.
+- Block benches peak at 0.59 GB (slice, 27 to 47 s) and 0.65 GB (bias, 79 to 93 s wall, one thread): the bias
+  alone is 491 kit devices.
