@@ -1,29 +1,34 @@
 // Jerit sequencer: power gating, wake-up count, write and search timing of the TCAM macro.
-// On the always-on rail VDDA, built from sky130_fd_sc_hd cells (synth/seq.ys); the clock gate and the
-// delay elements are kit cells instantiated through rtl/jerit_seq_cells.sv.
+// On the always-on rail VDDA, built from sky130_fd_sc_hd cells (synth/seq.ys); the clock gates, the delay
+// element, the search's output flip-flops and the DONE gates are kit cells instantiated through
+// rtl/jerit_seq_cells.sv.
 //
-// CLK is 500 MHz; every input is sampled at the rising edge. RST_N is asynchronous and puts the macro
-// in the powered-down state OFF. Timing of the outputs (edge k is the accepting rising edge):
+// CLK is 500 MHz; every input is sampled at the rising edge. RST_N asserts asynchronously and puts the macro in
+// the powered-down state OFF; its release is synchronised (two flip-flops), so every other flip-flop leaves reset
+// on a clock edge. DONE is asynchronous: the AND of the 17 latch completions from ctl_drv (0 while the latches are
+// precharged, that is while SAE is low; rising once every latch has decided; falling after SAE falls). Timing of
+// the outputs (edge k is the accepting rising edge):
 //   write:  WREN high from edge k to edge k+1; WLEN = WREN and CLK low (second half of cycle k).
-//   search: MLPRE low and MLEN high from edge k; SAE high from edge k+1 (one period after MLEN);
-//           MLEN off about 0.4 ns after SAE; MLPRE high again at the falling edge of cycle k+1;
-//           SAE holds until the next accepting edge or power-down; VALID is SAE delayed.
-//   power:  PD taken at an edge not in a search's second cycle: headers off at that edge, DIS a
-//           fixed gate delay later with no further edge; wake from PD low: DIS off and the weak
-//           header on at edge w0, the main header at w0+SOFT, ISO off and READY at w0+WAKE.
-//   refusal: WE with SEARCH, a request in a search's second cycle, at a power-down edge or while not
-//           READY sets ERR for one cycle and changes nothing else.
+//   search: MLPRE falls at edge k (the race starts); SAE rises at edge k+1; DONE raises MLPRE (the race ends) and
+//           VALID (VALID = DONE and SAE, two gates); SAE and VALID hold until the next accepting edge or
+//           power-down. A search whose DONE never comes gives no VALID; MLPRE then rises at edge k+2.
+//   power:  PD taken at an edge not in a search's second cycle: headers off at that edge, DIS a fixed gate delay
+//           later with no further edge; wake from PD low: DIS off and the weak header on at edge w0, the main
+//           header at w0+SOFT, ISO off and READY at w0+WAKE.
+//   refusal: WE with SEARCH, a request in a search's second cycle, at a power-down edge or while not READY sets
+//           ERR for one cycle and changes nothing else.
 `timescale 1ns / 1ps
 
 module jerit_seq #(
   parameter int SOFT = 4,   // cycles from w0 to the main header section (soft-start of VDDP)
-  parameter int WAKE = 14   // cycles from w0 to READY (bias settling at the slowest corner)
+  parameter int WAKE = 14   // cycles from w0 to READY (bias settling at the slowest corner); even
 ) (
   input  logic CLK,
   input  logic RST_N,
   input  logic PD,
   input  logic WE,
   input  logic SEARCH,
+  input  logic DONE,        // all 17 latches decided (ctl_drv's DONE tree, asynchronous)
   output logic HDR_WK_N,    // weak (soft-start) header section, active low
   output logic HDR_N,       // main header section, active low
   output logic DIS,         // VDDP clamp to VSS
@@ -32,27 +37,49 @@ module jerit_seq #(
   output logic CKK,         // gated clock of the KEY register
   output logic WLEN,        // word-line enable
   output logic WREN,        // write-driver enable
-  output logic MLEN,        // match-line current enable
-  output logic MLPRE,       // match-line ground (precharge to VSS), active high
+  output logic MLPRE,       // match-line clamp (holds ML near ground between races), active high
   output logic SAE,         // sense enable
   output logic VALID,
   output logic READY,
   output logic ERR
 );
 
-  localparam int CW = $clog2(WAKE);
+  // The wake count is a Johnson counter of WAKE/2 stages: every next state is one stage's output, and any
+  // count is told by two stages, so no carry chain sits between two edges.
+  localparam int NJ = WAKE / 2;
 
-  if (SOFT < 1 || SOFT >= WAKE) begin : g_bad_param
-    $error("jerit_seq: need 1 <= SOFT < WAKE");
+  if (SOFT < 1 || SOFT >= WAKE || WAKE % 2 != 0 || WAKE < 4) begin : g_bad_param
+    $error("jerit_seq: need 1 <= SOFT < WAKE, WAKE even and at least 4");
+  end
+
+  // Johnson count s (0 .. 2*NJ-1) from two stages. From 0 the counter fills with ones from stage 0 up
+  // (count s <= NJ: stages 0 .. s-1 are 1), then empties from stage 0 up (count NJ+j: stages 0 .. j-1 are 0).
+  function automatic logic jc_at(input logic [NJ-1:0] q, input int s);
+    if (s == 0)       return ~q[0] & ~q[NJ-1];
+    else if (s < NJ)  return q[s-1] & ~q[s];
+    else if (s == NJ) return q[0] & q[NJ-1];
+    else              return ~q[s-NJ-1] & q[s-NJ];
+  endfunction
+
+  // ---- reset: asserted at once by RST_N, released on an edge (two-stage synchroniser) ----
+  logic rst_m_q, rst_n_q;
+  always_ff @(posedge CLK or negedge RST_N) begin
+    if (!RST_N) begin
+      rst_m_q <= 1'b0;
+      rst_n_q <= 1'b0;
+    end else begin
+      rst_m_q <= 1'b1;
+      rst_n_q <= rst_m_q;
+    end
   end
 
   // ---- state ----
   logic          off_q;     // OFF: headers open (drives HDR_WK_N)
   logic          hdr_n_q;   // main header open
   logic          ready_q;
-  logic [CW-1:0] cnt_q;     // wake counter: cycles since w0, minus one
+  logic [NJ-1:0] jc_q;      // wake count: cycles since w0, minus one (Johnson code)
   logic          s1_q;      // search accepted at the last edge (cycle k): busy
-  logic          s2n_q;     // s1 sampled at the falling edge: cycle k+1/2 to k+3/2
+  logic          race_q;    // cycles k and k+1 of a search: MLPRE low until DONE
   logic          sae_q;
   logic          wren_q;
   logic          err_q;
@@ -66,12 +93,12 @@ module jerit_seq #(
   assign acc_s     = ready_q & SEARCH & ~WE & ~s1_q & ~pd_req;
   assign acc       = acc_w | acc_s;
   assign waking    = ~off_q & ~ready_q;
-  assign soft_edge = waking && (cnt_q == CW'(SOFT - 1));
-  assign wake_edge = waking && (cnt_q == CW'(WAKE - 1));
+  assign soft_edge = jc_at(jc_q, SOFT - 1);
+  assign wake_edge = jc_at(jc_q, WAKE - 1);
 
   // ---- power state, clocked every edge (PD must be seen at any edge) ----
-  always_ff @(posedge CLK or negedge RST_N) begin
-    if (!RST_N) begin
+  always_ff @(posedge CLK or negedge rst_n_q) begin
+    if (!rst_n_q) begin
       off_q     <= 1'b1;
       hdr_n_q   <= 1'b1;
       ready_q   <= 1'b0;
@@ -85,54 +112,54 @@ module jerit_seq #(
   end
 
   // ---- wake counter, clocked only while waking (idle register, R6) ----
+  // The count is 0 whenever the macro is not waking: it wraps to 0 at w0+WAKE and is cleared by a power-down
+  // taken while waking, so the two-stage decodes need no waking term. While waking no search is in flight
+  // (s1_q and pd_pend_q are 0), so a power-down is taken exactly when PD is high.
   logic clk_cnt;
   jerit_seq_icg u_icg_cnt (.CLK(CLK), .GATE(waking), .GCLK(clk_cnt));
 
-  always_ff @(posedge clk_cnt or negedge RST_N) begin
-    if (!RST_N)                    cnt_q <= '0;
-    else if (pd_take || wake_edge) cnt_q <= '0;
-    else                           cnt_q <= cnt_q + 1'b1;
+  always_ff @(posedge clk_cnt or negedge rst_n_q) begin
+    if (!rst_n_q) jc_q <= '0;
+    else if (PD)  jc_q <= '0;
+    else          jc_q <= {jc_q[NJ-2:0], ~jc_q[NJ-1]};
   end
 
   // ---- request registers ----
-  always_ff @(posedge CLK or negedge RST_N) begin
-    if (!RST_N) begin
+  logic sae_d;
+  assign sae_d = s1_q | (sae_q & ~acc & ~pd_take);
+  always_ff @(posedge CLK or negedge rst_n_q) begin
+    if (!rst_n_q) begin
       s1_q   <= 1'b0;
+      race_q <= 1'b0;
       sae_q  <= 1'b0;
       wren_q <= 1'b0;
       err_q  <= 1'b0;
     end else begin
       s1_q   <= acc_s;
-      sae_q  <= s1_q | (sae_q & ~acc & ~pd_take);
+      race_q <= acc_s | s1_q;
+      sae_q  <= sae_d;
       wren_q <= acc_w;
       err_q  <= (WE | SEARCH) & ~acc;
     end
   end
 
-  // MLPRE rises at the falling edge of cycle k+1: a negative-edge flop extends s1 by half a period.
-  always_ff @(negedge CLK or negedge RST_N) begin
-    if (!RST_N) s2n_q <= 1'b0;
-    else        s2n_q <= s1_q;
-  end
+  // The search's output flip-flops, each loaded by its output alone (its clock-to-output sets MLPRE's and SAE's
+  // times after the edge): pre_q is s1_q again, driving only the MLPRE gate; SAE is sae_q again.
+  logic pre_q;
+  jerit_seq_dffr u_ff_pre (.CLK(CLK), .RESET_B(rst_n_q), .D(acc_s), .Q(pre_q));
+  jerit_seq_dffr u_ff_sae (.CLK(CLK), .RESET_B(rst_n_q), .D(sae_d), .Q(SAE));
+
+  // ---- DONE: VALID = DONE and SAE; MLPRE = not (pre or (race and not DONE)) ----
+  // MLPRE falls with pre_q at edge k; at edge k+1 pre_q falls while race_q holds MLPRE low until DONE; race_q
+  // falls at edge k+2 (MLPRE up if DONE never came). Each output changes on one input at a time, so neither
+  // glitches at an edge: DONE is 0 by edge k+1 (it falls soon after SAE falls at the edge before k).
+  jerit_seq_done u_done (.DONE(DONE), .SAE_Q(sae_q), .PRE_Q(pre_q), .RACE_Q(race_q), .VALID(VALID), .MLPRE(MLPRE));
 
   // ---- gated clocks of the input registers: one high phase of CLK at the accepting edge ----
   jerit_seq_icg u_icg_w (.CLK(CLK), .GATE(acc_w), .GCLK(CKW));
   jerit_seq_icg u_icg_k (.CLK(CLK), .GATE(acc_s), .GCLK(CKK));
 
-  // ---- delays from kit delay cells ----
-  // SAE to the MLEN cut: four short cells and the a21oi, 0.36 ns at tt (latch decision time).
-  logic sae_d1, sae_d2, sae_d3, sae_d4, sae_d5, sae_d6;
-  jerit_seq_dly_s u_dk1 (.A(sae_q),  .X(sae_d1));
-  jerit_seq_dly_s u_dk2 (.A(sae_d1), .X(sae_d2));
-  jerit_seq_dly_s u_dk3 (.A(sae_d2), .X(sae_d3));
-  jerit_seq_dly_s u_dk4 (.A(sae_d3), .X(sae_d4));
-  // one more short cell, one long cell and the and2 to VALID: about 1.0 ns after SAE at tt, so VALID rises after
-  // the latches have decided and their flags have reached the outputs (the latch takes 0.45 ns from SAE at tt,
-  // with the control-line driver and the output stages about 0.7 ns; bench/macro_post.py fails any flag that
-  // moves after VALID).
-  jerit_seq_dly_s u_dv1 (.A(sae_d4), .X(sae_d5));
-  jerit_seq_dly_l u_dv2 (.A(sae_d5), .X(sae_d6));
-  // headers off to DIS: one long cell and the two gates, 0.62 ns at tt.
+  // ---- headers off to DIS: one long delay cell and the two gates, 0.62 ns at tt ----
   logic hdr_off, hdr_off_d;
   assign hdr_off = off_q & hdr_n_q;
   jerit_seq_dly_l u_dd1 (.A(hdr_off), .X(hdr_off_d));
@@ -145,10 +172,6 @@ module jerit_seq #(
   assign READY    = ready_q;
   assign WREN     = wren_q;
   jerit_seq_wlen u_wlen (.CLK(CLK), .WREN(wren_q), .WLEN(WLEN));  // WREN and CLK low: no glitch at either edge
-  assign MLPRE    = ~(s1_q | s2n_q);
-  assign MLEN     = ~(MLPRE | (sae_q & sae_d4)); // SAE falling releases MLEN at once (back-to-back)
-  assign SAE      = sae_q;
-  assign VALID    = sae_q & sae_d6;             // rises delayed, falls with SAE
   assign ERR      = err_q;
 
 endmodule

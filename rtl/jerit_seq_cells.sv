@@ -1,8 +1,9 @@
-// Kit-cell wrappers of the Jerit sequencer: the integrated clock gate, the delay elements and the word-line
-// enable's driver.
-// With JERIT_SKY130 defined (synthesis) each wrapper is one sky130_fd_sc_hd cell, instantiated so that
-// synthesis keeps it; without it (RTL simulation) each is a behavioural model of that cell, with the
-// cell's delay in this netlist at tt, 1.8 V, 27 C, simulated with the kit's cell SPICE.
+// Kit-cell wrappers of the Jerit sequencer: the integrated clock gate, the delay element, the word-line enable's
+// driver, the search's output flip-flops and the DONE gates.
+// With JERIT_SKY130 defined (synthesis) each wrapper is sky130_fd_sc_hd cells (one, or the DONE gates' four),
+// instantiated so that synthesis keeps them; without it (RTL simulation) each is a behavioural model, with the
+// delay element's delay in this netlist at tt, 1.8 V, 27 C, simulated with the kit's cell SPICE (the other
+// wrappers' delays are left out: the bench checks their order, not their time).
 `timescale 1ns / 1ps
 
 // Word-line enable: WLEN = WREN and not CLK, as one NOR with an inverted input of drive 4. A drive-1 cell
@@ -38,18 +39,6 @@ module jerit_seq_icg (
 `endif
 endmodule
 
-// Short delay element: sky130_fd_sc_hd__dlymetal6s2s_1, about 0.1 ns per cell at tt.
-module jerit_seq_dly_s (
-  input  logic A,
-  output logic X
-);
-`ifdef JERIT_SKY130
-  sky130_fd_sc_hd__dlymetal6s2s_1 u_dly (.A(A), .X(X));
-`else
-  assign #(0.1) X = A;
-`endif
-endmodule
-
 // Long delay element: sky130_fd_sc_hd__dlygate4sd3_1, about 0.55 ns at tt.
 module jerit_seq_dly_l (
   input  logic A,
@@ -59,5 +48,46 @@ module jerit_seq_dly_l (
   sky130_fd_sc_hd__dlygate4sd3_1 u_dly (.A(A), .X(X));
 `else
   assign #(0.55) X = A;
+`endif
+endmodule
+
+// Flip-flop with asynchronous reset, sky130_fd_sc_hd__dfrtp_1: the search's output flops (MLPRE's and SAE's), kept
+// apart from the logic's copies so that each carries its output's load alone.
+module jerit_seq_dffr (
+  input  logic CLK,
+  input  logic RESET_B,
+  input  logic D,
+  output logic Q
+);
+`ifdef JERIT_SKY130
+  sky130_fd_sc_hd__dfrtp_1 u_ff (.CLK(CLK), .D(D), .RESET_B(RESET_B), .Q(Q));
+`else
+  always_ff @(posedge CLK or negedge RESET_B)
+    if (!RESET_B) Q <= 1'b0;
+    else          Q <= D;
+`endif
+endmodule
+
+// The DONE gates, two stages from DONE to each output (the fewest for a non-inverting path):
+//   VALID = DONE and SAE_Q: a NAND and an inverter;
+//   MLPRE = not (PRE_Q or (RACE_Q and not DONE)): an inverter and an AND-OR-invert, whose B1 input (PRE_Q) pulls
+//   MLPRE down through one nfet at the accepting edge.
+module jerit_seq_done (
+  input  logic DONE,
+  input  logic SAE_Q,
+  input  logic PRE_Q,
+  input  logic RACE_Q,
+  output logic VALID,
+  output logic MLPRE
+);
+`ifdef JERIT_SKY130
+  logic done_n, valid_n;
+  sky130_fd_sc_hd__inv_2    u_dinv (.A(DONE), .Y(done_n));
+  sky130_fd_sc_hd__a21oi_2  u_mlpre (.A1(RACE_Q), .A2(done_n), .B1(PRE_Q), .Y(MLPRE));
+  sky130_fd_sc_hd__nand2_2  u_vnand (.A(DONE), .B(SAE_Q), .Y(valid_n));
+  sky130_fd_sc_hd__inv_4    u_vinv (.A(valid_n), .Y(VALID));
+`else
+  assign VALID = DONE & SAE_Q;
+  assign MLPRE = ~(PRE_Q | (RACE_Q & ~DONE));
 `endif
 endmodule
