@@ -13,6 +13,24 @@ export VERILOG_FILES      = $(ROOT_DIR)/rtl/jerit_seq_cells.sv $(ROOT_DIR)/rtl/j
 export SYNTH_HDL_FRONTEND = slang
 export VERILOG_DEFINES    = -D JERIT_SKY130
 export SDC_FILE           = $(FLOW_DIR)/jerit_seq.sdc
+# ABC maps with the typical Liberty file; the slow corner's cells are about 2.3 times slower, so the 2 ns
+# period there is about 0.85 ns at typical: mapped for that delay, the logic stays at two levels or so
+export ABC_CLOCK_PERIOD_IN_PS = 850
+# At the slow corner the 2 ns period leaves about 0.6 ns of logic between two flip-flops, two or three
+# inverting stages. Synthesis and repair are kept to single-stage inverting gates (NAND, NOR2, AOI, OAI) and
+# inverters and buffers: gates with three or four pfets in series (NOR3, NOR4, OAI with three OR inputs), the
+# two-stage non-inverting gates (AND, OR, AO, OA: a weak first stage into an output inverter; an or2_4 took
+# 0.58 ns and a nor4bb_4 0.89 ns there, against about 0.2 ns for a NAND or a NOR2), and the majority, XOR and
+# multiplexer gates are left out
+export DONT_USE_CELLS += sky130_fd_sc_hd__nor3* sky130_fd_sc_hd__nor4* sky130_fd_sc_hd__o31* sky130_fd_sc_hd__o311* \
+  sky130_fd_sc_hd__o41* sky130_fd_sc_hd__o32* sky130_fd_sc_hd__o2111* sky130_fd_sc_hd__maj3* \
+  sky130_fd_sc_hd__xor* sky130_fd_sc_hd__xnor* sky130_fd_sc_hd__a2bb2o* sky130_fd_sc_hd__o2bb2* \
+  sky130_fd_sc_hd__and2_* sky130_fd_sc_hd__and2b* sky130_fd_sc_hd__and3* sky130_fd_sc_hd__and4* \
+  sky130_fd_sc_hd__or2_* sky130_fd_sc_hd__or2b* sky130_fd_sc_hd__or3* sky130_fd_sc_hd__or4* \
+  sky130_fd_sc_hd__a21o_* sky130_fd_sc_hd__a21bo* sky130_fd_sc_hd__a22o_* sky130_fd_sc_hd__a31o* \
+  sky130_fd_sc_hd__a32o* sky130_fd_sc_hd__a41o* sky130_fd_sc_hd__a211o_* sky130_fd_sc_hd__a221o* \
+  sky130_fd_sc_hd__a311o* sky130_fd_sc_hd__a2111o* sky130_fd_sc_hd__o21a_* sky130_fd_sc_hd__o21ba* \
+  sky130_fd_sc_hd__o22a_* sky130_fd_sc_hd__o211a* sky130_fd_sc_hd__o221a* sky130_fd_sc_hd__mux*
 
 # Two Liberty corners, timed and repaired together: slow (ss, -40 C, 1.60 V) and fast (ff, 100 C, 1.95 V)
 SC_LIB_DIR = $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib

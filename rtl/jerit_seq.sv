@@ -48,8 +48,8 @@ module jerit_seq #(
   // count is told by two stages, so no carry chain sits between two edges.
   localparam int NJ = WAKE / 2;
 
-  if (SOFT < 1 || SOFT >= WAKE || WAKE % 2 != 0 || WAKE < 4) begin : g_bad_param
-    $error("jerit_seq: need 1 <= SOFT < WAKE, WAKE even and at least 4");
+  if (SOFT < 3 || SOFT >= WAKE || WAKE % 2 != 0) begin : g_bad_param
+    $error("jerit_seq: need 3 <= SOFT < WAKE and WAKE even");
   end
 
   // Johnson count s (0 .. 2*NJ-1) from two stages. From 0 the counter fills with ones from stage 0 up
@@ -74,39 +74,53 @@ module jerit_seq #(
   end
 
   // ---- state ----
-  logic          off_q;     // OFF: headers open (drives HDR_WK_N)
-  logic          hdr_n_q;   // main header open
+  // Flip-flops that leave reset at 1 are kept as their complements in reset-to-0 flops (a set flop's rising
+  // output takes about 1.3 ns at the slow corner, a reset flop's falling one about 0.8 ns).
+  logic          on_q;      // not OFF: the weak header section on (HDR_WK_N = not on_q)
+  logic          hdr_on_q;  // the main header section on (HDR_N = not hdr_on_q)
   logic          ready_q;
+  logic          ok_q;      // a request at the next edge is accepted unless PD is high: ready, not busy, no PD
+                            // pending (ready_q and not s1_q and not pd_pend_q, registered)
+  logic          waking_q;  // waking: on and not ready (registered, the wake counter's clock enable)
   logic [NJ-1:0] jc_q;      // wake count: cycles since w0, minus one (Johnson code)
+  logic          soft_q;    // the next edge is w0+SOFT (the count reaches SOFT-1), registered
+  logic          wake_q;    // the next edge is w0+WAKE (the count reaches WAKE-1), registered
   logic          s1_q;      // search accepted at the last edge (cycle k): busy
   logic          race_q;    // cycles k and k+1 of a search: MLPRE low until DONE
   logic          sae_q;
   logic          wren_q;
-  logic          err_q;
+  logic          we_q, se_q; // WE and SEARCH as sampled (ERR: a request that was not accepted)
   logic          pd_pend_q; // PD seen in a search's second cycle, taken at the next edge
 
   // ---- requests ----
-  logic pd_req, pd_take, acc_w, acc_s, acc, waking, soft_edge, wake_edge;
-  assign pd_req    = PD | pd_pend_q;
-  assign pd_take   = pd_req & ~s1_q;
-  assign acc_w     = ready_q & WE & ~SEARCH & ~s1_q & ~pd_req;
-  assign acc_s     = ready_q & SEARCH & ~WE & ~s1_q & ~pd_req;
-  assign acc       = acc_w | acc_s;
-  assign waking    = ~off_q & ~ready_q;
-  assign soft_edge = jc_at(jc_q, SOFT - 1);
-  assign wake_edge = jc_at(jc_q, WAKE - 1);
+  // With ok_q registered, an acceptance is two gate stages of the inputs (u_req); PD high refuses any request.
+  // (An accepted search sets s1_q and an accepted write wren_q, so ERR is decoded from them after the edge.)
+  logic pd_take, acc_w, acc_s, nacc_w, nacc_s, soft_edge, wake_edge, ready_d;
+  jerit_seq_req u_req (.OK(ok_q), .WE(WE), .SEARCH(SEARCH), .PD(PD), .ACC_S(acc_s), .ACC_W(acc_w),
+                       .NACC_S(nacc_s), .NACC_W(nacc_w));
+  assign pd_take   = (PD | pd_pend_q) & ~s1_q;
+  assign soft_edge = soft_q;
+  assign wake_edge = wake_q;
+  assign ready_d   = ~pd_take & (ready_q | wake_edge);
 
   // ---- power state, clocked every edge (PD must be seen at any edge) ----
+  // ok_q's next value: ready next, no search accepted now, no PD pending next. s1_q and pd_pend_q are never
+  // both 1 (pd_pend_q is set only as s1_q falls), so ready_d and no PD pending come to PD low, pd_pend_q low
+  // and ready_q or the wake edge.
   always_ff @(posedge CLK or negedge rst_n_q) begin
     if (!rst_n_q) begin
-      off_q     <= 1'b1;
-      hdr_n_q   <= 1'b1;
+      on_q      <= 1'b0;
+      hdr_on_q  <= 1'b0;
       ready_q   <= 1'b0;
+      ok_q      <= 1'b0;
+      waking_q  <= 1'b0;
       pd_pend_q <= 1'b0;
     end else begin
-      off_q     <= pd_take;
-      hdr_n_q   <= pd_take | (hdr_n_q & ~soft_edge);
-      ready_q   <= ~pd_take & (ready_q | wake_edge);
+      on_q      <= ~pd_take;
+      hdr_on_q  <= ~pd_take & (hdr_on_q | soft_edge);
+      ready_q   <= ready_d;
+      ok_q      <= ~PD & ~pd_pend_q & (ready_q | wake_edge) & nacc_s;
+      waking_q  <= ~PD & ~ready_q & ~wake_edge;   // not ready: no search in flight, PD alone is taken
       pd_pend_q <= PD & s1_q;
     end
   end
@@ -114,32 +128,50 @@ module jerit_seq #(
   // ---- wake counter, clocked only while waking (idle register, R6) ----
   // The count is 0 whenever the macro is not waking: it wraps to 0 at w0+WAKE and is cleared by a power-down
   // taken while waking, so the two-stage decodes need no waking term. While waking no search is in flight
-  // (s1_q and pd_pend_q are 0), so a power-down is taken exactly when PD is high.
-  logic clk_cnt;
-  jerit_seq_icg u_icg_cnt (.CLK(CLK), .GATE(waking), .GCLK(clk_cnt));
+  // (s1_q and pd_pend_q are 0), so a power-down is taken exactly when PD is high. The counter's clock comes
+  // through its gate, later than the other flip-flops' clock, so its reset release comes through three short
+  // delay cells (removal at the slow corner).
+  logic clk_cnt, rst_cnt_n1, rst_cnt_n2, rst_cnt_n;
+  jerit_seq_icg u_icg_cnt (.CLK(CLK), .GATE(waking_q), .GCLK(clk_cnt));
+  jerit_seq_dly_s u_dr1 (.A(rst_n_q), .X(rst_cnt_n1));
+  jerit_seq_dly_s u_dr2 (.A(rst_cnt_n1), .X(rst_cnt_n2));
+  jerit_seq_dly_s u_dr3 (.A(rst_cnt_n2), .X(rst_cnt_n));
 
-  always_ff @(posedge clk_cnt or negedge rst_n_q) begin
-    if (!rst_n_q) jc_q <= '0;
-    else if (PD)  jc_q <= '0;
-    else          jc_q <= {jc_q[NJ-2:0], ~jc_q[NJ-1]};
+  // soft_q and wake_q are the decodes of the count's next value (SOFT-1, WAKE-1: from SOFT-2, WAKE-2 with PD
+  // low), registered beside it on the gated clock, so the other flip-flops read them straight from a register.
+  // Each is cleared at the last edge of any wake (the count never stands at SOFT-2 or WAKE-2 there, or PD is
+  // high), so it is 0 while the gated clock is off.
+  always_ff @(posedge clk_cnt or negedge rst_cnt_n) begin
+    if (!rst_cnt_n) begin
+      jc_q   <= '0;
+      soft_q <= 1'b0;
+      wake_q <= 1'b0;
+    end else begin
+      jc_q   <= PD ? '0 : {jc_q[NJ-2:0], ~jc_q[NJ-1]};
+      soft_q <= ~PD & jc_at(jc_q, SOFT - 2);
+      wake_q <= ~PD & jc_at(jc_q, WAKE - 2);
+    end
   end
 
   // ---- request registers ----
   logic sae_d;
-  assign sae_d = s1_q | (sae_q & ~acc & ~pd_take);
+  // holds unless a request is accepted or PD taken (with s1_q low, pd_take is PD or pd_pend_q)
+  assign sae_d = s1_q | (sae_q & nacc_s & nacc_w & ~PD & ~pd_pend_q);
   always_ff @(posedge CLK or negedge rst_n_q) begin
     if (!rst_n_q) begin
       s1_q   <= 1'b0;
       race_q <= 1'b0;
       sae_q  <= 1'b0;
       wren_q <= 1'b0;
-      err_q  <= 1'b0;
+      we_q   <= 1'b0;
+      se_q   <= 1'b0;
     end else begin
       s1_q   <= acc_s;
       race_q <= acc_s | s1_q;
       sae_q  <= sae_d;
       wren_q <= acc_w;
-      err_q  <= (WE | SEARCH) & ~acc;
+      we_q   <= WE;
+      se_q   <= SEARCH;
     end
   end
 
@@ -161,17 +193,17 @@ module jerit_seq #(
 
   // ---- headers off to DIS: one long delay cell and the two gates, 0.62 ns at tt ----
   logic hdr_off, hdr_off_d;
-  assign hdr_off = off_q & hdr_n_q;
+  assign hdr_off = ~on_q & ~hdr_on_q;
   jerit_seq_dly_l u_dd1 (.A(hdr_off), .X(hdr_off_d));
 
   // ---- outputs ----
-  assign HDR_WK_N = off_q;
-  assign HDR_N    = hdr_n_q;
-  assign DIS      = off_q & hdr_off_d;          // falls with HDR_WK_N, rises after both are off
+  assign HDR_WK_N = ~on_q;
+  assign HDR_N    = ~hdr_on_q;
+  assign DIS      = ~on_q & hdr_off_d;          // falls with HDR_WK_N, rises after both are off
   assign ISO      = ~ready_q;
   assign READY    = ready_q;
   assign WREN     = wren_q;
   jerit_seq_wlen u_wlen (.CLK(CLK), .WREN(wren_q), .WLEN(WLEN));  // WREN and CLK low: no glitch at either edge
-  assign ERR      = err_q;
+  assign ERR      = (we_q | se_q) & ~s1_q & ~wren_q;  // a request sampled at the last edge and not accepted
 
 endmodule

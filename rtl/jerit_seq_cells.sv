@@ -1,6 +1,6 @@
 // Kit-cell wrappers of the Jerit sequencer: the integrated clock gate, the delay element, the word-line enable's
-// driver, the search's output flip-flops and the DONE gates.
-// With JERIT_SKY130 defined (synthesis) each wrapper is sky130_fd_sc_hd cells (one, or the DONE gates' four),
+// driver, the search's output flip-flops, the DONE gates and the request decode.
+// With JERIT_SKY130 defined (synthesis) each wrapper is sky130_fd_sc_hd cells (one, or a few gates),
 // instantiated so that synthesis keeps them; without it (RTL simulation) each is a behavioural model, with the
 // delay element's delay in this netlist at tt, 1.8 V, 27 C, simulated with the kit's cell SPICE (the other
 // wrappers' delays are left out: the bench checks their order, not their time).
@@ -36,6 +36,18 @@ module jerit_seq_icg (
   logic en;
   always_latch if (!CLK) en = GATE;
   assign GCLK = CLK & en;
+`endif
+endmodule
+
+// Short delay element: sky130_fd_sc_hd__dlymetal6s2s_1, about 0.1 ns at tt.
+module jerit_seq_dly_s (
+  input  logic A,
+  output logic X
+);
+`ifdef JERIT_SKY130
+  sky130_fd_sc_hd__dlymetal6s2s_1 u_dly (.A(A), .X(X));
+`else
+  assign #(0.1) X = A;
 `endif
 endmodule
 
@@ -89,5 +101,35 @@ module jerit_seq_done (
 `else
   assign VALID = DONE & SAE_Q;
   assign MLPRE = ~(PRE_Q | (RACE_Q & ~DONE));
+`endif
+endmodule
+
+// Request decode: a search or a write accepted at this edge, two gate stages from each input (the inputs arrive
+// 0.4 ns after the edge at the latest; at the slow corner a flip-flop's setup and clock-to-output leave about
+// 0.6 ns of logic in a 2 ns period). OK is the registered "ready, not busy, no PD pending"; PD refuses any request.
+//   NACC_S = not (OK and SEARCH and not WE and not PD), ACC_S its inverse; NACC_W, ACC_W likewise for a write.
+module jerit_seq_req (
+  input  logic OK,
+  input  logic WE,
+  input  logic SEARCH,
+  input  logic PD,
+  output logic ACC_S,
+  output logic ACC_W,
+  output logic NACC_S,
+  output logic NACC_W
+);
+`ifdef JERIT_SKY130
+  logic ns_we, nw_se;
+  sky130_fd_sc_hd__nor2_2  u_ns (.A(WE), .B(PD), .Y(ns_we));          // neither WE nor PD
+  sky130_fd_sc_hd__nor2_2  u_nw (.A(SEARCH), .B(PD), .Y(nw_se));      // neither SEARCH nor PD
+  sky130_fd_sc_hd__nand3_2 u_as (.A(OK), .B(SEARCH), .C(ns_we), .Y(NACC_S));
+  sky130_fd_sc_hd__nand3_2 u_aw (.A(OK), .B(WE), .C(nw_se), .Y(NACC_W));
+  sky130_fd_sc_hd__inv_2   u_is (.A(NACC_S), .Y(ACC_S));
+  sky130_fd_sc_hd__inv_2   u_iw (.A(NACC_W), .Y(ACC_W));
+`else
+  assign ACC_S  = OK & SEARCH & ~WE & ~PD;
+  assign ACC_W  = OK & WE & ~SEARCH & ~PD;
+  assign NACC_S = ~ACC_S;
+  assign NACC_W = ~ACC_W;
 `endif
 endmodule
