@@ -21,7 +21,7 @@ export ABC_CLOCK_PERIOD_IN_PS = 850
 # inverters and buffers: gates with three or four pfets in series (NOR3, NOR4, OAI with three OR inputs), the
 # two-stage non-inverting gates (AND, OR, AO, OA: a weak first stage into an output inverter; an or2_4 took
 # 0.58 ns and a nor4bb_4 0.89 ns there, against about 0.2 ns for a NAND or a NOR2), and the majority, XOR and
-# multiplexer gates are left out
+# multiplexer gates are left out, and the enable and scan flip-flops (their setup is twice a plain one's)
 export DONT_USE_CELLS += sky130_fd_sc_hd__nor3* sky130_fd_sc_hd__nor4* sky130_fd_sc_hd__o31* sky130_fd_sc_hd__o311* \
   sky130_fd_sc_hd__o41* sky130_fd_sc_hd__o32* sky130_fd_sc_hd__o2111* sky130_fd_sc_hd__maj3* \
   sky130_fd_sc_hd__xor* sky130_fd_sc_hd__xnor* sky130_fd_sc_hd__a2bb2o* sky130_fd_sc_hd__o2bb2* \
@@ -30,7 +30,8 @@ export DONT_USE_CELLS += sky130_fd_sc_hd__nor3* sky130_fd_sc_hd__nor4* sky130_fd
   sky130_fd_sc_hd__a21o_* sky130_fd_sc_hd__a21bo* sky130_fd_sc_hd__a22o_* sky130_fd_sc_hd__a31o* \
   sky130_fd_sc_hd__a32o* sky130_fd_sc_hd__a41o* sky130_fd_sc_hd__a211o_* sky130_fd_sc_hd__a221o* \
   sky130_fd_sc_hd__a311o* sky130_fd_sc_hd__a2111o* sky130_fd_sc_hd__o21a_* sky130_fd_sc_hd__o21ba* \
-  sky130_fd_sc_hd__o22a_* sky130_fd_sc_hd__o211a* sky130_fd_sc_hd__o221a* sky130_fd_sc_hd__mux*
+  sky130_fd_sc_hd__o22a_* sky130_fd_sc_hd__o211a* sky130_fd_sc_hd__o221a* sky130_fd_sc_hd__mux* \
+  sky130_fd_sc_hd__edfxtp* sky130_fd_sc_hd__edfxbp* sky130_fd_sc_hd__sdf*
 
 # Two Liberty corners, timed and repaired together: slow (ss, -40 C, 1.60 V) and fast (ff, 100 C, 1.95 V)
 SC_LIB_DIR = $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib
@@ -42,6 +43,14 @@ export FAST_LIB_FILES = $(SC_LIB_DIR)/sky130_fd_sc_hd__ff_100C_1v95.lib
 # after repair), on the unithd site grid (0.46 x 2.72 um)
 export DIE_AREA  = 0 0 59.8 59.84
 export CORE_AREA = 5.06 5.44 54.74 54.4
+
+# Placement without the timing-driven repair: at the slow corner its buffers on the input nets (0.25 to 0.35 ns
+# each) cost more than the wire they drive; timing is repaired once the tree exists (flow/post_cts.tcl)
+export GPL_TIMING_DRIVEN = 0
+# Setup repair by removing buffers, sizing and pin swaps only: at the slow corner each buffer it inserts costs
+# 0.25 to 0.4 ns, more than the load it takes off a path of two or three gates (the logic is mapped by hand
+# where it counts: rtl/jerit_seq_cells.sv)
+export SETUP_MOVE_SEQUENCE = unbuffer,sizeup,swap
 
 # The clock gates and the delay cells that the RTL instantiates keep their cell and size
 export PRE_FLOORPLAN_TCL = $(FLOW_DIR)/dont_touch.tcl

@@ -67,6 +67,10 @@ set_false_path -hold -from [get_ports DONE]
 set data_outputs [get_ports {HDR_WK_N HDR_N DIS ISO WLEN WREN MLPRE SAE VALID READY ERR}]
 set_output_delay {*}$outside -max 0.1 $data_outputs
 set_output_delay {*}$outside -min 0.0 $data_outputs
+# WLEN is the write strobe WREN and not CLK: it opens the word line at CLK's falling edge and closes it at the
+# rising edge. Its bound is the maximum above (open by 0.1 ns before the edge: the word line's pulse, and closed
+# at the edge before the next write's bit lines move). Closing early is safe, so its fall has no hold bound.
+set_false_path -hold -to [get_ports WLEN]
 
 # DIS has no capturing register. It clamps VDDP a fixed delay (u_dd1) after the headers open at the PD
 # edge, and the host stops CLK after that edge; the next edge that can end it (the wake, w0) masks it at

@@ -81,7 +81,6 @@ module jerit_seq #(
   logic          ready_q;
   logic          ok_q;      // a request at the next edge is accepted unless PD is high: ready, not busy, no PD
                             // pending (ready_q and not s1_q and not pd_pend_q, registered)
-  logic          waking_q;  // waking: on and not ready (registered, the wake counter's clock enable)
   logic [NJ-1:0] jc_q;      // wake count: cycles since w0, minus one (Johnson code)
   logic          soft_q;    // the next edge is w0+SOFT (the count reaches SOFT-1), registered
   logic          wake_q;    // the next edge is w0+WAKE (the count reaches WAKE-1), registered
@@ -92,71 +91,54 @@ module jerit_seq #(
   logic          we_q, se_q; // WE and SEARCH as sampled (ERR: a request that was not accepted)
   logic          pd_pend_q; // PD seen in a search's second cycle, taken at the next edge
 
-  // ---- requests ----
-  // With ok_q registered, an acceptance is two gate stages of the inputs (u_req); PD high refuses any request.
-  // (An accepted search sets s1_q and an accepted write wren_q, so ERR is decoded from them after the edge.)
-  logic pd_take, acc_w, acc_s, nacc_w, nacc_s, soft_edge, wake_edge, ready_d;
-  jerit_seq_req u_req (.OK(ok_q), .WE(WE), .SEARCH(SEARCH), .PD(PD), .ACC_S(acc_s), .ACC_W(acc_w),
-                       .NACC_S(nacc_s), .NACC_W(nacc_w));
-  assign pd_take   = (PD | pd_pend_q) & ~s1_q;
-  assign soft_edge = soft_q;
-  assign wake_edge = wake_q;
-  assign ready_d   = ~pd_take & (ready_q | wake_edge);
+  // ---- next state of the request and power flip-flops (u_next: hand-mapped, three stages at most) ----
+  // ok_q: a request at the next edge is accepted unless PD is high (ready, not busy, no PD pending). A power-down
+  // is taken at an edge with PD or pd_pend_q high and s1_q low. An accepted search sets s1_q and an accepted
+  // write wren_q, so ERR is decoded from them after the edge.
+  logic acc_w, acc_s, race_d, ok_d, sae_d, ready_d, on_d, hdr_on_d, pd_pend_d;
+  jerit_seq_next u_next (.PD(PD), .WE(WE), .SEARCH(SEARCH), .OK(ok_q), .S1(s1_q), .PDP(pd_pend_q),
+                         .READY(ready_q), .SAE(sae_q), .HDR_ON(hdr_on_q), .SOFT(soft_q), .WAKE(wake_q),
+                         .ACC_S(acc_s), .ACC_W(acc_w), .RACE_D(race_d), .OK_D(ok_d), .SAE_D(sae_d),
+                         .READY_D(ready_d), .ON_D(on_d), .HDR_ON_D(hdr_on_d), .PDP_D(pd_pend_d));
 
   // ---- power state, clocked every edge (PD must be seen at any edge) ----
-  // ok_q's next value: ready next, no search accepted now, no PD pending next. s1_q and pd_pend_q are never
-  // both 1 (pd_pend_q is set only as s1_q falls), so ready_d and no PD pending come to PD low, pd_pend_q low
-  // and ready_q or the wake edge.
+  logic rdy_c_q;            // READY again, for the wake counter's first stage
   always_ff @(posedge CLK or negedge rst_n_q) begin
     if (!rst_n_q) begin
       on_q      <= 1'b0;
       hdr_on_q  <= 1'b0;
       ready_q   <= 1'b0;
+      rdy_c_q   <= 1'b0;
       ok_q      <= 1'b0;
-      waking_q  <= 1'b0;
       pd_pend_q <= 1'b0;
     end else begin
-      on_q      <= ~pd_take;
-      hdr_on_q  <= ~pd_take & (hdr_on_q | soft_edge);
+      on_q      <= on_d;
+      hdr_on_q  <= hdr_on_d;
       ready_q   <= ready_d;
-      ok_q      <= ~PD & ~pd_pend_q & (ready_q | wake_edge) & nacc_s;
-      waking_q  <= ~PD & ~ready_q & ~wake_edge;   // not ready: no search in flight, PD alone is taken
-      pd_pend_q <= PD & s1_q;
+      rdy_c_q   <= ready_d;
+      ok_q      <= ok_d;
+      pd_pend_q <= pd_pend_d;
     end
   end
 
-  // ---- wake counter, clocked only while waking (idle register, R6) ----
-  // The count is 0 whenever the macro is not waking: it wraps to 0 at w0+WAKE and is cleared by a power-down
-  // taken while waking, so the two-stage decodes need no waking term. While waking no search is in flight
-  // (s1_q and pd_pend_q are 0), so a power-down is taken exactly when PD is high. The counter's clock comes
-  // through its gate, later than the other flip-flops' clock, so its reset release comes through three short
-  // delay cells (removal at the slow corner).
-  logic clk_cnt, rst_cnt_n1, rst_cnt_n2, rst_cnt_n;
-  jerit_seq_icg u_icg_cnt (.CLK(CLK), .GATE(waking_q), .GCLK(clk_cnt));
-  jerit_seq_dly_s u_dr1 (.A(rst_n_q), .X(rst_cnt_n1));
-  jerit_seq_dly_s u_dr2 (.A(rst_cnt_n1), .X(rst_cnt_n2));
-  jerit_seq_dly_s u_dr3 (.A(rst_cnt_n2), .X(rst_cnt_n));
-
-  // soft_q and wake_q are the decodes of the count's next value (SOFT-1, WAKE-1: from SOFT-2, WAKE-2 with PD
-  // low), registered beside it on the gated clock, so the other flip-flops read them straight from a register.
-  // Each is cleared at the last edge of any wake (the count never stands at SOFT-2 or WAKE-2 there, or PD is
-  // high), so it is 0 while the gated clock is off.
-  always_ff @(posedge clk_cnt or negedge rst_cnt_n) begin
-    if (!rst_cnt_n) begin
-      jc_q   <= '0;
-      soft_q <= 1'b0;
-      wake_q <= 1'b0;
-    end else begin
-      jc_q   <= PD ? '0 : {jc_q[NJ-2:0], ~jc_q[NJ-1]};
-      soft_q <= ~PD & jc_at(jc_q, SOFT - 2);
-      wake_q <= ~PD & jc_at(jc_q, WAKE - 2);
-    end
+  // ---- wake counter: counts only while waking ----
+  // While off (on_q low, in reset too) each edge clears the count, so the reset's release (two edges) and w0
+  // leave it at 0, and it counts from w0+1; it wraps to 0 at w0+WAKE, and while READY a zero count stays zero
+  // (only stage 0 takes a new bit, and not while READY). A power-down taken while waking leaves a count that the
+  // next w0 clears. So the counter needs no reset of its own, and its flip-flops have none (shorter
+  // clock-to-output and setup than a reset flip-flop's). Its flip-flops see every edge: behind a clock gate
+  // (which the tree builder put at the tree's root, 0.9 ns ahead of the other flip-flops at the slow corner)
+  // neither the gate's enable nor the decodes met the 2 ns period there.
+  // soft_q and wake_q are the decodes of the count's next value (SOFT-1, WAKE-1: from SOFT-2, WAKE-2 while on,
+  // with PD low), registered beside it, so the other flip-flops read them straight from a register; both are 0
+  // while off or READY (the count is 0, and SOFT-2 and WAKE-2 are at least 1).
+  always_ff @(posedge CLK) begin
+    jc_q   <= on_q ? {jc_q[NJ-2:0], ~jc_q[NJ-1] & ~rdy_c_q} : '0;
+    soft_q <= ~PD & on_q & jc_at(jc_q, SOFT - 2);
+    wake_q <= ~PD & on_q & jc_at(jc_q, WAKE - 2);
   end
 
   // ---- request registers ----
-  logic sae_d;
-  // holds unless a request is accepted or PD taken (with s1_q low, pd_take is PD or pd_pend_q)
-  assign sae_d = s1_q | (sae_q & nacc_s & nacc_w & ~PD & ~pd_pend_q);
   always_ff @(posedge CLK or negedge rst_n_q) begin
     if (!rst_n_q) begin
       s1_q   <= 1'b0;
@@ -167,7 +149,7 @@ module jerit_seq #(
       se_q   <= 1'b0;
     end else begin
       s1_q   <= acc_s;
-      race_q <= acc_s | s1_q;
+      race_q <= race_d;
       sae_q  <= sae_d;
       wren_q <= acc_w;
       we_q   <= WE;

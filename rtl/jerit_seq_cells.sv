@@ -1,5 +1,5 @@
 // Kit-cell wrappers of the Jerit sequencer: the integrated clock gate, the delay element, the word-line enable's
-// driver, the search's output flip-flops, the DONE gates and the request decode.
+// driver, the search's output flip-flops, the DONE gates and the next-state logic.
 // With JERIT_SKY130 defined (synthesis) each wrapper is sky130_fd_sc_hd cells (one, or a few gates),
 // instantiated so that synthesis keeps them; without it (RTL simulation) each is a behavioural model, with the
 // delay element's delay in this netlist at tt, 1.8 V, 27 C, simulated with the kit's cell SPICE (the other
@@ -36,18 +36,6 @@ module jerit_seq_icg (
   logic en;
   always_latch if (!CLK) en = GATE;
   assign GCLK = CLK & en;
-`endif
-endmodule
-
-// Short delay element: sky130_fd_sc_hd__dlymetal6s2s_1, about 0.1 ns at tt.
-module jerit_seq_dly_s (
-  input  logic A,
-  output logic X
-);
-`ifdef JERIT_SKY130
-  sky130_fd_sc_hd__dlymetal6s2s_1 u_dly (.A(A), .X(X));
-`else
-  assign #(0.1) X = A;
 `endif
 endmodule
 
@@ -104,32 +92,82 @@ module jerit_seq_done (
 `endif
 endmodule
 
-// Request decode: a search or a write accepted at this edge, two gate stages from each input (the inputs arrive
-// 0.4 ns after the edge at the latest; at the slow corner a flip-flop's setup and clock-to-output leave about
-// 0.6 ns of logic in a 2 ns period). OK is the registered "ready, not busy, no PD pending"; PD refuses any request.
-//   NACC_S = not (OK and SEARCH and not WE and not PD), ACC_S its inverse; NACC_W, ACC_W likewise for a write.
-module jerit_seq_req (
-  input  logic OK,
-  input  logic WE,
-  input  logic SEARCH,
-  input  logic PD,
-  output logic ACC_S,
-  output logic ACC_W,
-  output logic NACC_S,
-  output logic NACC_W
+// Next-state logic of the request and power flip-flops, hand-mapped as NAND-NAND sums of products: at most
+// three inverting stages from an input or a flip-flop to a D pin (the inputs arrive 0.4 ns after the edge at the
+// latest; at the slow corner a flip-flop's clock-to-output and setup leave about 0.6 ns of logic in a 2 ns period).
+// The functions use the sequencer's invariants: SAE high means READY, and then ok_q = not pd_pend_q unless a search
+// is in its first cycle; wake_q is high only while not READY (so ok_q is low); s1_q and pd_pend_q are never both
+// high. With pdn = not (PD or pd_pend_q), "a power-down is taken" is (not pdn) and not s1_q.
+module jerit_seq_next (
+  input  logic PD, WE, SEARCH,
+  input  logic OK, S1, PDP, READY, SAE, HDR_ON, SOFT, WAKE,
+  output logic ACC_S,     // a search accepted at this edge (s1_q's and pre_q's D, CKK's gate)
+  output logic ACC_W,     // a write accepted (WREN's D, CKW's gate)
+  output logic RACE_D,    // acc_s or s1_q
+  output logic OK_D,      // ready next, not busy next, no PD pending next
+  output logic SAE_D,     // s1_q, or SAE held: no request accepted and no power-down
+  output logic READY_D,
+  output logic ON_D,      // no power-down taken
+  output logic HDR_ON_D,
+  output logic PDP_D      // PD in a search's second cycle
 );
 `ifdef JERIT_SKY130
-  logic ns_we, nw_se;
-  sky130_fd_sc_hd__nor2_2  u_ns (.A(WE), .B(PD), .Y(ns_we));          // neither WE nor PD
-  sky130_fd_sc_hd__nor2_2  u_nw (.A(SEARCH), .B(PD), .Y(nw_se));      // neither SEARCH nor PD
-  sky130_fd_sc_hd__nand3_2 u_as (.A(OK), .B(SEARCH), .C(ns_we), .Y(NACC_S));
-  sky130_fd_sc_hd__nand3_2 u_aw (.A(OK), .B(WE), .C(nw_se), .Y(NACC_W));
-  sky130_fd_sc_hd__inv_2   u_is (.A(NACC_S), .Y(ACC_S));
-  sky130_fd_sc_hd__inv_2   u_iw (.A(NACC_W), .Y(ACC_W));
+  logic pdn, pdn_o, pdn_s, pdx, pd_n, we_n, se_n, s1_n, ok_n, ns_we, nw_se, nacc_s, nacc_w;
+  logic o1, o2, o3, o4, h1, h2, r1, r2, r3, e1, e2, e3;
+  // inputs and flip-flops inverted, and pdn
+  // pdn in three copies of three or four loads each (one NOR2 with all eleven rose in 0.48 ns at the slow corner)
+  sky130_fd_sc_hd__nor2_2  u_pdn (.A(PD), .B(PDP), .Y(pdn));            // READY_D, HDR_ON_D, pdx
+  sky130_fd_sc_hd__nor2_2  u_pdo (.A(PD), .B(PDP), .Y(pdn_o));          // OK_D
+  sky130_fd_sc_hd__nor2_2  u_pds (.A(PD), .B(PDP), .Y(pdn_s));          // SAE_D
+  sky130_fd_sc_hd__inv_1   u_pdx (.A(pdn), .Y(pdx));
+  sky130_fd_sc_hd__inv_1   u_pdi (.A(PD), .Y(pd_n));
+  sky130_fd_sc_hd__inv_1   u_wei (.A(WE), .Y(we_n));
+  sky130_fd_sc_hd__inv_1   u_sei (.A(SEARCH), .Y(se_n));
+  sky130_fd_sc_hd__inv_2   u_s1i (.A(S1), .Y(s1_n));
+  sky130_fd_sc_hd__inv_1   u_oki (.A(OK), .Y(ok_n));
+  // acceptance: ok, the one request, no PD
+  sky130_fd_sc_hd__nor2_2  u_ns  (.A(WE), .B(PD), .Y(ns_we));
+  sky130_fd_sc_hd__nor2_2  u_nw  (.A(SEARCH), .B(PD), .Y(nw_se));
+  sky130_fd_sc_hd__nand3_2 u_as  (.A(OK), .B(SEARCH), .C(ns_we), .Y(nacc_s));
+  sky130_fd_sc_hd__nand3_2 u_aw  (.A(OK), .B(WE), .C(nw_se), .Y(nacc_w));
+  sky130_fd_sc_hd__inv_2   u_is  (.A(nacc_s), .Y(ACC_S));
+  sky130_fd_sc_hd__inv_2   u_iw  (.A(nacc_w), .Y(ACC_W));
+  sky130_fd_sc_hd__nand2_1 u_rc  (.A(nacc_s), .B(s1_n), .Y(RACE_D));
+  // OK_D = pdn and (WAKE or (READY and (not OK or not SEARCH or WE)))
+  sky130_fd_sc_hd__nand2_1 u_o1  (.A(pdn_o), .B(WAKE), .Y(o1));
+  sky130_fd_sc_hd__nand3_1 u_o2  (.A(pdn_o), .B(READY), .C(ok_n), .Y(o2));
+  sky130_fd_sc_hd__nand3_1 u_o3  (.A(pdn_o), .B(READY), .C(se_n), .Y(o3));
+  sky130_fd_sc_hd__nand3_1 u_o4  (.A(pdn_o), .B(READY), .C(WE), .Y(o4));
+  sky130_fd_sc_hd__nand4_1 u_ok  (.A(o1), .B(o2), .C(o3), .D(o4), .Y(OK_D));
+  // SAE_D = S1 or (SAE and pdn and (WE xnor SEARCH))
+  sky130_fd_sc_hd__nand4_1 u_h1  (.A(SAE), .B(pdn_s), .C(we_n), .D(se_n), .Y(h1));
+  sky130_fd_sc_hd__nand4_1 u_h2  (.A(SAE), .B(pdn_s), .C(WE), .D(SEARCH), .Y(h2));
+  sky130_fd_sc_hd__nand3_2 u_sae (.A(s1_n), .B(h1), .C(h2), .Y(SAE_D));
+  // READY_D = (pdn or S1) and (READY or WAKE); S1 and WAKE are never both high
+  sky130_fd_sc_hd__nand2_1 u_r1  (.A(pdn), .B(READY), .Y(r1));
+  sky130_fd_sc_hd__nand2_1 u_r2  (.A(pdn), .B(WAKE), .Y(r2));
+  sky130_fd_sc_hd__nand2_1 u_r3  (.A(S1), .B(READY), .Y(r3));
+  sky130_fd_sc_hd__nand3_1 u_rd  (.A(r1), .B(r2), .C(r3), .Y(READY_D));
+  // ON_D = pdn or S1
+  sky130_fd_sc_hd__nand2_1 u_on  (.A(pdx), .B(s1_n), .Y(ON_D));
+  // HDR_ON_D = (pdn or S1) and (HDR_ON or SOFT); S1 and SOFT are never both high
+  sky130_fd_sc_hd__nand2_1 u_e1  (.A(pdn), .B(HDR_ON), .Y(e1));
+  sky130_fd_sc_hd__nand2_1 u_e2  (.A(pdn), .B(SOFT), .Y(e2));
+  sky130_fd_sc_hd__nand2_1 u_e3  (.A(S1), .B(HDR_ON), .Y(e3));
+  sky130_fd_sc_hd__nand3_1 u_hd  (.A(e1), .B(e2), .C(e3), .Y(HDR_ON_D));
+  // PDP_D = PD and S1
+  sky130_fd_sc_hd__nor2_1  u_pp  (.A(pd_n), .B(s1_n), .Y(PDP_D));
 `else
-  assign ACC_S  = OK & SEARCH & ~WE & ~PD;
-  assign ACC_W  = OK & WE & ~SEARCH & ~PD;
-  assign NACC_S = ~ACC_S;
-  assign NACC_W = ~ACC_W;
+  logic pdn;
+  assign pdn      = ~(PD | PDP);
+  assign ACC_S    = OK & SEARCH & ~WE & ~PD;
+  assign ACC_W    = OK & WE & ~SEARCH & ~PD;
+  assign RACE_D   = ACC_S | S1;
+  assign OK_D     = pdn & (WAKE | (READY & (~OK | ~SEARCH | WE)));
+  assign SAE_D    = S1 | (SAE & pdn & ~(WE ^ SEARCH));
+  assign READY_D  = (pdn | S1) & (READY | WAKE);
+  assign ON_D     = pdn | S1;
+  assign HDR_ON_D = (pdn | S1) & (HDR_ON | SOFT);
+  assign PDP_D    = PD & S1;
 `endif
 endmodule

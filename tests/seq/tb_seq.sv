@@ -69,13 +69,12 @@ module tb_seq;
     always @(negedge s) s``_f = $realtime;
   `TIMES(HDR_WK_N) `TIMES(HDR_N) `TIMES(DIS) `TIMES(ISO) `TIMES(CKW) `TIMES(CKK) `TIMES(WLEN)
   `TIMES(WREN) `TIMES(MLPRE) `TIMES(SAE) `TIMES(VALID) `TIMES(READY) `TIMES(ERR) `TIMES(DONE)
-  int n_ckw = 0, n_ckk = 0, n_cnt = 0, n_pre = 0, n_wlen = 0, n_valid = 0;
+  int n_ckw = 0, n_ckk = 0, n_pre = 0, n_wlen = 0, n_valid = 0;
   always @(posedge CKW) n_ckw++;
   always @(posedge CKK) n_ckk++;
   always @(negedge MLPRE) n_pre++;
   always @(posedge VALID) n_valid++;
   always @(posedge WLEN) n_wlen++;
-  always @(posedge dut.clk_cnt) n_cnt++;   // the wake counter's gated clock
 
   // ---- properties watched the whole run ----
   int v_wlen_clk = 0, v_wlen_wren = 0, v_gclk = 0, v_dis = 0, v_valid = 0, v_pre = 0, v_unknown = 0;
@@ -122,17 +121,14 @@ module tb_seq;
 
   // wake from OFF with PD low at the next sampled edge; checks the counts; returns w0
   task automatic wake(output int w0, input string when);
-    int n0;
     drive(1'b0, 1'b0, 1'b0);
     w0 = ne + 1;
-    n0 = n_cnt;
     at(w0 + WAKE, 0.75);
     check(in_win(HDR_WK_N_f, te[w0], 0, DQ + TOL), $sformatf("%s: HDR_WK_N falls at w0", when));
     check(in_win(DIS_f, te[w0], 0, DQ + TOL), $sformatf("%s: DIS falls at w0", when));
     check(in_win(HDR_N_f, te[w0 + SOFT], 0, DQ + TOL), $sformatf("%s: HDR_N falls at w0+SOFT", when));
     check(in_win(ISO_f, te[w0 + WAKE], 0, DQ + TOL), $sformatf("%s: ISO falls at w0+WAKE", when));
     check(in_win(READY_r, te[w0 + WAKE], 0, DQ + TOL), $sformatf("%s: READY rises at w0+WAKE", when));
-    check(n_cnt - n0 == WAKE, $sformatf("%s: wake counter clocked %0d times (want %0d)", when, n_cnt - n0, WAKE));
     check({HDR_WK_N, HDR_N, DIS, ISO, READY, ERR} === 6'b000010, $sformatf("%s: awake", when));
   endtask
 
@@ -156,7 +152,7 @@ module tb_seq;
     check(ERR === 1'b0, $sformatf("%s: ERR for one cycle only", what));
   endtask
 
-  int w0, k, j, n, c0, c1, m0, n_cnt_ready;
+  int w0, k, j, n, c0, c1, m0;
   initial begin
     // ---------------- reset ----------------
     #(0.1);
@@ -171,11 +167,9 @@ module tb_seq;
     idle(3);
     at(ne, 0.75);
     check_off("PD held after reset");
-    c0 = n_cnt;
 
     // ---------------- requests before READY ----------------
     refused(1'b1, 1'b0, "WE in OFF");
-    check(n_cnt == c0, "counter not clocked in OFF");
 
     // ---------------- wake ----------------
     wake(w0, "first wake");
@@ -197,7 +191,6 @@ module tb_seq;
     check(in_win(HDR_N_f, te[w0 + SOFT], 0, DQ + TOL), "wake with refused requests: HDR_N at w0+SOFT");
 
     // ---------------- write ----------------
-    n_cnt_ready = n_cnt;                  // the wake counter's clock stays off while READY
     c0 = n_ckw; c1 = n_ckk;
     drive(1'b1, 1'b0, 1'b0);
     k = ne + 1;
@@ -306,7 +299,6 @@ module tb_seq;
     check(in_win(MLPRE_r, DONE_r, 0, TOL) && DONE_r > te[k + 3], "back-to-back: MLPRE rises with the second DONE");
     check(in_win(VALID_r, DONE_r, 0, TOL) && n_valid - m0 == 2, "back-to-back: one VALID for each search, with DONE");
 
-    check(n_cnt == n_cnt_ready, $sformatf("READY: wake counter not clocked (%0d pulses)", n_cnt - n_cnt_ready));
 
     // ---------------- power-down after a write, CLK stopped after edge n ----------------
     drive(1'b1, 1'b0, 1'b0);
