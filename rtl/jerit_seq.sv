@@ -73,6 +73,11 @@ module jerit_seq #(
     end
   end
 
+  // The synchroniser's output reaches the other flip-flops' resets through a short delay cell: their removal time at
+  // the slow corner (about 1 ns with the net's slow edge) is longer than the flip-flop's clock-to-output.
+  logic rst_n_d;
+  jerit_seq_dly_s u_drst (.A(rst_n_q), .X(rst_n_d));
+
   // ---- state ----
   // Flip-flops that leave reset at 1 are kept as their complements in reset-to-0 flops (a set flop's rising
   // output takes about 1.3 ns at the slow corner, a reset flop's falling one about 0.8 ns).
@@ -103,8 +108,8 @@ module jerit_seq #(
 
   // ---- power state, clocked every edge (PD must be seen at any edge) ----
   logic rdy_c_q;            // READY again, for the wake counter's first stage
-  always_ff @(posedge CLK or negedge rst_n_q) begin
-    if (!rst_n_q) begin
+  always_ff @(posedge CLK or negedge rst_n_d) begin
+    if (!rst_n_d) begin
       on_q      <= 1'b0;
       hdr_on_q  <= 1'b0;
       ready_q   <= 1'b0;
@@ -139,8 +144,8 @@ module jerit_seq #(
   end
 
   // ---- request registers ----
-  always_ff @(posedge CLK or negedge rst_n_q) begin
-    if (!rst_n_q) begin
+  always_ff @(posedge CLK or negedge rst_n_d) begin
+    if (!rst_n_d) begin
       s1_q   <= 1'b0;
       race_q <= 1'b0;
       sae_q  <= 1'b0;
@@ -160,8 +165,8 @@ module jerit_seq #(
   // The search's output flip-flops, each loaded by its output alone (its clock-to-output sets MLPRE's and SAE's
   // times after the edge): pre_q is s1_q again, driving only the MLPRE gate; SAE is sae_q again.
   logic pre_q;
-  jerit_seq_dffr u_ff_pre (.CLK(CLK), .RESET_B(rst_n_q), .D(acc_s), .Q(pre_q));
-  jerit_seq_dffr u_ff_sae (.CLK(CLK), .RESET_B(rst_n_q), .D(sae_d), .Q(SAE));
+  jerit_seq_dffr u_ff_pre (.CLK(CLK), .RESET_B(rst_n_d), .D(acc_s), .Q(pre_q));
+  jerit_seq_dffr u_ff_sae (.CLK(CLK), .RESET_B(rst_n_d), .D(sae_d), .Q(SAE));
 
   // ---- DONE: VALID = DONE and SAE; MLPRE = not (pre or (race and not DONE)) ----
   // MLPRE falls with pre_q at edge k; at edge k+1 pre_q falls while race_q holds MLPRE low until DONE; race_q

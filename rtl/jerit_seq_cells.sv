@@ -39,6 +39,18 @@ module jerit_seq_icg (
 `endif
 endmodule
 
+// Short delay element: sky130_fd_sc_hd__dlymetal6s2s_1, about 0.1 ns at tt.
+module jerit_seq_dly_s (
+  input  logic A,
+  output logic X
+);
+`ifdef JERIT_SKY130
+  sky130_fd_sc_hd__dlymetal6s2s_1 u_dly (.A(A), .X(X));
+`else
+  assign #(0.1) X = A;
+`endif
+endmodule
+
 // Long delay element: sky130_fd_sc_hd__dlygate4sd3_1, about 0.55 ns at tt.
 module jerit_seq_dly_l (
   input  logic A,
@@ -83,7 +95,7 @@ module jerit_seq_done (
 `ifdef JERIT_SKY130
   logic done_n, valid_n;
   sky130_fd_sc_hd__inv_2    u_dinv (.A(DONE), .Y(done_n));
-  sky130_fd_sc_hd__a21oi_2  u_mlpre (.A1(RACE_Q), .A2(done_n), .B1(PRE_Q), .Y(MLPRE));
+  sky130_fd_sc_hd__a21oi_4  u_mlpre (.A1(RACE_Q), .A2(done_n), .B1(PRE_Q), .Y(MLPRE));
   sky130_fd_sc_hd__nand2_2  u_vnand (.A(DONE), .B(SAE_Q), .Y(valid_n));
   sky130_fd_sc_hd__inv_4    u_vinv (.A(valid_n), .Y(VALID));
 `else
