@@ -39,8 +39,8 @@ export CORNERS        = slow fast
 export SLOW_LIB_FILES = $(SC_LIB_DIR)/sky130_fd_sc_hd__ss_n40C_1v60.lib
 export FAST_LIB_FILES = $(SC_LIB_DIR)/sky130_fd_sc_hd__ff_100C_1v95.lib
 
-# 57 cells, 660 um2 after synthesis: a 60 um square die, a core of 49.7 x 49.0 um (about 35% used
-# after repair), on the unithd site grid (0.46 x 2.72 um)
+# 95 cells, 990 um2 after synthesis: a 60 um square die, a core of 49.7 x 49.0 um (about half used after
+# repair), on the unithd site grid (0.46 x 2.72 um)
 export DIE_AREA  = 0 0 59.8 59.84
 export CORE_AREA = 5.06 5.44 54.74 54.4
 

@@ -48,17 +48,21 @@ set_false_path -hold -from [get_ports RST_N]
 # it after SAE falls. It reaches no register, only the two-stage gates of u_done: VALID = DONE and SAE, and
 # MLPRE (DONE ends the race). Its bounds run from the port to the output gate's pin (the gate carries the
 # port's load; the clock, its uncertainty and the outputs' external delay have no part in them):
-#  - to VALID: the architecture gives VALID 0.25 ns after the last latch's completion at ss_cold for the
-#    tree and this block together; this block's share, its two gates into the output's load, is held to
-#    DONE_VALID_NS at the slow corner.
-#  - to MLPRE: the clamp must pull each match line back near ground before the next race starts at edge
-#    k+2; DONE comes about 1.6 ns after edge k+1 at ss_cold and MLPRE is released 0.8 ns after edge k+2,
-#    so 0.5 ns here leaves the clamp about 0.7 ns.
+#  - to VALID: the architecture gives VALID 0.25 ns after the last latch's completion at ss_cold for the tree
+#    and this block together. This block's two gates take 0.19 ns of it in ngspice at ss_cold
+#    (bench/blocks/seq_tb.sp) and about 0.24 ns from the port's pin at the slow Liberty corner, so the tree
+#    (two or three levels, about 0.2 ns in the plan) has almost nothing left: the split does not close, and is
+#    reported as open. Until it is settled, the bound is the whole budget, the most it allows this block.
+#  - to MLPRE: the clamp must pull each match line back near ground before the next race starts at edge k+2.
+#    At ss_cold in ngspice DONE comes about 1.75 ns after edge k+1 (SAE_I 0.94 ns, ctl_drv 0.1 ns, the latch
+#    0.5 ns, the tree about 0.2 ns) and MLPRE_I falls 0.78 ns after edge k+2: about 1.0 ns for this path (0.35 ns
+#    there), ctl_drv and the clamp. 0.6 ns at the slow Liberty corner (about 0.4 ns at ss_cold) leaves the clamp
+#    about 0.5 ns.
 # No hold check: DONE changes only well away from the edges that move SAE and the race (it follows SAE's
 # own edges by the latches' decision or precharge and the tree).
 set DONE_VALID_NS 0.25
 set_max_delay $DONE_VALID_NS -from [get_ports DONE] -to [get_pins u_done.u_vinv/Y]
-set_max_delay 0.5 -from [get_ports DONE] -to [get_pins u_done.u_mlpre/Y]
+set_max_delay 0.6 -from [get_ports DONE] -to [get_pins u_done.u_mlpre/Y]
 set_false_path -hold -from [get_ports DONE]
 
 # outputs: settled 0.1 ns before the next rising edge, held past the edge. CKW and CKK are left out:

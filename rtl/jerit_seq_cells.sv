@@ -129,7 +129,7 @@ module jerit_seq_next (
   // inputs and flip-flops inverted, and pdn
   // pdn in three copies of three or four loads each (one NOR2 with all eleven rose in 0.48 ns at the slow corner)
   sky130_fd_sc_hd__nor2_2  u_pdn (.A(PD), .B(PDP), .Y(pdn));            // READY_D, HDR_ON_D, pdx
-  sky130_fd_sc_hd__nor2_2  u_pdo (.A(PD), .B(PDP), .Y(pdn_o));          // OK_D
+  sky130_fd_sc_hd__nor2_4  u_pdo (.A(PD), .B(PDP), .Y(pdn_o));          // OK_D (four loads)
   sky130_fd_sc_hd__nor2_2  u_pds (.A(PD), .B(PDP), .Y(pdn_s));          // SAE_D
   sky130_fd_sc_hd__inv_1   u_pdx (.A(pdn), .Y(pdx));
   sky130_fd_sc_hd__inv_1   u_pdi (.A(PD), .Y(pd_n));
