@@ -50,9 +50,10 @@ set_false_path -hold -from [get_ports RST_N]
 # port's load; the clock, its uncertainty and the outputs' external delay have no part in them):
 #  - to VALID: the architecture gives VALID 0.25 ns after the last latch's completion at ss_cold for the tree
 #    and this block together. This block's two gates take 0.19 ns of it in ngspice at ss_cold
-#    (bench/blocks/seq_tb.sp) and about 0.24 ns from the port's pin at the slow Liberty corner, so the tree
-#    (two or three levels, about 0.2 ns in the plan) has almost nothing left: the split does not close, and is
-#    reported as open. Until it is settled, the bound is the whole budget, the most it allows this block.
+#    (bench/blocks/seq_tb.sp) and 0.23 ns from the port's pin at the slow Liberty corner (0.31 ns with the
+#    driving inverter), so the tree (two or three levels, about 0.2 ns in the plan) has almost nothing left:
+#    the split does not close, and is reported as open. Until it is settled, the bound is the whole budget,
+#    the most it allows this block, and the slow corner's setup slack shows the miss.
 #  - to MLPRE: the clamp must pull each match line back near ground before the next race starts at edge k+2.
 #    At ss_cold in ngspice DONE comes about 1.75 ns after edge k+1 (SAE_I 0.94 ns, ctl_drv 0.1 ns, the latch
 #    0.5 ns, the tree about 0.2 ns) and MLPRE_I falls 0.78 ns after edge k+2: about 1.0 ns for this path (0.35 ns
