@@ -101,7 +101,7 @@ module jerit_seq #(
   // is taken at an edge with PD or pd_pend_q high and s1_q low. An accepted search sets s1_q and an accepted
   // write wren_q, so ERR is decoded from them after the edge.
   logic acc_w, acc_s, race_d, ok_d, sae_d, ready_d, on_d, hdr_on_d, pd_pend_d;
-  jerit_seq_next u_next (.PD(PD), .WE(WE), .SEARCH(SEARCH), .OK(ok_q), .S1(s1_q), .PDP(pd_pend_q),
+  jerit_seq_next u_next (.PD(PD), .WE(WE), .SEARCH(SEARCH), .OK(ok_q), .SRCH1(s1_q), .PDP(pd_pend_q),
                          .READY(ready_q), .SAE(sae_q), .HDR_ON(hdr_on_q), .SOFT(soft_q), .WAKE(wake_q),
                          .ACC_S(acc_s), .ACC_W(acc_w), .RACE_D(race_d), .OK_D(ok_d), .SAE_D(sae_d),
                          .READY_D(ready_d), .ON_D(on_d), .HDR_ON_D(hdr_on_d), .PDP_D(pd_pend_d));

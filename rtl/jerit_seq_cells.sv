@@ -112,7 +112,8 @@ endmodule
 // high. With pdn = not (PD or pd_pend_q), "a power-down is taken" is (not pdn) and not s1_q.
 module jerit_seq_next (
   input  logic PD, WE, SEARCH,
-  input  logic OK, S1, PDP, READY, SAE, HDR_ON, SOFT, WAKE,
+  input  logic OK, SRCH1, PDP, READY, SAE, HDR_ON, SOFT, WAKE,   // registers: ok_q, s1_q (a search in its first
+                                                                 // cycle), pd_pend_q, ready_q, sae_q, hdr_on_q, soft_q, wake_q
   output logic ACC_S,     // a search accepted at this edge (s1_q's and pre_q's D, CKK's gate)
   output logic ACC_W,     // a write accepted (WREN's D, CKW's gate)
   output logic RACE_D,    // acc_s or s1_q
@@ -135,7 +136,7 @@ module jerit_seq_next (
   sky130_fd_sc_hd__inv_1   u_pdi (.A(PD), .Y(pd_n));
   sky130_fd_sc_hd__inv_1   u_wei (.A(WE), .Y(we_n));
   sky130_fd_sc_hd__inv_1   u_sei (.A(SEARCH), .Y(se_n));
-  sky130_fd_sc_hd__inv_2   u_s1i (.A(S1), .Y(s1_n));
+  sky130_fd_sc_hd__inv_2   u_s1i (.A(SRCH1), .Y(s1_n));
   sky130_fd_sc_hd__inv_1   u_oki (.A(OK), .Y(ok_n));
   // acceptance: ok, the one request, no PD
   sky130_fd_sc_hd__nor2_2  u_ns  (.A(WE), .B(PD), .Y(ns_we));
@@ -151,35 +152,35 @@ module jerit_seq_next (
   sky130_fd_sc_hd__nand3_1 u_o3  (.A(pdn_o), .B(READY), .C(se_n), .Y(o3));
   sky130_fd_sc_hd__nand3_1 u_o4  (.A(pdn_o), .B(READY), .C(WE), .Y(o4));
   sky130_fd_sc_hd__nand4_1 u_ok  (.A(o1), .B(o2), .C(o3), .D(o4), .Y(OK_D));
-  // SAE_D = S1 or (SAE and pdn and (WE xnor SEARCH))
+  // SAE_D = SRCH1 or (SAE and pdn and (WE xnor SEARCH))
   sky130_fd_sc_hd__nand4_1 u_h1  (.A(SAE), .B(pdn_s), .C(we_n), .D(se_n), .Y(h1));
   sky130_fd_sc_hd__nand4_1 u_h2  (.A(SAE), .B(pdn_s), .C(WE), .D(SEARCH), .Y(h2));
   sky130_fd_sc_hd__nand3_2 u_sae (.A(s1_n), .B(h1), .C(h2), .Y(SAE_D));
-  // READY_D = (pdn or S1) and (READY or WAKE); S1 and WAKE are never both high
+  // READY_D = (pdn or SRCH1) and (READY or WAKE); SRCH1 and WAKE are never both high
   sky130_fd_sc_hd__nand2_1 u_r1  (.A(pdn), .B(READY), .Y(r1));
   sky130_fd_sc_hd__nand2_1 u_r2  (.A(pdn), .B(WAKE), .Y(r2));
-  sky130_fd_sc_hd__nand2_1 u_r3  (.A(S1), .B(READY), .Y(r3));
+  sky130_fd_sc_hd__nand2_1 u_r3  (.A(SRCH1), .B(READY), .Y(r3));
   sky130_fd_sc_hd__nand3_1 u_rd  (.A(r1), .B(r2), .C(r3), .Y(READY_D));
-  // ON_D = pdn or S1
+  // ON_D = pdn or SRCH1
   sky130_fd_sc_hd__nand2_1 u_on  (.A(pdx), .B(s1_n), .Y(ON_D));
-  // HDR_ON_D = (pdn or S1) and (HDR_ON or SOFT); S1 and SOFT are never both high
+  // HDR_ON_D = (pdn or SRCH1) and (HDR_ON or SOFT); SRCH1 and SOFT are never both high
   sky130_fd_sc_hd__nand2_1 u_e1  (.A(pdn), .B(HDR_ON), .Y(e1));
   sky130_fd_sc_hd__nand2_1 u_e2  (.A(pdn), .B(SOFT), .Y(e2));
-  sky130_fd_sc_hd__nand2_1 u_e3  (.A(S1), .B(HDR_ON), .Y(e3));
+  sky130_fd_sc_hd__nand2_1 u_e3  (.A(SRCH1), .B(HDR_ON), .Y(e3));
   sky130_fd_sc_hd__nand3_1 u_hd  (.A(e1), .B(e2), .C(e3), .Y(HDR_ON_D));
-  // PDP_D = PD and S1
+  // PDP_D = PD and SRCH1
   sky130_fd_sc_hd__nor2_1  u_pp  (.A(pd_n), .B(s1_n), .Y(PDP_D));
 `else
   logic pdn;
   assign pdn      = ~(PD | PDP);
   assign ACC_S    = OK & SEARCH & ~WE & ~PD;
   assign ACC_W    = OK & WE & ~SEARCH & ~PD;
-  assign RACE_D   = ACC_S | S1;
+  assign RACE_D   = ACC_S | SRCH1;
   assign OK_D     = pdn & (WAKE | (READY & (~OK | ~SEARCH | WE)));
-  assign SAE_D    = S1 | (SAE & pdn & ~(WE ^ SEARCH));
-  assign READY_D  = (pdn | S1) & (READY | WAKE);
-  assign ON_D     = pdn | S1;
-  assign HDR_ON_D = (pdn | S1) & (HDR_ON | SOFT);
-  assign PDP_D    = PD & S1;
+  assign SAE_D    = SRCH1 | (SAE & pdn & ~(WE ^ SEARCH));
+  assign READY_D  = (pdn | SRCH1) & (READY | WAKE);
+  assign ON_D     = pdn | SRCH1;
+  assign HDR_ON_D = (pdn | SRCH1) & (HDR_ON | SOFT);
+  assign PDP_D    = PD & SRCH1;
 `endif
 endmodule
