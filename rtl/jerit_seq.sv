@@ -1,29 +1,34 @@
 // Jerit sequencer: power gating, wake-up count, write and search timing of the TCAM macro.
-// On the always-on rail VDDA, built from sky130_fd_sc_hd cells (synth/seq.ys); the clock gate and the
-// delay elements are kit cells instantiated through rtl/jerit_seq_cells.sv.
+// On the always-on rail VDDA, built from sky130_fd_sc_hd cells (synth/seq.ys); the clock gates, the delay
+// element, the search's output flip-flops and the DONE gates are kit cells instantiated through
+// rtl/jerit_seq_cells.sv.
 //
-// CLK is 500 MHz; every input is sampled at the rising edge. RST_N is asynchronous and puts the macro
-// in the powered-down state OFF. Timing of the outputs (edge k is the accepting rising edge):
+// CLK is 500 MHz; every input is sampled at the rising edge. RST_N asserts asynchronously and puts the macro in
+// the powered-down state OFF; its release is synchronised (two flip-flops), so every other flip-flop leaves reset
+// on a clock edge. DONE is asynchronous: the AND of the 17 latch completions from ctl_drv (0 while the latches are
+// precharged, that is while SAE is low; rising once every latch has decided; falling after SAE falls). Timing of
+// the outputs (edge k is the accepting rising edge):
 //   write:  WREN high from edge k to edge k+1; WLEN = WREN and CLK low (second half of cycle k).
-//   search: MLPRE low and MLEN high from edge k; SAE high from edge k+1 (one period after MLEN);
-//           MLEN off about 0.4 ns after SAE; MLPRE high again at the falling edge of cycle k+1;
-//           SAE holds until the next accepting edge or power-down; VALID is SAE delayed.
-//   power:  PD taken at an edge not in a search's second cycle: headers off at that edge, DIS a
-//           fixed gate delay later with no further edge; wake from PD low: DIS off and the weak
-//           header on at edge w0, the main header at w0+SOFT, ISO off and READY at w0+WAKE.
-//   refusal: WE with SEARCH, a request in a search's second cycle, at a power-down edge or while not
-//           READY sets ERR for one cycle and changes nothing else.
+//   search: MLPRE falls at edge k (the race starts); SAE rises at edge k+1; DONE raises MLPRE (the race ends) and
+//           VALID (VALID = DONE and SAE, two gates); SAE and VALID hold until the next accepting edge or
+//           power-down. A search whose DONE never comes gives no VALID; MLPRE then rises at edge k+2.
+//   power:  PD taken at an edge not in a search's second cycle: headers off at that edge, DIS a fixed gate delay
+//           later with no further edge; wake from PD low: DIS off and the weak header on at edge w0, the main
+//           header at w0+SOFT, ISO off and READY at w0+WAKE.
+//   refusal: WE with SEARCH, a request in a search's second cycle, at a power-down edge or while not READY sets
+//           ERR for one cycle and changes nothing else.
 `timescale 1ns / 1ps
 
 module jerit_seq #(
   parameter int SOFT = 4,   // cycles from w0 to the main header section (soft-start of VDDP)
-  parameter int WAKE = 14   // cycles from w0 to READY (bias settling at the slowest corner)
+  parameter int WAKE = 14   // cycles from w0 to READY (bias settling at the slowest corner); even
 ) (
   input  logic CLK,
   input  logic RST_N,
   input  logic PD,
   input  logic WE,
   input  logic SEARCH,
+  input  logic DONE,        // all 17 latches decided (ctl_drv's DONE tree, asynchronous)
   output logic HDR_WK_N,    // weak (soft-start) header section, active low
   output logic HDR_N,       // main header section, active low
   output logic DIS,         // VDDP clamp to VSS
@@ -32,123 +37,160 @@ module jerit_seq #(
   output logic CKK,         // gated clock of the KEY register
   output logic WLEN,        // word-line enable
   output logic WREN,        // write-driver enable
-  output logic MLEN,        // match-line current enable
-  output logic MLPRE,       // match-line ground (precharge to VSS), active high
+  output logic MLPRE,       // match-line clamp (holds ML near ground between races), active high
   output logic SAE,         // sense enable
   output logic VALID,
   output logic READY,
   output logic ERR
 );
 
-  localparam int CW = $clog2(WAKE);
+  // The wake count is a Johnson counter of WAKE/2 stages: every next state is one stage's output, and any
+  // count is told by two stages, so no carry chain sits between two edges.
+  localparam int NJ = WAKE / 2;
 
-  if (SOFT < 1 || SOFT >= WAKE) begin : g_bad_param
-    $error("jerit_seq: need 1 <= SOFT < WAKE");
+  if (SOFT < 3 || SOFT >= WAKE || WAKE % 2 != 0) begin : g_bad_param
+    $error("jerit_seq: need 3 <= SOFT < WAKE and WAKE even");
   end
 
-  // ---- state ----
-  logic          off_q;     // OFF: headers open (drives HDR_WK_N)
-  logic          hdr_n_q;   // main header open
-  logic          ready_q;
-  logic [CW-1:0] cnt_q;     // wake counter: cycles since w0, minus one
-  logic          s1_q;      // search accepted at the last edge (cycle k): busy
-  logic          s2n_q;     // s1 sampled at the falling edge: cycle k+1/2 to k+3/2
-  logic          sae_q;
-  logic          wren_q;
-  logic          err_q;
-  logic          pd_pend_q; // PD seen in a search's second cycle, taken at the next edge
+  // Johnson count s (0 .. 2*NJ-1) from two stages. From 0 the counter fills with ones from stage 0 up
+  // (count s <= NJ: stages 0 .. s-1 are 1), then empties from stage 0 up (count NJ+j: stages 0 .. j-1 are 0).
+  function automatic logic jc_at(input logic [NJ-1:0] q, input int s);
+    if (s == 0)       return ~q[0] & ~q[NJ-1];
+    else if (s < NJ)  return q[s-1] & ~q[s];
+    else if (s == NJ) return q[0] & q[NJ-1];
+    else              return ~q[s-NJ-1] & q[s-NJ];
+  endfunction
 
-  // ---- requests ----
-  logic pd_req, pd_take, acc_w, acc_s, acc, waking, soft_edge, wake_edge;
-  assign pd_req    = PD | pd_pend_q;
-  assign pd_take   = pd_req & ~s1_q;
-  assign acc_w     = ready_q & WE & ~SEARCH & ~s1_q & ~pd_req;
-  assign acc_s     = ready_q & SEARCH & ~WE & ~s1_q & ~pd_req;
-  assign acc       = acc_w | acc_s;
-  assign waking    = ~off_q & ~ready_q;
-  assign soft_edge = waking && (cnt_q == CW'(SOFT - 1));
-  assign wake_edge = waking && (cnt_q == CW'(WAKE - 1));
-
-  // ---- power state, clocked every edge (PD must be seen at any edge) ----
+  // ---- reset: asserted at once by RST_N, released on an edge (two-stage synchroniser) ----
+  logic rst_m_q, rst_n_q;
   always_ff @(posedge CLK or negedge RST_N) begin
     if (!RST_N) begin
-      off_q     <= 1'b1;
-      hdr_n_q   <= 1'b1;
-      ready_q   <= 1'b0;
-      pd_pend_q <= 1'b0;
+      rst_m_q <= 1'b0;
+      rst_n_q <= 1'b0;
     end else begin
-      off_q     <= pd_take;
-      hdr_n_q   <= pd_take | (hdr_n_q & ~soft_edge);
-      ready_q   <= ~pd_take & (ready_q | wake_edge);
-      pd_pend_q <= PD & s1_q;
+      rst_m_q <= 1'b1;
+      rst_n_q <= rst_m_q;
     end
   end
 
-  // ---- wake counter, clocked only while waking (idle register, R6) ----
-  logic clk_cnt;
-  jerit_seq_icg u_icg_cnt (.CLK(CLK), .GATE(waking), .GCLK(clk_cnt));
+  // The synchroniser's output reaches the other flip-flops' resets through a short delay cell: their removal time at
+  // the slow corner (about 1 ns with the net's slow edge) is longer than the flip-flop's clock-to-output.
+  logic rst_n_d;
+  jerit_seq_dly_s u_drst (.A(rst_n_q), .X(rst_n_d));
 
-  always_ff @(posedge clk_cnt or negedge RST_N) begin
-    if (!RST_N)                    cnt_q <= '0;
-    else if (pd_take || wake_edge) cnt_q <= '0;
-    else                           cnt_q <= cnt_q + 1'b1;
+  // ---- state ----
+  // Flip-flops that leave reset at 1 are kept as their complements in reset-to-0 flops (a set flop's rising
+  // output takes about 1.3 ns at the slow corner, a reset flop's falling one about 0.8 ns).
+  logic          on_q;      // not OFF: the weak header section on (HDR_WK_N = not on_q)
+  logic          hdr_on_q;  // the main header section on (HDR_N = not hdr_on_q)
+  logic          ready_q;
+  logic          ok_q;      // a request at the next edge is accepted unless PD is high: ready, not busy, no PD
+                            // pending (ready_q and not s1_q and not pd_pend_q, registered)
+  logic [NJ-1:0] jc_q;      // wake count: cycles since w0, minus one (Johnson code)
+  logic          soft_q;    // the next edge is w0+SOFT (the count reaches SOFT-1), registered
+  logic          wake_q;    // the next edge is w0+WAKE (the count reaches WAKE-1), registered
+  logic          s1_q;      // search accepted at the last edge (cycle k): busy
+  logic          race_q;    // cycles k and k+1 of a search: MLPRE low until DONE
+  logic          sae_q;
+  logic          wren_q;
+  logic          we_q, se_q; // WE and SEARCH as sampled (ERR: a request that was not accepted)
+  logic          pd_pend_q; // PD seen in a search's second cycle, taken at the next edge
+
+  // ---- next state of the request and power flip-flops (u_next: hand-mapped, three stages at most) ----
+  // ok_q: a request at the next edge is accepted unless PD is high (ready, not busy, no PD pending). A power-down
+  // is taken at an edge with PD or pd_pend_q high and s1_q low. An accepted search sets s1_q and an accepted
+  // write wren_q, so ERR is decoded from them after the edge.
+  logic acc_w, acc_s, race_d, ok_d, sae_d, ready_d, on_d, hdr_on_d, pd_pend_d;
+  jerit_seq_next u_next (.PD(PD), .WE(WE), .SEARCH(SEARCH), .OK(ok_q), .SRCH1(s1_q), .PDP(pd_pend_q),
+                         .READY(ready_q), .SAE(sae_q), .HDR_ON(hdr_on_q), .SOFT(soft_q), .WAKE(wake_q),
+                         .ACC_S(acc_s), .ACC_W(acc_w), .RACE_D(race_d), .OK_D(ok_d), .SAE_D(sae_d),
+                         .READY_D(ready_d), .ON_D(on_d), .HDR_ON_D(hdr_on_d), .PDP_D(pd_pend_d));
+
+  // ---- power state, clocked every edge (PD must be seen at any edge) ----
+  logic rdy_c_q;            // READY again, for the wake counter's first stage
+  always_ff @(posedge CLK or negedge rst_n_d) begin
+    if (!rst_n_d) begin
+      on_q      <= 1'b0;
+      hdr_on_q  <= 1'b0;
+      ready_q   <= 1'b0;
+      rdy_c_q   <= 1'b0;
+      ok_q      <= 1'b0;
+      pd_pend_q <= 1'b0;
+    end else begin
+      on_q      <= on_d;
+      hdr_on_q  <= hdr_on_d;
+      ready_q   <= ready_d;
+      rdy_c_q   <= ready_d;
+      ok_q      <= ok_d;
+      pd_pend_q <= pd_pend_d;
+    end
+  end
+
+  // ---- wake counter: counts only while waking ----
+  // While off (on_q low, in reset too) each edge clears the count, so the reset's release (two edges) and w0
+  // leave it at 0, and it counts from w0+1; it wraps to 0 at w0+WAKE, and while READY a zero count stays zero
+  // (only stage 0 takes a new bit, and not while READY). A power-down taken while waking leaves a count that the
+  // next w0 clears. So the counter needs no reset of its own, and its flip-flops have none (shorter
+  // clock-to-output and setup than a reset flip-flop's). Its flip-flops see every edge: behind a clock gate
+  // (which the tree builder put at the tree's root, 0.9 ns ahead of the other flip-flops at the slow corner)
+  // neither the gate's enable nor the decodes met the 2 ns period there.
+  // soft_q and wake_q are the decodes of the count's next value (SOFT-1, WAKE-1: from SOFT-2, WAKE-2 while on,
+  // with PD low), registered beside it, so the other flip-flops read them straight from a register; both are 0
+  // while off or READY (the count is 0, and SOFT-2 and WAKE-2 are at least 1).
+  always_ff @(posedge CLK) begin
+    jc_q   <= on_q ? {jc_q[NJ-2:0], ~jc_q[NJ-1] & ~rdy_c_q} : '0;
+    soft_q <= ~PD & on_q & jc_at(jc_q, SOFT - 2);
+    wake_q <= ~PD & on_q & jc_at(jc_q, WAKE - 2);
   end
 
   // ---- request registers ----
-  always_ff @(posedge CLK or negedge RST_N) begin
-    if (!RST_N) begin
+  always_ff @(posedge CLK or negedge rst_n_d) begin
+    if (!rst_n_d) begin
       s1_q   <= 1'b0;
+      race_q <= 1'b0;
       sae_q  <= 1'b0;
       wren_q <= 1'b0;
-      err_q  <= 1'b0;
+      we_q   <= 1'b0;
+      se_q   <= 1'b0;
     end else begin
       s1_q   <= acc_s;
-      sae_q  <= s1_q | (sae_q & ~acc & ~pd_take);
+      race_q <= race_d;
+      sae_q  <= sae_d;
       wren_q <= acc_w;
-      err_q  <= (WE | SEARCH) & ~acc;
+      we_q   <= WE;
+      se_q   <= SEARCH;
     end
   end
 
-  // MLPRE rises at the falling edge of cycle k+1: a negative-edge flop extends s1 by half a period.
-  always_ff @(negedge CLK or negedge RST_N) begin
-    if (!RST_N) s2n_q <= 1'b0;
-    else        s2n_q <= s1_q;
-  end
+  // The search's output flip-flops, each loaded by its output alone (its clock-to-output sets MLPRE's and SAE's
+  // times after the edge): pre_q is s1_q again, driving only the MLPRE gate; SAE is sae_q again.
+  logic pre_q;
+  jerit_seq_dffr u_ff_pre (.CLK(CLK), .RESET_B(rst_n_d), .D(acc_s), .Q(pre_q));
+  jerit_seq_dffr u_ff_sae (.CLK(CLK), .RESET_B(rst_n_d), .D(sae_d), .Q(SAE));
+
+  // ---- DONE: VALID = DONE and SAE; MLPRE = not (pre or (race and not DONE)) ----
+  // MLPRE falls with pre_q at edge k; at edge k+1 pre_q falls while race_q holds MLPRE low until DONE; race_q
+  // falls at edge k+2 (MLPRE up if DONE never came). Each output changes on one input at a time, so neither
+  // glitches at an edge: DONE is 0 by edge k+1 (it falls soon after SAE falls at the edge before k).
+  jerit_seq_done u_done (.DONE(DONE), .SAE_Q(sae_q), .PRE_Q(pre_q), .RACE_Q(race_q), .VALID(VALID), .MLPRE(MLPRE));
 
   // ---- gated clocks of the input registers: one high phase of CLK at the accepting edge ----
   jerit_seq_icg u_icg_w (.CLK(CLK), .GATE(acc_w), .GCLK(CKW));
   jerit_seq_icg u_icg_k (.CLK(CLK), .GATE(acc_s), .GCLK(CKK));
 
-  // ---- delays from kit delay cells ----
-  // SAE to the MLEN cut: four short cells and the a21oi, 0.36 ns at tt (latch decision time).
-  logic sae_d1, sae_d2, sae_d3, sae_d4, sae_d5, sae_d6;
-  jerit_seq_dly_s u_dk1 (.A(sae_q),  .X(sae_d1));
-  jerit_seq_dly_s u_dk2 (.A(sae_d1), .X(sae_d2));
-  jerit_seq_dly_s u_dk3 (.A(sae_d2), .X(sae_d3));
-  jerit_seq_dly_s u_dk4 (.A(sae_d3), .X(sae_d4));
-  // one more short cell, one long cell and the and2 to VALID: about 1.0 ns after SAE at tt, so VALID rises after
-  // the latches have decided and their flags have reached the outputs (the latch takes 0.45 ns from SAE at tt,
-  // with the control-line driver and the output stages about 0.7 ns; bench/macro_post.py fails any flag that
-  // moves after VALID).
-  jerit_seq_dly_s u_dv1 (.A(sae_d4), .X(sae_d5));
-  jerit_seq_dly_l u_dv2 (.A(sae_d5), .X(sae_d6));
-  // headers off to DIS: one long cell and the two gates, 0.62 ns at tt.
+  // ---- headers off to DIS: one long delay cell and the two gates, 0.62 ns at tt ----
   logic hdr_off, hdr_off_d;
-  assign hdr_off = off_q & hdr_n_q;
+  assign hdr_off = ~on_q & ~hdr_on_q;
   jerit_seq_dly_l u_dd1 (.A(hdr_off), .X(hdr_off_d));
 
   // ---- outputs ----
-  assign HDR_WK_N = off_q;
-  assign HDR_N    = hdr_n_q;
-  assign DIS      = off_q & hdr_off_d;          // falls with HDR_WK_N, rises after both are off
+  assign HDR_WK_N = ~on_q;
+  assign HDR_N    = ~hdr_on_q;
+  assign DIS      = ~on_q & hdr_off_d;          // falls with HDR_WK_N, rises after both are off
   assign ISO      = ~ready_q;
   assign READY    = ready_q;
   assign WREN     = wren_q;
   jerit_seq_wlen u_wlen (.CLK(CLK), .WREN(wren_q), .WLEN(WLEN));  // WREN and CLK low: no glitch at either edge
-  assign MLPRE    = ~(s1_q | s2n_q);
-  assign MLEN     = ~(MLPRE | (sae_q & sae_d4)); // SAE falling releases MLEN at once (back-to-back)
-  assign SAE      = sae_q;
-  assign VALID    = sae_q & sae_d6;             // rises delayed, falls with SAE
-  assign ERR      = err_q;
+  assign ERR      = (we_q | se_q) & ~s1_q & ~wren_q;  // a request sampled at the last edge and not accepted
 
 endmodule
