@@ -320,9 +320,10 @@ def clock_source(first, last, skip=()):
 
 # The sequencer's flip-flops in the awake, idle state (READY high, both header sections on, nothing in flight),
 # by the net that each drives; every other flop of rtl/jerit_seq.sv idles at 0.
-AWAKE = {"hdr_wk_n": 0, "hdr_n": 0, "ready": 1}
-SEQ_FLOPS = {"hdr_wk_n", "hdr_n", "ready", "pd_pend_q", "cnt_q_0", "cnt_q_1", "cnt_q_2", "cnt_q_3", "s1_q", "sae",
-             "wren", "err", "s2n_q"}
+AWAKE = {"on_q": 1, "hdr_on_q": 1, "ready": 1, "ok_q": 1, "rst_m_q": 1, "rst_n_q": 1}
+SEQ_FLOPS = {"s1_q", "race_q", "sae_q", "wren", "we_q", "se_q", "jc_q_0", "jc_q_1", "jc_q_2", "jc_q_3", "jc_q_4",
+             "jc_q_5", "jc_q_6", "rst_m_q", "rst_n_q", "on_q", "hdr_on_q", "ok_q", "pd_pend_q", "ready", "soft_q",
+             "u_next_wake", "pre_q", "sae"}
 
 
 def start_pulses(start, instance="xj"):

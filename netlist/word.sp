@@ -4,15 +4,16 @@
 *   BLX0 BLXB0 BLY0 BLYB0 .. BLYB15         bit-line pairs, four a column
 *   SL0 SLB0 .. SL15 SLB15                  search lines
 *   ML                                      match line (a port for its wire load and for probes)
-*   MLENB MLPRE SAE                         current enable, match-line ground, sense enable
+*   MLPRE SAE                               match-line clamp, sense enable
 *   VBP VBC VREF                            unit gate biases, sense reference
 *   TRIMB0..TRIMB3                          trim code, active low
-*   MATCH                                   flag
+*   MATCH CMPL                              flag, the latch's completion (to the DONE tree)
 *   VDDA VDDP VSS                           array rail, gated periphery rail, ground
 * Function: MATCH = 1 when every bit of the key matches the stored word at SAE's rising edge.
-* 16 tcam_cells on the match line ML with its charge-current slice, its sense amplifier and the match-line
-* ground switch.
-* The cells sit on the always-on VDDA; the slice, the sense amplifier and the ground switch on the gated VDDP.
+* 16 tcam_cells on the match line ML with its charge-current slice, its sense latch and the match-line clamp.
+* The slice sources I_ML whenever the periphery is awake; between searches MLPRE turns the clamp on, which sinks
+* I_ML and holds ML near ground; the race starts when MLPRE falls.
+* The cells sit on the always-on VDDA; the slice, the sense latch and the clamp on the gated VDDP.
 .include tcam_cell.sp
 .include ml_slice.sp
 .include ml_sa.sp
@@ -23,7 +24,7 @@
 + BLX12 BLXB12 BLY12 BLYB12 BLX13 BLXB13 BLY13 BLYB13 BLX14 BLXB14 BLY14 BLYB14 BLX15 BLXB15 BLY15 BLYB15
 + SL0 SLB0 SL1 SLB1 SL2 SLB2 SL3 SLB3 SL4 SLB4 SL5 SLB5 SL6 SLB6 SL7 SLB7
 + SL8 SLB8 SL9 SLB9 SL10 SLB10 SL11 SLB11 SL12 SLB12 SL13 SLB13 SL14 SLB14 SL15 SLB15
-+ ML MLENB MLPRE SAE VBP VBC VREF TRIMB0 TRIMB1 TRIMB2 TRIMB3 MATCH VDDA VDDP VSS
++ ML MLPRE SAE VBP VBC VREF TRIMB0 TRIMB1 TRIMB2 TRIMB3 MATCH CMPL VDDA VDDP VSS
 * ---------------- 16 cells on ML, column i on BLX/BLXB/BLY/BLYB i and SL/SLB i ----------------
 XB0 WL BLX0 BLXB0 BLY0 BLYB0 SL0 SLB0 ML VDDA VSS tcam_cell
 XB1 WL BLX1 BLXB1 BLY1 BLYB1 SL1 SLB1 ML VDDA VSS tcam_cell
@@ -41,9 +42,8 @@ XB12 WL BLX12 BLXB12 BLY12 BLYB12 SL12 SLB12 ML VDDA VSS tcam_cell
 XB13 WL BLX13 BLXB13 BLY13 BLYB13 SL13 SLB13 ML VDDA VSS tcam_cell
 XB14 WL BLX14 BLXB14 BLY14 BLYB14 SL14 SLB14 ML VDDA VSS tcam_cell
 XB15 WL BLX15 BLXB15 BLY15 BLYB15 SL15 SLB15 ML VDDA VSS tcam_cell
-* ---------------- match-line current, sense amplifier ----------------
-XI ML MLENB TRIMB0 TRIMB1 TRIMB2 TRIMB3 VBP VBC VDDP ml_slice
-XSA ML VREF SAE MATCH VDDP VSS ml_sa
-* ---------------- match-line ground switch (on while MLPRE is high, between searches) ----------------
-XPRE ML MLPRE VSS VSS sky130_fd_pr__nfet_01v8 l=0.15 w=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ W 1 L 0.15: discharges 40 fF from 1.2 V in under 0.2 ns at ss_cold, inside the half period before the next search; larger would add C_ML
-.ends word
+* ---------------- match-line current, sense latch ----------------
+XI ML TRIMB0 TRIMB1 TRIMB2 TRIMB3 VBP VBC VDDP VSS ml_slice
+XSA ML VREF SAE MATCH CMPL VDDP VSS ml_sa
+* ---------------- match-line clamp (on while MLPRE is high, between searches) ----------------
+XPRE ML MLPRE VSS VSS sky130_fd_pr__nfet_01v8 l=0.15 w=1.5 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ W 1.5 L 0.15: sinks the slice's whole current, ML under 35 mV at code 15 (worst fs_hot: weak nfet, strong pfet), and grounds the line from V_SENSE in under 0.2 ns at ss_cold; wider only adds C_ML

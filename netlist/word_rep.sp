@@ -1,10 +1,10 @@
 * word_rep: the trim replica, a word whose compare stacks hold a fixed one-bit miss.
 * Ports:
 *   ML                  replica match line
-*   MLENB MLPRE SAE     current enable, match-line ground, sense enable
+*   MLPRE SAE           match-line clamp, sense enable
 *   VBP VBC VREF        unit gate biases, sense reference
 *   TRIMB0..TRIMB3      trim code, active low
-*   MATCH               flag (REP_MATCH before isolation)
+*   MATCH CMPL          flag (REP_MATCH before isolation), the latch's completion
 *   VDDP VSS            gated periphery rail, ground
 * Function: a fixed one-bit miss that reads as a match once I_ML exceeds V_SENSE/(k*R_miss), k = 4.
 * The trim procedure finds the code where it flips and backs off a guard from it.
@@ -25,7 +25,7 @@ XT ML VSS C VSS sky130_fd_pr__nfet_01v8 l=0.15 w=0.42 ad=0.0882 as=0.0882 pd=0.8
 XB C VSS VSS VSS sky130_fd_pr__nfet_01v8 l=0.15 w=0.42 ad=0.0882 as=0.1218 pd=0.84 ps=1.42 $ min: as a cell's data-gated device
 .ends word_rep_off
 
-.subckt word_rep ML MLENB MLPRE SAE VBP VBC VREF TRIMB0 TRIMB1 TRIMB2 TRIMB3 MATCH VDDP VSS
+.subckt word_rep ML MLPRE SAE VBP VBC VREF TRIMB0 TRIMB1 TRIMB2 TRIMB3 MATCH CMPL VDDP VSS
 * ---------------- 31 off stacks: the match-line load of a word's other stacks ----------------
 XC0 ML VSS word_rep_off
 XC1 ML VSS word_rep_off
@@ -61,9 +61,9 @@ XC30 ML VSS word_rep_off
 * ---------------- the weak one-bit miss, gates on VDDP ----------------
 XW0 ML VDDP CW VSS sky130_fd_pr__nfet_01v8 l=0.93 w=0.42 ad=0.0882 as=0.0882 pd=0.84 ps=0.84 $ W 0.42 L 0.93: with XW1, k = 4 times a cell's one-bit miss resistance (above)
 XW1 CW VDDP VSS VSS sky130_fd_pr__nfet_01v8 l=0.93 w=0.42 ad=0.0882 as=0.1218 pd=0.84 ps=1.42 $ as XW0
-* ---------------- match-line current, sense amplifier ----------------
-XI ML MLENB TRIMB0 TRIMB1 TRIMB2 TRIMB3 VBP VBC VDDP ml_slice
-XSA ML VREF SAE MATCH VDDP VSS ml_sa
-* ---------------- match-line ground switch, as in word ----------------
-XPRE ML MLPRE VSS VSS sky130_fd_pr__nfet_01v8 l=0.15 w=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as word's XPRE: W 1 L 0.15 discharges the line in under 0.2 ns at ss_cold
+* ---------------- match-line current, sense latch ----------------
+XI ML TRIMB0 TRIMB1 TRIMB2 TRIMB3 VBP VBC VDDP VSS ml_slice
+XSA ML VREF SAE MATCH CMPL VDDP VSS ml_sa
+* ---------------- match-line clamp, as in word ----------------
+XPRE ML MLPRE VSS VSS sky130_fd_pr__nfet_01v8 l=0.15 w=1.5 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ as word's XPRE
 .ends word_rep
