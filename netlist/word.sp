@@ -47,3 +47,4 @@ XI ML TRIMB0 TRIMB1 TRIMB2 TRIMB3 VBP VBC VDDP VSS ml_slice
 XSA ML VREF SAE MATCH CMPL VDDP VSS ml_sa
 * ---------------- match-line clamp (on while MLPRE is high, between searches) ----------------
 XPRE ML MLPRE VSS VSS sky130_fd_pr__nfet_01v8 l=0.15 w=1.5 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ W 1.5 L 0.15: sinks the slice's whole current, ML under 35 mV at code 15 (worst fs_hot: weak nfet, strong pfet), and grounds the line from V_SENSE in under 0.2 ns at ss_cold; wider only adds C_ML
+.ends word
