@@ -9,6 +9,7 @@
 * Load per line: 17 compare-stack gates (nfet W 0.42 L 0.15, ~12 fF) + 10 fF wire + a detector (1.5 fF).
 .include reg_bit.sp
 
+* ---------------- column unit: sl_drv_col ----------------
 * sl_drv_col: one key bit: its register and its search-line pair driver.
 * Ports: K (key bit in); CK CKB (the bank's clock phases); SL SLB (search-line pair); VDDP VSS
 * Function: SL = Q, SLB = NOT Q of the registered bit Q, break-before-make.
@@ -47,13 +48,14 @@ XFBN FB SLB VSS VSS sky130_fd_pr__nfet_01v8 l=0.15 w=1 ad=0.29 as=0.29 pd=2.58 p
 XFBP FB SLB VDDP VDDP sky130_fd_pr__pfet_01v8 l=0.15 w=0.64 ad=0.1856 as=0.1856 pd=1.86 ps=1.86 $ as XFAP
 .ends sl_drv_col
 
+* ---------------- top: sl_drv ----------------
 .subckt sl_drv CKK K0 K1 K2 K3 K4 K5 K6 K7 K8 K9 K10 K11 K12 K13 K14 K15 SL0 SLB0 SL1 SLB1 SL2 SLB2
 + SL3 SLB3 SL4 SLB4 SL5 SLB5 SL6 SLB6 SL7 SLB7 SL8 SLB8 SL9 SLB9 SL10 SLB10 SL11 SLB11 SL12 SLB12
 + SL13 SLB13 SL14 SLB14 SL15 SLB15 VDDP VSS
 * ---------------- local clock buffer: CKK -> CKB -> CK; CKB falling opens the slaves ----------------
 XCB1N CKB CKK VSS VSS sky130_fd_pr__nfet_01v8 l=0.15 w=3 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ CKB: 16 x 2.8 um of reg_bit's CKB gates + the CK inverter (~80 fF)
 XCB1P CKB CKK VDDP VDDP sky130_fd_pr__pfet_01v8 l=0.15 w=6 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ 2x n: equal edges on CKB
-XCB2N CK CKB VSS VSS sky130_fd_pr__nfet_01v8 l=0.15 w=2.5 ad=0.725 as=0.725 pd=5.58 ps=5.58 $ CK: 16 x 2.3 um of reg_bit's CK gates (~60 fF)
+XCB2N CK CKB VSS VSS sky130_fd_pr__nfet_01v8 l=0.15 w=2.5 ad=0.725 as=0.725 pd=5.58 ps=5.58 $ CK: 16 x 2.7 um of reg_bit's CK gates (~65 fF)
 XCB2P CK CKB VDDP VDDP sky130_fd_pr__pfet_01v8 l=0.15 w=5 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ 2x n: equal edges on CK
 * ---------------- 16 columns ----------------
 XC0 K0 CK CKB SL0 SLB0 VDDP VSS sl_drv_col

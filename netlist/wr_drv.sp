@@ -14,6 +14,7 @@
 * ratio. Bit-line load: 16 access-nfet drains + 9 fF.
 .include reg_bit.sp
 
+* ---------------- column unit: wr_drv_col ----------------
 * wr_drv_col: one column: its DIN and MASK register bits, the X encoder and four bit-line drivers.
 * Ports: D M (DIN and MASK bits in); CK CKB (the bank's clock phases); WR (buffered WREN);
 *        BLX BLXB BLY BLYB (the column's bit lines); VDDP VSS
@@ -62,6 +63,7 @@ XBLYBN1 BLYB WR SBYB VSS sky130_fd_pr__nfet_01v8 l=0.15 w=1.5 ad=0.435 as=0.375 
 XBLYBN2 SBYB RD VSS VSS sky130_fd_pr__nfet_01v8 l=0.15 w=1.5 ad=0.375 as=0.435 pd=2 ps=3.58 $ data (early) at the bottom
 .ends wr_drv_col
 
+* ---------------- top: wr_drv ----------------
 .subckt wr_drv CKW WREN D0 D1 D2 D3 D4 D5 D6 D7 D8 D9 D10 D11 D12 D13 D14 D15 M0 M1 M2 M3 M4 M5 M6
 + M7 M8 M9 M10 M11 M12 M13 M14 M15 BLX0 BLXB0 BLY0 BLYB0 BLX1 BLXB1 BLY1 BLYB1 BLX2 BLXB2 BLY2 BLYB2
 + BLX3 BLXB3 BLY3 BLYB3 BLX4 BLXB4 BLY4 BLYB4 BLX5 BLXB5 BLY5 BLYB5 BLX6 BLXB6 BLY6 BLYB6 BLX7 BLXB7
@@ -71,7 +73,7 @@ XBLYBN2 SBYB RD VSS VSS sky130_fd_pr__nfet_01v8 l=0.15 w=1.5 ad=0.375 as=0.435 p
 * ---------------- local clock buffer of the 32 register bits: CKW -> CKB -> CK ----------------
 XCB1N CKB CKW VSS VSS sky130_fd_pr__nfet_01v8 l=0.15 w=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ CKB: 32 x 2.8 um of reg_bit's CKB gates + the CK inverter (~140 fF), not timed
 XCB1P CKB CKW VDDP VDDP sky130_fd_pr__pfet_01v8 l=0.15 w=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 2x n
-XCB2N CK CKB VSS VSS sky130_fd_pr__nfet_01v8 l=0.15 w=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ CK: 32 x 2.3 um of reg_bit's CK gates (~110 fF)
+XCB2N CK CKB VSS VSS sky130_fd_pr__nfet_01v8 l=0.15 w=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ CK: 32 x 2.7 um of reg_bit's CK gates (~130 fF)
 XCB2P CK CKB VDDP VDDP sky130_fd_pr__pfet_01v8 l=0.15 w=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 2x n
 * ---------------- WREN buffer: WR reaches the 64 bit-line NANDs (~250 fF) ----------------
 XWE1N WRB WREN VSS VSS sky130_fd_pr__nfet_01v8 l=0.15 w=1.5 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ ~7 fF on the sequencer's kit cell; FO ~4.5
