@@ -4,6 +4,7 @@
 * (dt from 200 ps, the host's skew, down to -100 ps): the bank must hold the old values (Q0 = 0, Q1 = 1 at
 * 2.5 ns) and take the new ones at the next edge (Q0 = 1, Q1 = 0 at 4.3 ns). Printed for each dt.
 .include ../../netlist/wr_drv.sp
+.include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 .param dt=200p
 VA vdda 0 {vdd}
 VP vddp 0 {vdd}

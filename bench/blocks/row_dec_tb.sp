@@ -6,6 +6,7 @@
 * must stay at VSS. 13 ns: CKW loads A=5; WLEN pulse 14-15 ns. 17 ns: CKW loads A=10; WLEN
 * pulse 18-19 ns.
 .include ../../netlist/row_dec.sp
+.include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 .param tr=80p
 VDDP vddp 0 PWL(0 0 8n {vdd})
 VSS vss 0 0

@@ -6,7 +6,8 @@ The deck is read as written, with the kit's models for the corner put after its 
 signoff's own runs use (the kit's continuous model files, the corner's process, resistor and capacitor files,
 `.temp`, `.param vdd`), and `.option seed=N klu`. --mismatch sets MC_MM_SWITCH=1 (one mismatch draw a seed).
 --vdd and --temp override the corner's supply and temperature (the crossings of the specification's ranges).
-The run folder is build/blocks/DECK-CORNER[-sN][-VDD][-TEMP]/; the deck's `.include` lines are made absolute.
+The run folder is build/blocks/DECK-CORNER[-sN][-VDD][-TEMP]/; the deck's `.include` lines are made absolute
+($PDK_ROOT at a path's start is the kit's root).
 ngspice runs there with one thread; the log is run.log, and every "name = value" line of it is printed. A run
 that ngspice fails, or that prints no figure, exits 1.
 """
@@ -54,6 +55,8 @@ def header(corner, seed, mismatch, vdd=None, temp=None):
 def absolute_includes(text, deck_dir):
     def fix(match):
         path = match.group(2).strip('"')
+        if path.startswith("$PDK_ROOT/"):
+            path = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), path[len("$PDK_ROOT/"):])
         if not os.path.isabs(path):
             path = os.path.normpath(os.path.join(deck_dir, path))
         return f"{match.group(1)}{path}"

@@ -10,7 +10,7 @@
 * clk_sae_r (to SAE_I rising, edge k+1), done_valid_r (DONE rising to VALID_I rising), done_mlpre_r (DONE rising
 * to MLPRE_I rising); the same two edge times from the clock buffer's output (ck_*).
 .include ../../build/seq/seq.sp
-.include /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
+.include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 .param tr=80p
 .param tp=2n
 * edge n of CLK at t = 1 ns + n * 2 ns; inputs change 200 ps after an edge
