@@ -1,7 +1,7 @@
 * Host around the Jerit macro, shared by the macro and wake benches: supply pins through 1 ohm and
 * 0.5 nH with 100 pF at the pin, the host's kit buffers on every input (driven by the PWL sources of the
-* bench's stimulus file, nodes H_<pin>), a kit clock buffer, a kit buffer input on every output, and the
-* static mid-scale TRIM code 8. The bench adds IREF and its stimulus.
+* bench's stimulus file, nodes H_<pin>), a kit clock buffer and a kit buffer input on every output. The bench adds
+* IREF and its stimulus; bench/corner_run.py adds the TRIM sources of the die's frozen code.
 * --- supplies: ideal sources, 1 ohm and 0.5 nH of package, 100 pF at each pin
 * VDDA (array and sequencer) rises from 0 V over 2.5 ns in half a cosine, while the starting states' current pulses
 * act: with VDDA at 0 no latch on it is bistable, so the operating point is unique, the pulses push each cell's and
@@ -24,13 +24,12 @@ VHOST HVDD 0 {vdd}
 * power into VDDPER and into VDDA, as voltages for the energy integrals (measurement probes, not circuit)
 BPPER PPER 0 v=v(VDDPER_S)*i(VPER)
 BPVDD PVDDA 0 v=-v(VDDA_S)*i(VSUP)
-* --- TRIM: mid-scale code 8, static, through kit buffers like every host input
-VTRIM1 H_T1 0 {vdd}
-VTRIM0 H_T0 0 0
-XBT0 H_T0 0 0 HVDD HVDD TRIM0 sky130_fd_sc_hd__buf_1
-XBT1 H_T0 0 0 HVDD HVDD TRIM1 sky130_fd_sc_hd__buf_1
-XBT2 H_T0 0 0 HVDD HVDD TRIM2 sky130_fd_sc_hd__buf_1
-XBT3 H_T1 0 0 HVDD HVDD TRIM3 sky130_fd_sc_hd__buf_1
+* --- TRIM through kit buffers like every host input; their sources (H_TRIM0..3) come with the die's frozen code
+*     from bench/corner_run.py (bench/stimulus.py: trim_sources)
+XBT0 H_TRIM0 0 0 HVDD HVDD TRIM0 sky130_fd_sc_hd__buf_1
+XBT1 H_TRIM1 0 0 HVDD HVDD TRIM1 sky130_fd_sc_hd__buf_1
+XBT2 H_TRIM2 0 0 HVDD HVDD TRIM2 sky130_fd_sc_hd__buf_1
+XBT3 H_TRIM3 0 0 HVDD HVDD TRIM3 sky130_fd_sc_hd__buf_1
 * --- host inputs through kit buffers
 XBCLK H_CLK 0 0 HVDD HVDD CLK sky130_fd_sc_hd__clkbuf_4
 XB_RST_N H_RST_N 0 0 HVDD HVDD RST_N sky130_fd_sc_hd__buf_1

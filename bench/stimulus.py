@@ -195,7 +195,7 @@ def wake_sources(plan):
     """Sources of every host input of the wake bench. Awake and idle (every request input at 0, RST_N high) up
     to the power-down; PD high from 200 ps after the edge before its accepting edge (from the start when that is
     the first edge); from 200 ps after the accepting edge every request input at 1, and the TRIM lines that the
-    host holds low (H_T0) at 1 too, and IREF off, until t0; CLK low from the accepting edge's falling edge to t0.
+    IREF off, until t0 (the TRIM lines, held at 1 too, come with the die's code from trim_sources); CLK low from the accepting edge's falling edge to t0.
     From t0 the requests of the plan, each applied from 200 ps after the edge before its own, as in the macro
     bench."""
     hold, t0, k0 = plan["hold_from"], plan["t0"], plan["clock_from"]
@@ -215,11 +215,25 @@ def wake_sources(plan):
     lines.append("VRST_N H_RST_N 0 {vdd}")
     requested = edge(plan["pd_edge"] - 1) + SKEW         # PD is applied 200 ps after the edge before its own
     lines.append(_pwl("PD", "H_PD", ([(0.0, 1)] if requested <= 0 else [(0.0, 0), (requested, 1)]) + [(t0, 0)]))
-    lines.append(_pwl("TRIM0", "H_T0", [(0.0, 0), (hold, 1), (t0, 0)]))
     lines.append(clock_source(0, int(plan["end_edge"]), skip=range(plan["pd_edge"] + 1, k0)))
     # IREF: the host sinks 20 uA from the pin, through its 1 Mohm and 1 pF, off from the power-down to t0
     lines += [f"IHOST_IREF HIREF 0 pwl(0 {IREF_ON} {hold:.4g} {IREF_ON} {hold + EDGE:.4g} 0 {t0:.4g} 0 "
               f"{t0 + EDGE:.4g} {IREF_ON})", "RIREF HIREF 0 1meg", "CIREF HIREF 0 1p", "VI_IREF HIREF IREF 0"]
+    return lines
+
+
+def trim_sources(code, plan=None):
+    """The host's TRIM sources (H_TRIM0..3) for the die's frozen code (0 to 15): static for the macro bench; for
+    the wake bench (plan given), held at 1 from the power-down's hold time to t0 like every host input."""
+    if isinstance(code, bool) or not isinstance(code, int) or not 0 <= code <= 15:
+        raise CaseError(f"a trim code is 0 to 15, not {code!r}")
+    lines = []
+    for i in range(4):
+        bit = (code >> i) & 1
+        if plan is None:
+            lines.append(f"VTRIM{i} H_TRIM{i} 0 {{{bit}*vdd}}")
+        else:
+            lines.append(_pwl(f"TRIM{i}", f"H_TRIM{i}", [(0.0, bit), (plan["hold_from"], 1), (plan["t0"], bit)]))
     return lines
 
 
@@ -228,8 +242,8 @@ HOST_BUFFER = re.compile(r"(?m)^(X\S+) (H_\S+) 0 0 HVDD HVDD (\S+) (sky130_fd_sc
 
 def wake_host(text):
     """The host of bench/host.sp with a 0 V source between each input buffer and its pin (VI_<pin>, current into
-    the macro), so that the bench reads every input pin's current, and with the static low TRIM lines' source
-    (VTRIM0) left to wake_sources. Fails unless every input pin has exactly one buffer."""
+    the macro), so that the bench reads every input pin's current. Fails unless every input pin has exactly one
+    buffer, or if the host has a TRIM source of its own (they come with the die's code from trim_sources)."""
     found = {}
 
     def tap(match):
@@ -242,10 +256,9 @@ def wake_host(text):
     out = HOST_BUFFER.sub(tap, text)
     if sorted(found) != sorted(INPUT_PINS) or any(n != 1 for n in found.values()):
         raise CaseError(f"bench/host.sp: the input buffers drive {sorted(found)}, not each of {sorted(INPUT_PINS)} once")
-    static = re.findall(r"(?m)^VTRIM0 H_T0 0 0$", out)
-    if len(static) != 1:
-        raise CaseError("bench/host.sp: no static source VTRIM0 of the low TRIM lines")
-    return out.replace(static[0], "* VTRIM0: the wake stimulus drives H_T0")
+    if re.search(r"(?m)^VTRIM", out):
+        raise CaseError("bench/host.sp: a TRIM source of its own; the die's code comes from trim_sources")
+    return out
 
 
 def leak_measures(plan):

@@ -9,7 +9,7 @@
 *   MATCH0..15 REP_MATCH                match flags out
 *   VALID READY ERR                     status out
 * Function: writes a word at ADDR, searches KEY against all 16 words in two cycles, flags the matching words;
-* VALID rises once all 17 sense latches have decided (their completions through ctl_drv's DONE tree).
+* VALID rises once all 17 sense latches have decided: ctl_drv's DONE (their completions and SAE) through out_iso.
 * Wire loads of a 6 um by 4.5 um cell on the leaf ports: match line 12 fF, search line 10 fF, bit line 9 fF,
 * word line 12 fF, control and trim lines across the 17 words 80 fF, the sequencer's short hops to the periphery
 * 20 fF. VDDA feeds the array, the sequencer and the output isolation (always on); VDDPER feeds the periphery
@@ -54,7 +54,7 @@ CCMPL CMPL VSS {row*0.9f}
 + KEY14 KEY15 TRIM0 TRIM1 TRIM2 TRIM3 IREF MATCH0 MATCH1 MATCH2 MATCH3 MATCH4 MATCH5 MATCH6 MATCH7 MATCH8
 + MATCH9 MATCH10 MATCH11 MATCH12 MATCH13 MATCH14 MATCH15 REP_MATCH VALID READY ERR
 * ---------------- sequencer (kit cells on VDDA) ----------------
-XSEQ CLK RST_N PD WE SEARCH DONE HDR_WK_N HDR_N DIS ISO CKW CKK WLEN WREN MLPRE_I SAE_I VALID_I READY_I ERR VDDA VSS seq
+XSEQ CLK RST_N PD WE SEARCH DONE HDR_WK_N HDR_N DIS ISO CKW CKK WLEN WREN MLPRE_I SAE_I READY_I ERR VDDA VSS seq
 * ---------------- header: VDDPER to the gated periphery rail VDDP ----------------
 XHDR HDR_WK_N HDR_N DIS VDDPER VDDP VSS header
 * ---------------- bias, sense reference and trim inverters ----------------
@@ -86,7 +86,7 @@ XW14 WL14 BLX0 BLXB0 BLY0 BLYB0 BLX1 BLXB1 BLY1 BLYB1 BLX2 BLXB2 BLY2 BLYB2 BLX3
 XW15 WL15 BLX0 BLXB0 BLY0 BLYB0 BLX1 BLXB1 BLY1 BLYB1 BLX2 BLXB2 BLY2 BLYB2 BLX3 BLXB3 BLY3 BLYB3 BLX4 BLXB4 BLY4 BLYB4 BLX5 BLXB5 BLY5 BLYB5 BLX6 BLXB6 BLY6 BLYB6 BLX7 BLXB7 BLY7 BLYB7 BLX8 BLXB8 BLY8 BLYB8 BLX9 BLXB9 BLY9 BLYB9 BLX10 BLXB10 BLY10 BLYB10 BLX11 BLXB11 BLY11 BLYB11 BLX12 BLXB12 BLY12 BLYB12 BLX13 BLXB13 BLY13 BLYB13 BLX14 BLXB14 BLY14 BLYB14 BLX15 BLXB15 BLY15 BLYB15 SL0 SLB0 SL1 SLB1 SL2 SLB2 SL3 SLB3 SL4 SLB4 SL5 SLB5 SL6 SLB6 SL7 SLB7 SL8 SLB8 SL9 SLB9 SL10 SLB10 SL11 SLB11 SL12 SLB12 SL13 SLB13 SL14 SLB14 SL15 SLB15 ML15 MLPRE SAE VBP VBC VREF TRIMB0 TRIMB1 TRIMB2 TRIMB3 MI15 CMPL15 VDDA VDDP VSS word
 XREP MLR MLPRE SAE VBP VBC VREF TRIMB0 TRIMB1 TRIMB2 TRIMB3 RMI CMPL16 VDDP VSS word_rep
 * ---------------- output isolation (VDDA) ----------------
-XISO ISO MI0 MI1 MI2 MI3 MI4 MI5 MI6 MI7 MI8 MI9 MI10 MI11 MI12 MI13 MI14 MI15 RMI VALID_I READY_I MATCH0 MATCH1 MATCH2 MATCH3 MATCH4 MATCH5 MATCH6 MATCH7 MATCH8 MATCH9 MATCH10 MATCH11 MATCH12 MATCH13 MATCH14 MATCH15 REP_MATCH VALID READY VDDA VSS out_iso
+XISO ISO MI0 MI1 MI2 MI3 MI4 MI5 MI6 MI7 MI8 MI9 MI10 MI11 MI12 MI13 MI14 MI15 RMI DONE READY_I MATCH0 MATCH1 MATCH2 MATCH3 MATCH4 MATCH5 MATCH6 MATCH7 MATCH8 MATCH9 MATCH10 MATCH11 MATCH12 MATCH13 MATCH14 MATCH15 REP_MATCH VALID READY VDDA VSS out_iso
 * ---------------- estimated wire loads ----------------
 * each column's search and bit lines
 XLC0 SL0 SLB0 BLX0 BLXB0 BLY0 BLYB0 VSS jerit_col_load

@@ -14,15 +14,15 @@
 * layout plan 0.21 um (ad = W*0.21, pd = W+0.42).
 .subckt tcam_cell WL BLX BLXB BLY BLYB SL SLB ML VDDA VSS
 * ---------------- storage cell X (node X, complement XB) ----------------
-XPX0 X XB VDDA VDDA sky130_fd_pr__pfet_01v8 l=0.15 w=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ min: the cell's weakest device, so the access nfet overpowers it in a write; min area keeps array leakage down
-XPX1 XB X VDDA VDDA sky130_fd_pr__pfet_01v8 l=0.15 w=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as XPX0
+XPX0 X XB VDDA VDDA sky130_fd_pr__pfet_01v8 l=0.25 w=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ W 0.42 L 0.25: off-current at ff_hot two orders below L 0.15 (array leakage), and the cell's weakest device, so the access nfet overpowers it in a write
+XPX1 XB X VDDA VDDA sky130_fd_pr__pfet_01v8 l=0.25 w=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as XPX0
 XNX0 X XB VSS VSS sky130_fd_pr__nfet_01v8 l=0.15 w=0.42 ad=0.0882 as=0.1218 pd=0.84 ps=1.42   $ min: holds the low node and drives a compare gate, never a bit line
 XNX1 XB X VSS VSS sky130_fd_pr__nfet_01v8 l=0.15 w=0.42 ad=0.0882 as=0.1218 pd=0.84 ps=1.42   $ as XNX0
 XAX0 BLX WL X VSS sky130_fd_pr__nfet_01v8 l=0.15 w=0.42 ad=0.1218 as=0.0882 pd=1.42 ps=0.84   $ min: ~2.5x the pull-up's current (mobility), flips a held cell at sf_cold; drain shared with the pull-down
 XAX1 BLXB WL XB VSS sky130_fd_pr__nfet_01v8 l=0.15 w=0.42 ad=0.1218 as=0.0882 pd=1.42 ps=0.84 $ as XAX0
 * ---------------- storage cell Y (node Y, complement YB), sized as X ----------------
-XPY0 Y YB VDDA VDDA sky130_fd_pr__pfet_01v8 l=0.15 w=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as XPX0
-XPY1 YB Y VDDA VDDA sky130_fd_pr__pfet_01v8 l=0.15 w=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as XPX0
+XPY0 Y YB VDDA VDDA sky130_fd_pr__pfet_01v8 l=0.25 w=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as XPX0
+XPY1 YB Y VDDA VDDA sky130_fd_pr__pfet_01v8 l=0.25 w=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as XPX0
 XNY0 Y YB VSS VSS sky130_fd_pr__nfet_01v8 l=0.15 w=0.42 ad=0.0882 as=0.1218 pd=0.84 ps=1.42   $ as XNX0
 XNY1 YB Y VSS VSS sky130_fd_pr__nfet_01v8 l=0.15 w=0.42 ad=0.0882 as=0.1218 pd=0.84 ps=1.42   $ as XNX0
 XAY0 BLY WL Y VSS sky130_fd_pr__nfet_01v8 l=0.15 w=0.42 ad=0.1218 as=0.0882 pd=1.42 ps=0.84   $ as XAX0

@@ -99,7 +99,7 @@ def test_written_words_start_from_the_complement_by_pulses():
     assert out_of("xj.xw2.xb15.x") and into("xj.xw2.xb15.y")
     # every pulse is 20 uA and ends at 200 ps
     assert all(line.endswith("pwl(0 20u 1.8e-10 20u 2e-10 0)") for line in lines)
-    assert len(lines) == 13 * 4 + 52 + 16 * 16 * 4
+    assert len(lines) == 24 * 4 + 52 + 16 * 16 * 4
 
 
 def test_the_sequencer_starts_awake():
@@ -107,10 +107,15 @@ def test_the_sequencer_starts_awake():
     lines = stimulus.start_pulses(plan["start"])
     seq = open(os.path.join(os.path.dirname(__file__), "..", "build", "seq", "seq.sp")).read()
     ready = re.search(r"(?m)^(X\S+) .* READY sky130_fd_sc_hd__dfrtp_1$", seq)[1].lower()
-    header = re.search(r"(?m)^(X\S+) .* HDR_N sky130_fd_sc_hd__dfstp_1$", seq)[1].lower()
-    # READY's flop holds 1 (its slave node a_1108_47# high); the main header's flop holds 0 (a_1032_413# low)
+    header = re.search(r"(?m)^(X\S+) .* hdr_on_q sky130_fd_sc_hd__dfrtp_1$", seq)[1].lower()
+    busy = re.search(r"(?m)^(X\S+) .* s1_q sky130_fd_sc_hd__dfrtp_1$", seq)[1].lower()
+    count = re.search(r"(?m)^(X\S+) .* jc_q_0 sky130_fd_sc_hd__dfxtp_1$", seq)[1].lower()
+    # READY's and the main header's flops hold 1 (the slave node a_1108_47# high; HDR_N = NOT hdr_on_q); the
+    # search's first-cycle flop holds 0 (a_1108_47# low); the wake counter's first stage (no reset) holds 0
     assert any(line.split()[1:3] == ["0", f"xj.xseq.{ready}.a_1108_47#"] for line in lines)
-    assert any(line.split()[1:3] == [f"xj.xseq.{header}.a_1032_413#", "0"] for line in lines)
+    assert any(line.split()[1:3] == ["0", f"xj.xseq.{header}.a_1108_47#"] for line in lines)
+    assert any(line.split()[1:3] == [f"xj.xseq.{busy}.a_1108_47#", "0"] for line in lines)
+    assert any(line.split()[1:3] == [f"xj.xseq.{count}.a_891_413#", "0"] for line in lines)
 
 
 @pytest.mark.parametrize("text", ["write 0 1010\n", "search 1010011001011001\n", "write 0 101001100101100y\n",
@@ -185,16 +190,24 @@ def test_wake_inputs_held_at_1_in_power_down():
     plan, lines = wake_lines()
     hold, t0 = plan["hold_from"], plan["t0"]
     assert hold == pytest.approx(stimulus.edge(plan["pd_edge"]) + stimulus.SKEW)
-    held = [f"V{pin}" for pin in stimulus.REQUEST_PINS] + ["VTRIM0"]
+    held = [f"V{pin}" for pin in stimulus.REQUEST_PINS]
     for name in held:
         line = source(lines, name)
         assert all(pwl_value(line, t) == pytest.approx(1.8) for t in samples(hold + stimulus.EDGE, t0)), name
         assert pwl_value(line, hold - 0.1e-9) == 0 and pwl_value(line, t0 + stimulus.EDGE) == 0, name
     assert "VRST_N H_RST_N 0 {vdd}" in lines
-    # the host's other TRIM line is static at 1; the TRIM0 source drives the three low lines' buffers
+    # the TRIM lines: the die's code (here 6 = 0110) before the power-down and after t0, all four at 1 between
+    trim = stimulus.trim_sources(6, plan)
+    for i, bit in enumerate((0, 1, 1, 0)):
+        line = source(trim, f"VTRIM{i}")
+        assert line.split()[1] == f"H_TRIM{i}"
+        assert all(pwl_value(line, t) == pytest.approx(1.8) for t in samples(hold + stimulus.EDGE, t0)), i
+        assert pwl_value(line, hold - 0.1e-9) == pytest.approx(1.8 * bit), i
+        assert pwl_value(line, t0 + stimulus.EDGE) == pytest.approx(1.8 * bit), i
+    # the host has no TRIM source of its own; each TRIM pin's buffer has its own source node
     host = stimulus.wake_host(open(HOST).read())
-    assert re.search(r"(?m)^VTRIM1 H_T1 0 \{vdd\}$", host)
-    assert len(re.findall(r"(?m)^XBT[012] H_T0 ", host)) == 3 and not re.search(r"(?m)^VTRIM0 ", host)
+    assert not re.search(r"(?m)^VTRIM", host)
+    assert all(re.search(rf"(?m)^XBT{i} H_TRIM{i} ", host) for i in range(4))
     # every host input is held at 1 but CLK (low) and IREF (off)
     assert set(stimulus.INPUT_PINS) - {"CLK"} == set(stimulus.REQUEST_PINS) | {"RST_N", "PD"} | {f"TRIM{i}" for i in range(4)}
 
@@ -238,7 +251,20 @@ def test_wake_host_without_a_pin_buffer_fails():
     with pytest.raises(stimulus.CaseError):
         stimulus.wake_host(re.sub(r"(?m)^XB_KEY7 .*\n", "", text))
     with pytest.raises(stimulus.CaseError):
-        stimulus.wake_host(text.replace("VTRIM0 H_T0 0 0", "VTRIM0 H_T0 0 {vdd}"))
+        stimulus.wake_host(text + "VTRIM0 H_TRIM0 0 0\n")
+
+
+def test_trim_sources_static_bits_in_both_orders():
+    # 9 = 1001 and 6 = 0110: each bit high in one and low in the other
+    for code, bits in ((9, (1, 0, 0, 1)), (6, (0, 1, 1, 0))):
+        lines = stimulus.trim_sources(code)
+        assert lines == [f"VTRIM{i} H_TRIM{i} 0 {{{b}*vdd}}" for i, b in enumerate(bits)]
+
+
+@pytest.mark.parametrize("code", [-1, 16, 8.0, "8", True, None])
+def test_trim_sources_garbled_code_fails(code):
+    with pytest.raises(stimulus.CaseError):
+        stimulus.trim_sources(code)
 
 
 def test_wake_stimulus_file(tmp_path):
@@ -249,7 +275,7 @@ def test_wake_stimulus_file(tmp_path):
     saved = set(" ".join(re.findall(r"(?m)^\.save (.*)$", text)).split())
     measured = set(re.findall(r"(?m)^\.meas tran \w+ \w+ ([vi]\([^)]+\))", text))
     assert len(measured) == 512 + 3 + 62 and measured <= saved
-    assert len(re.findall(r"(?m)^IST", text)) == 13 * 4 + 52 + 16 * 16 * 4        # the macro bench's pulses
+    assert len(re.findall(r"(?m)^IST", text)) == 24 * 4 + 52 + 16 * 16 * 4        # the macro bench's pulses
 
 
 @pytest.mark.parametrize("text", ["search 1010011001011001\nwrite 0 1010011001011001\n",

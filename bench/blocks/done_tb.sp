@@ -6,10 +6,13 @@
 * SAE: words 0-15 from a 500 ohm source with 80 ps edges, high 1-4 ns and 6-9 ns; the replica (x16: longest wire,
 * bottom of its NAND3) gets its own SAE 0.4 ns later and sits 10 mV above VREF, so its completion is the last
 * by about 0.5 ns. DONE: ~50 fF of wire and one kit-cell input (sky130_fd_sc_hd__buf_1's input pair, nfet 0.52
-* and pfet 0.79, as plain devices). The SAE and MLPRE drivers of ctl_drv are present, inputs held low.
+* and pfet 0.79, as plain devices). ctl_drv's SAE driver takes the words' SAE (its output feeds the tree's last
+* NAND), its MLPRE input is held low.
 * done_after_last_ps: the last completion's 50% rise at its latch's pin to DONE's 50% rise (the later of the
 * two searches); done_errors counts DONE high before the last completion (1.6 ns, 6.6 ns), low at 3.9 ns and
-* 8.9 ns, or high after the precharge (5.9 ns), and any wrong flag at 3.9 ns.
+* 8.9 ns, or high after the precharge (5.9 ns), and any wrong flag at 3.9 ns, and DONE falling after word 0's flag.
+* done_fall_ps: the SAE line's 50% fall at ctl_drv's output (the latches here take the deck's SAE, that line's
+* input, ~0.1 ns earlier) to DONE's 50% fall; flag_fall_ps: the same to word 0's MATCH (a match).
 .include ../../netlist/ml_sa.sp
 .include ../../netlist/ctl_drv.sp
 .param tr=80p
@@ -54,12 +57,12 @@ X14 dp vr_s vref sae ml14 mat14 c14 vddp vss lat n=15
 X15 dn vr_s vref sae ml15 mat15 c15 vddp vss lat n=16
 X16 dl vr_s vref sae16 ml16 mat16 c16 vddp vss lat n=17
 * ---------------- DONE tree (ctl_drv), its load ----------------
-XCTL 0 0 c0 c1 c2 c3 c4 c5 c6 c7 c8 c9 c10 c11 c12 c13 c14 c15 c16 sae_o mlpre_o done vddp vss ctl_drv
+XCTL sae 0 c0 c1 c2 c3 c4 c5 c6 c7 c8 c9 c10 c11 c12 c13 c14 c15 c16 sae_o mlpre_o done vddp vss ctl_drv
 Cdone done 0 50f
 XLdn 0 done 0 0 sky130_fd_pr__nfet_01v8 l=0.15 w=0.52 ad=0.1508 as=0.1508 pd=1.62 ps=1.62
 XLdp vddp done vddp vddp sky130_fd_pr__pfet_01v8 l=0.15 w=0.79 ad=0.2291 as=0.2291 pd=2.16 ps=2.16
 .tran 5p 10n
-.save v(sae) v(sae16) v(c16) v(c15) v(c0) v(done) v(vddp) v(mat0) v(mat1) v(mat16)
+.save v(sae) v(sae_o) v(sae16) v(c16) v(c15) v(c0) v(done) v(vddp) v(mat0) v(mat1) v(mat16)
 .control
 set num_threads=1
 run
@@ -70,6 +73,9 @@ meas tran t_other when v(c15)=$&vh rise=1
 meas tran t_done1 when v(done)=$&vh rise=1
 meas tran t_done2 when v(done)=$&vh rise=2
 meas tran t_sae when v(sae)=$&vh rise=1
+meas tran t_sae_f when v(sae_o)=$&vh fall=1
+meas tran t_done_f when v(done)=$&vh fall=1
+meas tran t_mat0_f when v(mat0)=$&vh fall=1
 meas tran dn1 find v(done) at=1.6n
 meas tran dn2 find v(done) at=6.6n
 meas tran dh1 find v(done) at=3.9n
@@ -84,11 +90,15 @@ let done_after_last_ps = ((a1+a2+abs(a1-a2))/2)*1e12
 let last_after_others_ps = (t_last1-t_other)*1e12
 let done_after_sae_ps = (t_done1-t_sae)*1e12
 let done_errors = (dn1 gt vh) + (dn2 gt vh) + (dh1 lt vh) + (dh2 lt vh) + (dp1 gt vh)
-let done_errors = done_errors + (m0 lt vh) + (m1 gt vh) + (m16 lt vh)
+let done_errors = done_errors + (m0 lt vh) + (m1 gt vh) + (m16 lt vh) + (t_done_f gt t_mat0_f)
+let done_fall_ps = (t_done_f-t_sae_f)*1e12
+let flag_fall_ps = (t_mat0_f-t_sae_f)*1e12
 print done_after_last_ps
 print last_after_others_ps
 print done_after_sae_ps
 print done_errors
+print done_fall_ps
+print flag_fall_ps
 quit
 .endc
 .end
