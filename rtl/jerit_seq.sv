@@ -1,17 +1,18 @@
 // Jerit sequencer: power gating, wake-up count, write and search timing of the TCAM macro.
 // On the always-on rail VDDA, built from sky130_fd_sc_hd cells (synth/seq.ys); the clock gates, the delay
-// element, the search's output flip-flops and the DONE gates are kit cells instantiated through
+// element, the search's output flip-flops and MLPRE's DONE gates are kit cells instantiated through
 // rtl/jerit_seq_cells.sv.
 //
 // CLK is 500 MHz; every input is sampled at the rising edge. RST_N asserts asynchronously and puts the macro in
 // the powered-down state OFF; its release is synchronised (two flip-flops), so every other flip-flop leaves reset
-// on a clock edge. DONE is asynchronous: the AND of the 17 latch completions from ctl_drv (0 while the latches are
-// precharged, that is while SAE is low; rising once every latch has decided; falling after SAE falls). Timing of
-// the outputs (edge k is the accepting rising edge):
+// on a clock edge. DONE is asynchronous: ctl_drv's DONE tree, the AND of the 17 latch completions and SAE (0 while
+// SAE is low; rising once every latch has decided; falling as soon as SAE falls). DONE is also the macro's VALID
+// (through out_iso): the sequencer has no VALID output and no gate on that path. Timing of the outputs (edge k is
+// the accepting rising edge):
 //   write:  WREN high from edge k to edge k+1; WLEN = WREN and CLK low (second half of cycle k).
-//   search: MLPRE falls at edge k (the race starts); SAE rises at edge k+1; DONE raises MLPRE (the race ends) and
-//           VALID (VALID = DONE and SAE, two gates); SAE and VALID hold until the next accepting edge or
-//           power-down. A search whose DONE never comes gives no VALID; MLPRE then rises at edge k+2.
+//   search: MLPRE falls at edge k (the race starts); SAE rises at edge k+1; DONE raises MLPRE (the race ends); SAE,
+//           and with it DONE (VALID), holds until the next accepting edge or power-down. A search whose DONE never
+//           comes gives no VALID; MLPRE then rises at edge k+2.
 //   power:  PD taken at an edge not in a search's second cycle: headers off at that edge, DIS a fixed gate delay
 //           later with no further edge; wake from PD low: DIS off and the weak header on at edge w0, the main
 //           header at w0+SOFT, ISO off and READY at w0+WAKE.
@@ -38,8 +39,7 @@ module jerit_seq #(
   output logic WLEN,        // word-line enable
   output logic WREN,        // write-driver enable
   output logic MLPRE,       // match-line clamp (holds ML near ground between races), active high
-  output logic SAE,         // sense enable
-  output logic VALID,
+  output logic SAE,         // sense enable (ctl_drv gates DONE, the macro's VALID, with it)
   output logic READY,
   output logic ERR
 );
@@ -168,11 +168,12 @@ module jerit_seq #(
   jerit_seq_dffr u_ff_pre (.CLK(CLK), .RESET_B(rst_n_d), .D(acc_s), .Q(pre_q));
   jerit_seq_dffr u_ff_sae (.CLK(CLK), .RESET_B(rst_n_d), .D(sae_d), .Q(SAE));
 
-  // ---- DONE: VALID = DONE and SAE; MLPRE = not (pre or (race and not DONE)) ----
+  // ---- DONE ends the race: MLPRE = not (pre or (race and not DONE)) ----
   // MLPRE falls with pre_q at edge k; at edge k+1 pre_q falls while race_q holds MLPRE low until DONE; race_q
-  // falls at edge k+2 (MLPRE up if DONE never came). Each output changes on one input at a time, so neither
-  // glitches at an edge: DONE is 0 by edge k+1 (it falls soon after SAE falls at the edge before k).
-  jerit_seq_done u_done (.DONE(DONE), .SAE_Q(sae_q), .PRE_Q(pre_q), .RACE_Q(race_q), .VALID(VALID), .MLPRE(MLPRE));
+  // falls at edge k+2 (MLPRE up if DONE never came). MLPRE changes on one input at a time, so it does not glitch
+  // at an edge: DONE is 0 by edge k+1 (it falls as soon as SAE falls at the edge before k). VALID is DONE itself,
+  // gated with SAE in ctl_drv's tree: no gate here.
+  jerit_seq_done u_done (.DONE(DONE), .PRE_Q(pre_q), .RACE_Q(race_q), .MLPRE(MLPRE));
 
   // ---- gated clocks of the input registers: one high phase of CLK at the accepting edge ----
   jerit_seq_icg u_icg_w (.CLK(CLK), .GATE(acc_w), .GCLK(CKW));

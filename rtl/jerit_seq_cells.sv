@@ -1,5 +1,5 @@
 // Kit-cell wrappers of the Jerit sequencer: the integrated clock gate, the delay element, the word-line enable's
-// driver, the search's output flip-flops, the DONE gates and the next-state logic.
+// driver, the search's output flip-flops, MLPRE's DONE gates and the next-state logic.
 // With JERIT_SKY130 defined (synthesis) each wrapper is sky130_fd_sc_hd cells (one, or a few gates),
 // instantiated so that synthesis keeps them; without it (RTL simulation) each is a behavioural model, with the
 // delay element's delay in this netlist at tt, 1.8 V, 27 C, simulated with the kit's cell SPICE (the other
@@ -80,26 +80,21 @@ module jerit_seq_dffr (
 `endif
 endmodule
 
-// The DONE gates, two stages from DONE to each output (the fewest for a non-inverting path):
-//   VALID = DONE and SAE_Q: a NAND and an inverter;
+// MLPRE's DONE gates, two stages from DONE (the fewest for a non-inverting path):
 //   MLPRE = not (PRE_Q or (RACE_Q and not DONE)): an inverter and an AND-OR-invert, whose B1 input (PRE_Q) pulls
 //   MLPRE down through one nfet at the accepting edge.
+// DONE reaches nothing else here: the macro's VALID is DONE itself (ctl_drv's tree takes SAE as an input).
 module jerit_seq_done (
   input  logic DONE,
-  input  logic SAE_Q,
   input  logic PRE_Q,
   input  logic RACE_Q,
-  output logic VALID,
   output logic MLPRE
 );
 `ifdef JERIT_SKY130
-  logic done_n, valid_n;
+  logic done_n;
   sky130_fd_sc_hd__inv_2    u_dinv (.A(DONE), .Y(done_n));
   sky130_fd_sc_hd__a21oi_4  u_mlpre (.A1(RACE_Q), .A2(done_n), .B1(PRE_Q), .Y(MLPRE));
-  sky130_fd_sc_hd__nand2_2  u_vnand (.A(DONE), .B(SAE_Q), .Y(valid_n));
-  sky130_fd_sc_hd__inv_4    u_vinv (.A(valid_n), .Y(VALID));
 `else
-  assign VALID = DONE & SAE_Q;
   assign MLPRE = ~(PRE_Q | (RACE_Q & ~DONE));
 `endif
 endmodule

@@ -6,7 +6,7 @@ LIB      := $(SC)/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
 CELLSPICE := $(SC)/spice/sky130_fd_sc_hd.spice
 PYTHON   ?= .venv/bin/python
 OUT      := build/seq
-PORTS    := CLK RST_N PD WE SEARCH DONE HDR_WK_N HDR_N DIS ISO CKW CKK WLEN WREN MLPRE SAE VALID READY ERR
+PORTS    := CLK RST_N PD WE SEARCH DONE HDR_WK_N HDR_N DIS ISO CKW CKK WLEN WREN MLPRE SAE READY ERR
 RTL      := rtl/jerit_seq_cells.sv rtl/jerit_seq.sv
 
 .PHONY: all test gl clean

@@ -7,7 +7,7 @@ build/seq/seq.v with the kit's functional models (made by `make -f synth/Makefil
 prints on stdout:
     failures = N          failed checks, both runs together (the bench's "N passed, M failed" line)
     unknown_outputs = N   output bits seen X or Z after reset, the larger of the two runs
-A probe module beside the bench samples the bench's 13 outputs where the bench does (a quarter period
+A probe module beside the bench samples the bench's 12 outputs where the bench does (a quarter period
 after each rising edge once reset is applied) and counts the bits ever unknown; its count and the
 bench's own X checks must agree. A missing tool, a compile error, a crash, a time-out or a missing or
 garbled result line exits non-zero with no figure.
@@ -25,7 +25,7 @@ ROOT = Path(__file__).resolve().parents[2]
 RTL = ["rtl/jerit_seq_cells.sv", "rtl/jerit_seq.sv"]
 BENCH = "tests/seq/tb_seq.sv"
 NETLIST = "build/seq/seq.v"
-N_OUTPUTS = 13                   # width of tb_seq.outs
+N_OUTPUTS = 12                   # width of tb_seq.outs
 RUN_TIMEOUT_S = 120              # a run takes well under a second; a hang is a failure
 
 # The bench's own X checks: the one at reset and the count over the whole run.
@@ -38,15 +38,15 @@ module jerit_bench_probe;
   // the name of bit i of tb_seq.outs
   function automatic string name(input int i);
     case (i)
-      12: return "HDR_WK_N"; 11: return "HDR_N"; 10: return "DIS"; 9: return "ISO"; 8: return "CKW";
-      7: return "CKK"; 6: return "WLEN"; 5: return "WREN"; 4: return "MLPRE"; 3: return "SAE";
-      2: return "VALID"; 1: return "READY"; default: return "ERR";
+      11: return "HDR_WK_N"; 10: return "HDR_N"; 9: return "DIS"; 8: return "ISO"; 7: return "CKW";
+      6: return "CKK"; 5: return "WLEN"; 4: return "WREN"; 3: return "MLPRE"; 2: return "SAE";
+      1: return "READY"; default: return "ERR";
     endcase
   endfunction
-  logic [12:0] seen = '0;
+  logic [11:0] seen = '0;
   int n;
   always @(posedge tb_seq.CLK) if (tb_seq.watch) #(tb_seq.T / 4) begin
-    for (int i = 0; i < 13; i++)
+    for (int i = 0; i < 12; i++)
       if ($isunknown(tb_seq.outs[i]) && !seen[i]) begin
         seen[i] = 1'b1;
         $display("probe: %s unknown at %0.3f ns", name(i), $realtime);
@@ -54,7 +54,7 @@ module jerit_bench_probe;
   end
   final begin
     n = 0;
-    for (int i = 0; i < 13; i++) n += seen[i];
+    for (int i = 0; i < 12; i++) n += seen[i];
     $display("probe: unknown_outputs = %0d", n);
   end
 endmodule

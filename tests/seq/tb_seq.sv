@@ -6,7 +6,8 @@
 // functional models give every flop and latch 1 ns and every gate and delay cell none: the gate run uses a
 // 20 ns clock and checks order only (delay windows open down to 0).
 // DONE comes from a model of ctl_drv's DONE tree: it rises TD_R after SAE rises (unless the bench withholds it,
-// as for a latch that never decides) and falls TD_F after SAE falls.
+// as for a latch that never decides) and falls TD_F after SAE falls. The macro's VALID is that DONE itself (the
+// tree takes SAE as an input): the sequencer has no VALID output, and the bench checks DONE's effect on MLPRE.
 `timescale 1ns / 1ps
 
 module tb_seq;
@@ -21,19 +22,20 @@ module tb_seq;
 `endif
   localparam real DD_MAX = 1.0;  // headers off to DIS rise
   localparam real TD_R = 0.35 * T;   // SAE rise to DONE rise: the latches' decision and the tree (0.7 ns at 2 ns)
-  localparam real TD_F = 0.15 * T;   // SAE fall to DONE fall: the latches' precharge and the tree
+  localparam real TD_F = 0.15 * T;   // SAE fall to DONE fall: the tree's last gate takes SAE, so it is shorter in the
+                                     // macro; a later fall is the harder case for MLPRE at a back-to-back edge
   localparam real TIN = 0.2;     // inputs change 200 ps after the rising edge
   localparam real TOL = 0.05;    // a gate's delay in the RTL (zero) and in the functional models (zero)
   localparam int SOFT = 4, WAKE = 14;
 
   logic CLK = 1'b0, RST_N = 1'b1, PD = 1'b1, WE = 1'b0, SEARCH = 1'b0, DONE = 1'b0;
-  wire HDR_WK_N, HDR_N, DIS, ISO, CKW, CKK, WLEN, WREN, MLPRE, SAE, VALID, READY, ERR;
+  wire HDR_WK_N, HDR_N, DIS, ISO, CKW, CKK, WLEN, WREN, MLPRE, SAE, READY, ERR;
 
   jerit_seq dut (.*);
 
-  wire [12:0] outs = {HDR_WK_N, HDR_N, DIS, ISO, CKW, CKK, WLEN, WREN, MLPRE, SAE, VALID, READY, ERR};
+  wire [11:0] outs = {HDR_WK_N, HDR_N, DIS, ISO, CKW, CKK, WLEN, WREN, MLPRE, SAE, READY, ERR};
   // outputs that a refused request must not change (the gated clocks and WLEN are counted apart)
-  wire [8:0] state = {HDR_WK_N, HDR_N, DIS, ISO, WREN, MLPRE, SAE, VALID, READY};
+  wire [7:0] state = {HDR_WK_N, HDR_N, DIS, ISO, WREN, MLPRE, SAE, READY};
 
   // ---- the DONE tree's model: answers each rise of SAE unless done_en is 0 ----
   bit done_en = 1'b1;
@@ -68,16 +70,15 @@ module tb_seq;
     always @(posedge s) s``_r = $realtime; \
     always @(negedge s) s``_f = $realtime;
   `TIMES(HDR_WK_N) `TIMES(HDR_N) `TIMES(DIS) `TIMES(ISO) `TIMES(CKW) `TIMES(CKK) `TIMES(WLEN)
-  `TIMES(WREN) `TIMES(MLPRE) `TIMES(SAE) `TIMES(VALID) `TIMES(READY) `TIMES(ERR) `TIMES(DONE)
-  int n_ckw = 0, n_ckk = 0, n_pre = 0, n_wlen = 0, n_valid = 0;
+  `TIMES(WREN) `TIMES(MLPRE) `TIMES(SAE) `TIMES(READY) `TIMES(ERR) `TIMES(DONE)
+  int n_ckw = 0, n_ckk = 0, n_pre = 0, n_wlen = 0;
   always @(posedge CKW) n_ckw++;
   always @(posedge CKK) n_ckk++;
   always @(negedge MLPRE) n_pre++;
-  always @(posedge VALID) n_valid++;
   always @(posedge WLEN) n_wlen++;
 
   // ---- properties watched the whole run ----
-  int v_wlen_clk = 0, v_wlen_wren = 0, v_gclk = 0, v_dis = 0, v_valid = 0, v_pre = 0, v_unknown = 0;
+  int v_wlen_clk = 0, v_wlen_wren = 0, v_gclk = 0, v_dis = 0, v_pre = 0, v_unknown = 0;
   bit watch = 1'b0;                // set once reset has been applied
   always @(posedge WLEN) begin
     if (CLK) v_wlen_clk++;          // WLEN may rise only while CLK is low
@@ -86,7 +87,6 @@ module tb_seq;
   always @(negedge WREN) #0 if (WLEN) v_wlen_wren++;
   always @(posedge CKW or posedge CKK) if (!CLK) v_gclk++;
   always @(posedge DIS) if (watch && (!HDR_WK_N || !HDR_N)) v_dis++;   // DIS never meets a header on
-  always @(posedge VALID) if (DONE !== 1'b1) v_valid++;               // VALID never rises before DONE
   always @(posedge MLPRE) if (watch && done_en && SAE && DONE !== 1'b1) v_pre++;  // nor MLPRE in a race
   always @(posedge CLK) if (watch) #(T / 4) if ($isunknown(outs)) v_unknown++;
 
@@ -114,8 +114,8 @@ module tb_seq;
 
   // OFF: headers open, clamp on, isolated, idle lines
   task automatic check_off(input string when);
-    check(outs === {1'b1, 1'b1, 1'b1, 1'b1, 1'b0, 1'b0, 1'b0, 1'b0, 1'b1, 1'b0, 1'b0, 1'b0, 1'b0},
-          $sformatf("%s: OFF state (HDR_WK_N HDR_N DIS ISO CKW CKK WLEN WREN MLPRE SAE VALID READY ERR = %b)",
+    check(outs === {1'b1, 1'b1, 1'b1, 1'b1, 1'b0, 1'b0, 1'b0, 1'b0, 1'b1, 1'b0, 1'b0, 1'b0},
+          $sformatf("%s: OFF state (HDR_WK_N HDR_N DIS ISO CKW CKK WLEN WREN MLPRE SAE READY ERR = %b)",
                     when, outs));
   endtask
 
@@ -134,9 +134,9 @@ module tb_seq;
 
   // a request refused at edge j: ERR for one cycle, nothing else changes (of the outputs in keep;
   // a search in its second cycle goes on, so its lines are left out there)
-  localparam logic [8:0] ALL = '1, NOT_SEARCH = 9'b11111_0001;
-  task automatic refused(input logic we, input logic se, input string what, input logic [8:0] keep = ALL);
-    logic [8:0] prev;
+  localparam logic [7:0] ALL = '1, NOT_SEARCH = 8'b11111_001;
+  task automatic refused(input logic we, input logic se, input string what, input logic [7:0] keep = ALL);
+    logic [7:0] prev;
     int j, c_w, c_k, c_l;
     drive(we, se, PD);
     j = ne + 1;
@@ -203,7 +203,7 @@ module tb_seq;
     check(WREN_r <= WLEN_r, "write: WREN rises before WLEN");
     check(n_ckw - c0 == 1 && n_ckk == c1, "write: one CKW pulse, no CKK");
     check(in_win(CKW_r, te[k], 0, TOL) && in_win(CKW_f, te[k], T / 2, T / 2 + TOL), "write: CKW is the high phase of edge k");
-    check(SAE === 1'b0 && VALID === 1'b0 && MLPRE === 1'b1 && ERR === 1'b0, "write: search lines idle, no ERR");
+    check(SAE === 1'b0 && MLPRE === 1'b1 && ERR === 1'b0, "write: search lines idle, no ERR");
     // two writes back to back: WREN stays high, two WLEN and CKW pulses
     c0 = n_ckw; m0 = n_wlen;
     drive(1'b1, 1'b0, 1'b0);
@@ -226,23 +226,19 @@ module tb_seq;
     check(in_win(DONE_r, SAE_r, TD_R - TOL, TD_R + TOL), "search: the DONE model answers SAE");
     check(MLPRE_r >= DONE_r && in_win(MLPRE_r, DONE_r, 0, TOL),
           $sformatf("search: MLPRE rises after DONE (%0.3f ns)", MLPRE_r - DONE_r));
-    check(VALID_r >= DONE_r && in_win(VALID_r, DONE_r, 0, TOL),
-          $sformatf("search: VALID rises with DONE, not before (%0.3f ns)", VALID_r - DONE_r));
-    check(SAE === 1'b1 && VALID === 1'b1 && MLPRE === 1'b1, "search: SAE and VALID hold, MLPRE up");
+    check(SAE === 1'b1 && MLPRE === 1'b1, "search: SAE holds, MLPRE up");
     check(n_ckk - c1 == 1 && n_ckw == c0, "search: one CKK pulse, no CKW");
     check(in_win(CKK_r, te[k], 0, TOL) && in_win(CKK_f, te[k], T / 2, T / 2 + TOL), "search: CKK is the high phase of edge k");
     check(n_pre - m0 == 1, "search: one race (MLPRE low once)");
 
-    // ---------------- a search whose DONE never comes: no VALID, the race ends at k+2 ----------------
-    m0 = n_valid;
+    // ---------------- a search whose DONE never comes (no VALID): the race ends at k+2 ----------------
     done_en = 1'b0;
     drive(1'b0, 1'b1, 1'b0);
     k = ne + 1;
     drive(1'b0, 1'b0, 1'b0);
     at(k + 1, 0.9);
-    check(SAE === 1'b1 && MLPRE === 1'b0 && VALID === 1'b0, "no DONE: SAE up, MLPRE still low at the end of cycle k+1");
+    check(SAE === 1'b1 && MLPRE === 1'b0, "no DONE: SAE up, MLPRE still low at the end of cycle k+1");
     at(k + 3, 0.75);
-    check(VALID === 1'b0 && n_valid == m0, "no DONE: no VALID");
     check(in_win(MLPRE_r, te[k + 2], 0, DQ + TOL), "no DONE: MLPRE rises at edge k+2");
     check(SAE === 1'b1, "no DONE: SAE holds");
     done_en = 1'b1;
@@ -251,8 +247,8 @@ module tb_seq;
     k = ne + 1;
     idle(2);
     at(k + 2, 0.75);
-    check(in_win(SAE_f, te[k], 0, DQ + TOL) && in_win(SAE_r, te[k + 1], 0, DQ + TOL) && VALID === 1'b1
-          && in_win(VALID_r, DONE_r, 0, TOL), "after a missing DONE: the next search gives VALID with DONE");
+    check(in_win(SAE_f, te[k], 0, DQ + TOL) && in_win(SAE_r, te[k + 1], 0, DQ + TOL) && MLPRE === 1'b1
+          && in_win(MLPRE_r, DONE_r, 0, TOL), "after a missing DONE: the next search's race ends with DONE");
 
     // ---------------- refusals while READY, with a search's SAE held ----------------
     refused(1'b1, 1'b1, "WE with SEARCH");
@@ -271,7 +267,7 @@ module tb_seq;
     check(ERR === 1'b1, "SEARCH in a search's second cycle: ERR");
     check(n_ckk - c1 == 2 && n_ckw == c0, "requests in a search's second cycle: no CKW or CKK pulse");
 
-    // ---------------- write after a search: SAE and VALID fall, MLPRE stays up ----------------
+    // ---------------- write after a search: SAE falls, MLPRE stays up ----------------
     idle(1);
     m0 = n_pre;
     drive(1'b1, 1'b0, 1'b0);
@@ -279,11 +275,10 @@ module tb_seq;
     idle(1);
     at(k, 0.75);
     check(in_win(SAE_f, te[k], 0, DQ + TOL) && SAE === 1'b0, "write after search: SAE falls at the accepting edge");
-    check(in_win(VALID_f, SAE_f, 0, TOL) && VALID === 1'b0, "write after search: VALID falls with SAE");
     check(n_pre == m0 && MLPRE === 1'b1, "write after search: no race");
 
     // ---------------- two searches two cycles apart: DONE still high at the second accepting edge ----------------
-    m0 = n_valid;
+    m0 = n_pre;
     drive(1'b0, 1'b1, 1'b0);
     k = ne + 1;
     drive(1'b0, 1'b0, 1'b0);
@@ -292,12 +287,11 @@ module tb_seq;
     SEARCH = 1'b0;
     check(DONE === 1'b1 && MLPRE === 1'b0, "back-to-back: MLPRE low at edge k+2 while the first DONE is still high");
     check(in_win(MLPRE_f, te[k + 2], 0, DQ + TOL), "back-to-back: MLPRE falls after edge k+2");
-    check(in_win(SAE_f, te[k + 2], 0, DQ + TOL) && in_win(VALID_f, SAE_f, 0, TOL),
-          "back-to-back: SAE and VALID fall after edge k+2");
+    check(in_win(SAE_f, te[k + 2], 0, DQ + TOL), "back-to-back: SAE falls after edge k+2");
     at(k + 3, 0.75);
     check(in_win(SAE_r, te[k + 3], 0, DQ + TOL), "back-to-back: SAE rises after edge k+3");
     check(in_win(MLPRE_r, DONE_r, 0, TOL) && DONE_r > te[k + 3], "back-to-back: MLPRE rises with the second DONE");
-    check(in_win(VALID_r, DONE_r, 0, TOL) && n_valid - m0 == 2, "back-to-back: one VALID for each search, with DONE");
+    check(n_pre - m0 == 2, "back-to-back: one race for each search (MLPRE low twice)");
 
 
     // ---------------- power-down after a write, CLK stopped after edge n ----------------
@@ -329,7 +323,6 @@ module tb_seq;
     #(3 * T);
     check(in_win(HDR_WK_N_r, te[k + 2], 0, DQ + TOL) && in_win(SAE_f, te[k + 2], 0, DQ + TOL),
           "PD at a search's second edge: taken at k+2");
-    check(in_win(VALID_f, SAE_f, 0, TOL), "PD: VALID falls with SAE");
     check_off("power-down after a search");
 
     // ---------------- aborted wakes (weak header on; both on), then a full one ----------------
@@ -379,7 +372,6 @@ module tb_seq;
     check(v_wlen_wren == 0, $sformatf("WLEN only inside WREN (%0d)", v_wlen_wren));
     check(v_gclk == 0, $sformatf("CKW and CKK only in a high phase (%0d)", v_gclk));
     check(v_dis == 0, $sformatf("DIS never rises with a header on (%0d)", v_dis));
-    check(v_valid == 0, $sformatf("VALID never rises before DONE (%0d)", v_valid));
     check(v_pre == 0, $sformatf("MLPRE never rises in a race before DONE (%0d)", v_pre));
     check(v_unknown == 0, $sformatf("no output X or Z after reset (%0d edges)", v_unknown));
     $display("%0d passed, %0d failed", passed, failed);
