@@ -44,32 +44,25 @@ set rst_sync [get_pins {rst_m_q*/RESET_B rst_n_q*/RESET_B}]
 set_max_delay 1.0 -ignore_clock_latency -from [get_ports RST_N] -to $rst_sync
 set_false_path -hold -from [get_ports RST_N]
 
-# DONE is asynchronous too: ctl_drv's tree raises it once every latch has decided after SAE rose, and drops
-# it after SAE falls. It reaches no register, only the two-stage gates of u_done: VALID = DONE and SAE, and
-# MLPRE (DONE ends the race). Its bounds run from the port to the output gate's pin (the gate carries the
-# port's load; the clock, its uncertainty and the outputs' external delay have no part in them):
-#  - to VALID: the architecture gives VALID 0.25 ns after the last latch's completion at ss_cold for the tree
-#    and this block together. This block's two gates take 0.19 ns of it in ngspice at ss_cold
-#    (bench/blocks/seq_tb.sp) and 0.23 ns from the port's pin at the slow Liberty corner (0.31 ns with the
-#    driving inverter), so the tree (two or three levels, about 0.2 ns in the plan) has almost nothing left:
-#    the split does not close, and is reported as open. Until it is settled, the bound is the whole budget,
-#    the most it allows this block, and the slow corner's setup slack shows the miss.
+# DONE is asynchronous too: ctl_drv's tree (the AND of the 17 completions and SAE) raises it once every latch has
+# decided after SAE rose, and drops it as soon as SAE falls; it is also the macro's VALID, which leaves the
+# sequencer out. It reaches no register, only the two-stage gates of u_done that end the race (MLPRE). Its bound
+# runs from the port to the output gate's pin (the gate carries the port's load; the clock, its uncertainty and
+# the outputs' external delay have no part in it):
 #  - to MLPRE: the clamp must pull each match line back near ground before the next race starts at edge k+2.
 #    At ss_cold in ngspice DONE comes about 1.75 ns after edge k+1 (SAE_I 0.94 ns, ctl_drv 0.1 ns, the latch
 #    0.5 ns, the tree about 0.2 ns) and MLPRE_I falls 0.78 ns after edge k+2: about 1.0 ns for this path (0.35 ns
 #    there), ctl_drv and the clamp. 0.6 ns at the slow Liberty corner (about 0.4 ns at ss_cold) leaves the clamp
 #    about 0.5 ns.
 # No hold check: DONE changes only well away from the edges that move SAE and the race (it follows SAE's
-# own edges by the latches' decision or precharge and the tree).
-set DONE_VALID_NS 0.25
-set_max_delay $DONE_VALID_NS -from [get_ports DONE] -to [get_pins u_done.u_vinv/Y]
+# own edges by the latches' decision and the tree, or by the tree's last gate).
 set_max_delay 0.6 -from [get_ports DONE] -to [get_pins u_done.u_mlpre/Y]
 set_false_path -hold -from [get_ports DONE]
 
 # outputs: settled 0.1 ns before the next rising edge, held past the edge. CKW and CKK are left out:
 # they are gated copies of CLK that clock the macro's ADDR/DIN/MASK and KEY registers, so they are
 # clocks there, not data; their timing against the host's data belongs to those registers.
-set data_outputs [get_ports {HDR_WK_N HDR_N DIS ISO WLEN WREN MLPRE SAE VALID READY ERR}]
+set data_outputs [get_ports {HDR_WK_N HDR_N DIS ISO WLEN WREN MLPRE SAE READY ERR}]
 set_output_delay {*}$outside -max 0.1 $data_outputs
 set_output_delay {*}$outside -min 0.0 $data_outputs
 # WLEN is the write strobe WREN and not CLK: it opens the word line at CLK's falling edge and closes it at the
@@ -79,7 +72,7 @@ set_false_path -hold -to [get_ports WLEN]
 
 # DIS has no capturing register. It clamps VDDP a fixed delay (u_dd1) after the headers open at the PD
 # edge, and the host stops CLK after that edge; the next edge that can end it (the wake, w0) masks it at
-# DIS's AND gate through off_q. Its one bound: settled within two cycles of the PD edge.
+# DIS's AND gate through on_q. Its one bound: settled within two cycles of the PD edge.
 set_multicycle_path -setup 2 -through [get_pins u_dd1.u_dly/X]
 set_multicycle_path -hold 1 -through [get_pins u_dd1.u_dly/X]
 
