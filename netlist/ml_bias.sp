@@ -2,18 +2,24 @@
 * inverters, on the gated rail VDDP.
 * Ports:
 *   IREF                the host sinks 20 uA from it while awake; 0 in power-down
-*   TRIM0..TRIM3        trim code in (each enters on an inverter's gates)
+*   TRIM0..TRIM3        trim code in (each enters on gates only)
 *   VBP VBC             unit gate biases to the 17 slices
 *   VREF                sense reference to the 17 latches
 *   TRIMB0..TRIMB3      trim code, inverted, to the 17 slices' unit switches
 *   VDDP VSS            gated periphery rail, ground
 * Function: VBP and VBC such that every ml_unit carries I_LSB = IREF/12 with its source unit V_DSAT + 0.1 V
-* or more into saturation; VREF = VTn + 0.15 to 0.2 V of the latch's input-pair device; TRIMB = NOT TRIM.
-* Current path: the pin feeds a small diode of 12 composite pfet units (1.67 uA each) through an nfet whose gate is on
-* VDDP; 12 copies hand 20 uA to the nfet diode NB (12 nfet units); 48 nfet units pull 48 x 1.67 uA = 80 uA
-* through the strong VBP diode of 48 ml_units. The 17 slices' 391 unit gates hang on that strong diode, apart from the
-* pin's load, so VBP settles in C/gm of it. Every ratio is a count of identical units, each its own instance
-* (Vittoz, Enz and Krummenacher, "A Basic Property of MOS Transistors and its Circuit Implications", section 6).
+* or more into saturation; VREF = VTn + 0.15 to 0.2 V of the latch's input-pair device; TRIMB = NOT TRIM; after
+* a wake, I_ML within 1 % of its settled value 14 to 21 ns after VDDP has ramped (ml_bias_wake_tb).
+* Current path: the pin's current enters through the cascode nfet XISO, whose gate VG sits on a small nfet diode
+* fed from VDDP, so the pin's voltage (VG - VGS of XISO: 0.015 V at sf_cold, 0.09 at ss_cold, 0.15 at tt, 0.21
+* at ff_hot) is held to ground and not to VDDP: the host's 1 pF on the pin charges once, early in VDDP's ramp,
+* instead of following the ramp and feeding its charging current into the mirror after it (the pin's pole, 1 pF
+* against the gm of 20 uA, is 2 to 3 ns). The host's sink must work down to 15 mV at sf_cold.
+* XISO's drain PD is a diode of 6 composite pfet units (3.3 uA each); 6 copies hand 20 uA to the nfet diode NB
+* (12 nfet units); 48 nfet units pull 48 x 1.67 uA = 80 uA through the strong VBP diode of 48 ml_units. The 17
+* slices' 391 unit gates hang on that strong diode, apart from the pin's load, so VBP settles in C/gm of it.
+* Every ratio is a count of identical units, each its own instance (Vittoz, Enz and Krummenacher, "A Basic
+* Property of MOS Transistors and its Circuit Implications", section 6).
 * The VBP diode is built of ml_units, trim switch (held on) and cascode included, and is tapped at the cascode
 * drain: its source units see the slices' switch drop and the slices' drain voltage, so it copies their
 * gate-source voltage at the same current density.
@@ -23,32 +29,38 @@
 * leg. The leg's source unit thus carries 5/6 of the current it would carry saturated, which sets its drain a
 * fixed fraction of the way into saturation; the stack, seven cascode units in series, runs at 5.8 times the
 * slice cascode's current density per unit of W/L, so the slice cascode's source (the source unit's drain) sits
-* further from the rail than the leg unit's drain, the paper's "reducing the size" of the generator. Result:
-* source units at V_DSAT + 0.13 V (sf_cold) or more, VBC 0.175 V at sf_cold. There the sink (nfet units at
-* 0.175 V) carries ~85% of its nominal current, which lets the leg unit out of saturation a little less and
-* lifts VBC by ~30 mV: the generator keeps its current and VBC down to that level. Seven in the stack balances
-* the source units' margin at sf_cold against the cascodes' at fs_hot, the two limits under mismatch.
+* further from the rail than the leg unit's drain, the paper's "reducing the size" of the generator.
 * VREF: the latch's input-pair device (nfet W 2 L 0.3) as a diode at 20 x 1.67 uA = 33 uA from 20 ml_units,
 * so VREF follows the pair's threshold; decoupled by nfet gate capacitance against the 17 latches' kickback.
+* Wake (time constants at tt): VBP and VBC have no decoupling of their own (the slices' gates, ~3.7 pF on VBP,
+* hold them to VDDP), so VBP's small-signal time constant is C/gm = 3.7 pF / 0.9 mS ~ 4 ns; NB's units are
+* L 1 (C/gm ~ 0.3 pF / 0.15 mS ~ 2 ns, against ~8 ns for L 4). At wake both VBP and VBC start at VDDP (every
+* gate on them is a pfet's) and the sinks alone (80 uA into 3.7 pF, 17 uA into VBC) would take ~50 ns to pull
+* them down, so a start-up pulls them: two ml_units on VBP and VBC (copies of the VBP diode's unit) drive NC
+* against one nfet unit on NB; while the copies carry less than half their current, NC stays low and the
+* inverter's output K holds the nfet XSM on VBP and the nfet XSMC between VBC and VBP (VBC follows VBP down
+* and never below it). Once the copies carry their current, NC rises to VDDP and K falls: the start-up is off
+* for as long as the bias is, drawing only the NC unit's 1.67 uA. VBP reaches its target from below, where the
+* diode pulls it up at large overdrive. K also holds each TRIMB line low through the TRIM inverter's wake
+* pull-down while its TRIM pin is high, so the slices' switches are fully on when the ramp ends (the
+* inverter's slow nfet alone takes ~150 ns to discharge what the ramp couples onto a TRIMB line).
 * Trim-code changes: a unit's source node falls ~0.5 V while its switch is off and comes back when it turns on,
-* pulling charge through the source unit's gate. VBP is decoupled to VDDP (3.7 pF, 7.4 pF with the slices'
-* gates) and VBC to VDDP (0.5 pF), and the TRIM inverters turn groups on slowly (TRIMB falls over 110 to 250 ns),
-* so a 7-to-8 change moves VBP and VBC by under 10 mV at every corner.
-* Wake: VBP and VBC ride up with VDDP and come down on their sinks (80 uA into VBP's 7.4 pF, 17 uA into VBC's
-* 0.55 pF), so I_ML settles 97 to 150 ns after VDDP has ramped (ml_bias_tb): slower than the wake budget.
+* pulling charge through the source unit's gate; the TRIM inverters turn groups on slowly (TRIMB falls over
+* ~140 to 250 ns). Without decoupling on VBP (1.9 pF, the slices' gates) a 7-to-8 or 8-to-7 change moves VBP by
+* 15 to 22 mV and VBC by 5 to 15 mV (ml_bias_tb), over the 10 mV the architecture allows; 1.85 pF of pfet gate
+* from VBP to VDDP with slow TRIMB rises brings VBP to 6 mV but the wake to 33 to 36 ns (doc/slice_design.md).
 * Power-down: VDDP = 0 and the host removes IREF. The pin touches only the source of the nfet XISO (n+ in the
-* substrate, gate on VDDP), never a p+ diffusion in the unpowered n-well, so a host pin left at 0 to 0.5 V
+* substrate, gate on VG = 0), never a p+ diffusion in the unpowered n-well, so a host pin left at 0 to 0.5 V
 * forward-biases no junction.
 * Junctions: end diffusion 0.29 um, shared diffusion 0.21 um split between its two devices (as ml_unit).
 .include ml_unit.sp
 
 * ml_bias_pu: one pfet unit of the pin mirror, a series composite.
 * Ports: D (drain); G (gate); VDDP (supply, n-well); VSS (the held-on switch's gate)
-* Function: 1.67 uA at the pin diode's gate voltage. ml_unit's switch and source unit, under an upper device on
+* Function: 3.3 uA at the pin diode's gate voltage. ml_unit's switch and source unit, under an upper device on
 * the same gate with twice its W/L (the series composition of Vittoz, Enz and Krummenacher, section 6): the
 * upper device stays saturated and holds the source unit's drain a few tens of mV below its source, alike in the
-* pin diode and in its copy, so the copy's current does not follow NB's voltage. No cascode bias is needed, so
-* the pin's current reaches NB whatever VBC is (no loop through VBC, hence no zero-current state).
+* pin diode and in its copy, so the copy's current does not follow NB's voltage.
 .subckt ml_bias_pu D G VDDP VSS
 XW S VSS VDDP VDDP sky130_fd_pr__pfet_01v8 l=0.18 w=1 ad=0.105 as=0.29 pd=1.21 ps=2.58  $ ml_unit's switch, held on
 XS X G S VDDP sky130_fd_pr__pfet_01v8 l=0.5 w=2 ad=0.21 as=0.21 pd=2.21 ps=2.21          $ ml_unit's source unit, here in triode: the composite's lower part
@@ -59,7 +71,7 @@ XU D G X VDDP sky130_fd_pr__pfet_01v8 l=0.5 w=4 ad=1.16 as=0.42 pd=8.58 ps=4.21 
 * Ports: D (drain); G (gate); VSS (source, body)
 * Function: 1.67 uA at NB's voltage.
 .subckt ml_bias_nu D G VSS
-XN D G VSS VSS sky130_fd_pr__nfet_01v8 l=4 w=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ W 0.5 L 4: L 4 for drain-voltage independence (a copy at 0.33 V and at 1.0 V carries 0.98 and 1.01 times the diode's current; 0.95 and 1.06 at L 1), so the VBP diode's current holds from cold to hot; 2 um2, so the 70 units put ~1.2 pF on NB
+XN D G VSS VSS sky130_fd_pr__nfet_01v8 l=1 w=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ W 0.5 L 1: 0.5 um2, so the 71 units put ~0.3 pF on NB and NB settles in ~2 ns (L 4: 1.2 pF, ~8 ns); a copy at VBP 0.33 V (cold) carries ~3 % less than at NB's 0.75 V, which the cold corners' I_ML shows
 .ends ml_bias_nu
 
 * ml_bias_vbc: one leg of the VBC generator of the low-voltage cascode bias.
@@ -84,49 +96,35 @@ XC7 VBC VBC N6 VDDP sky130_fd_pr__pfet_01v8 l=0.15 w=0.5 ad=0.145 as=0.0525 pd=1
 XC VSS G VSS VSS sky130_fd_pr__nfet_01v8 l=5 w=8 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ W 8 L 5: 40 um2; L 5 keeps the channel's RC near 0.1 ns
 .ends ml_bias_ncap
 
-* ml_bias_pcap: one pfet gate capacitor of VBP's and VBC's decoupling, to VDDP.
-* Ports: G (the decoupled node); VDDP (source, drain and n-well)
-* Function: about 0.27 pF of oxide (32 um2), inverted at VBP (0.9 to 1.2 V below VDDP) and at VBC (0.95 to 1.35 V).
-.subckt ml_bias_pcap G VDDP
-XC VDDP G VDDP VDDP sky130_fd_pr__pfet_01v8 l=4 w=8 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ W 8 L 4: 32 um2; to VDDP, so VBP follows the rail and the units' gate-source voltage holds when VDDP droops
-.ends ml_bias_pcap
-
-* ml_bias_inv: one TRIM inverter.
-* Ports: A (in); Y (out); VDDP VSS
-* Function: Y = NOT A, a static line to 17 x 15 unit switches; fast to rise, slow to fall.
-.subckt ml_bias_inv A Y VDDP VSS
-XP Y A VDDP VDDP sky130_fd_pr__pfet_01v8 l=0.15 w=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ W 1 L 0.15: TRIMB rises (its group goes off) in a few ns, and follows VDDP up at wake, so no off group conducts while VDDP ramps
-XN Y A VSS VSS sky130_fd_pr__nfet_01v8 l=16 w=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ W 0.42 L 16, weak on purpose: TRIMB falls (its group comes on) over ~150 ns into 0.3 pF, so the 8 x 17 switches turn on over many of the VBP diode's time constants; at wake TRIMB starts and stays at 0
+* ml_bias_inv: one TRIM inverter with its wake pull-down.
+* Ports: A (in); Y (out); K (the start-up's output, high only while the bias wakes); VDDP VSS
+* Function: Y = NOT A, a static line to 17 x 15 unit switches; fast to rise, slow to fall, except while K is high.
+.subckt ml_bias_inv A Y K VDDP VSS
+XP Y A VDDP VDDP sky130_fd_pr__pfet_01v8 l=0.15 w=1 ad=0.29 as=0.29 pd=2.58 ps=2.58     $ W 1 L 0.15: TRIMB rises (its group goes off) in a few ns, and follows VDDP up at wake, so no off group conducts while VDDP ramps
+XN Y A VSS VSS sky130_fd_pr__nfet_01v8 l=16 w=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42      $ W 0.42 L 16, weak on purpose: TRIMB falls (its group comes on) over ~150 ns into 0.3 pF, so the 8 x 17 switches turn on over many of the VBP diode's time constants
+XWA Y A X VSS sky130_fd_pr__nfet_01v8 l=0.15 w=1 ad=0.29 as=0.105 pd=2.58 ps=1.21          $ wake pull-down, with XWB: W 1 L 0.15 sinks the ~60 uA that VDDP's ramp couples onto an on group's TRIMB line (0.3 pF at 0.2 V/ns)
+XWB X K VSS VSS sky130_fd_pr__nfet_01v8 l=0.15 w=1 ad=0.105 as=0.29 pd=1.21 ps=2.58         $ gated by K: off once the bias is up, so a trim-code change still turns groups on slowly
 .ends ml_bias_inv
 
 .subckt ml_bias IREF TRIM0 TRIM1 TRIM2 TRIM3 VBP VBC VREF TRIMB0 TRIMB1 TRIMB2 TRIMB3 VDDP VSS
-* ---------------- pin: isolation nfet, then the pin diode of 12 composite pfet units (20 uA) ----------------
-XISO PD VDDP IREF VSS sky130_fd_pr__nfet_01v8 l=0.5 w=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ W 4 L 0.5, gate on VDDP: ~20 mV at 20 uA when awake (triode); off with VDDP at 0, its source on the pin is n+ in the substrate
+* ---------------- pin: cascode nfet XISO, its gate VG on a small nfet diode ----------------
+XISO PD VG IREF VSS sky130_fd_pr__nfet_01v8 l=0.15 w=8 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ W 8 L 0.15: near weak inversion at 20 uA, gm ~0.4 mS against the pin's 1 pF (2 to 3 ns); 1.2 um2 of gate keeps VG quick to rise; in power-down its gate is at 0 and its source on the pin is n+ in the substrate
+XVD VG VG VSS VSS sky130_fd_pr__nfet_01v8 l=0.15 w=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ W 0.5 L 0.15: at XVR's few uA it sits 0.015 V (sf_cold) to 0.21 V (ff_hot) above XISO's gate-source voltage at 20 uA, which is the pin's voltage; same length as XISO, so the two thresholds track
+XVR VG VSS VDDP VDDP sky130_fd_pr__pfet_01v8 l=1 w=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ W 0.42 L 1, gate on VSS: a few uA (most of the 8 uA the bias draws above the previous cut at tt), enough to lift VG (~15 fF) within ~1 ns once VDDP passes a threshold, so the pin is served from mid-ramp; VG is not fed from a copy of the pin current, which closes a loop through the pin's capacitance that rings
+* ---------------- pin diode: 6 composite pfet units (20 uA) ----------------
 XDP0 PD PD VDDP VSS ml_bias_pu
 XDP1 PD PD VDDP VSS ml_bias_pu
 XDP2 PD PD VDDP VSS ml_bias_pu
 XDP3 PD PD VDDP VSS ml_bias_pu
 XDP4 PD PD VDDP VSS ml_bias_pu
 XDP5 PD PD VDDP VSS ml_bias_pu
-XDP6 PD PD VDDP VSS ml_bias_pu
-XDP7 PD PD VDDP VSS ml_bias_pu
-XDP8 PD PD VDDP VSS ml_bias_pu
-XDP9 PD PD VDDP VSS ml_bias_pu
-XDP10 PD PD VDDP VSS ml_bias_pu
-XDP11 PD PD VDDP VSS ml_bias_pu
-* ---------------- copy of the pin diode: 12 composite pfet units, 20 uA into NB ----------------
+* ---------------- copy of the pin diode: 6 composite pfet units, 20 uA into NB ----------------
 XMP0 NB PD VDDP VSS ml_bias_pu
 XMP1 NB PD VDDP VSS ml_bias_pu
 XMP2 NB PD VDDP VSS ml_bias_pu
 XMP3 NB PD VDDP VSS ml_bias_pu
 XMP4 NB PD VDDP VSS ml_bias_pu
 XMP5 NB PD VDDP VSS ml_bias_pu
-XMP6 NB PD VDDP VSS ml_bias_pu
-XMP7 NB PD VDDP VSS ml_bias_pu
-XMP8 NB PD VDDP VSS ml_bias_pu
-XMP9 NB PD VDDP VSS ml_bias_pu
-XMP10 NB PD VDDP VSS ml_bias_pu
-XMP11 NB PD VDDP VSS ml_bias_pu
 * ---------------- nfet diode NB: 12 nfet units at 20 uA ----------------
 XDN0 NB NB VSS ml_bias_nu
 XDN1 NB NB VSS ml_bias_nu
@@ -289,45 +287,18 @@ XCR1 VREF VSS ml_bias_ncap
 XCR2 VREF VSS ml_bias_ncap
 XCR3 VREF VSS ml_bias_ncap
 XCR4 VREF VSS ml_bias_ncap
-* ---------------- VBP decoupling: 32 pfet gate capacitors to VDDP, 1024 um2, about 3.7 pF ----------------
-XCP0 VBP VDDP ml_bias_pcap
-XCP1 VBP VDDP ml_bias_pcap
-XCP2 VBP VDDP ml_bias_pcap
-XCP3 VBP VDDP ml_bias_pcap
-XCP4 VBP VDDP ml_bias_pcap
-XCP5 VBP VDDP ml_bias_pcap
-XCP6 VBP VDDP ml_bias_pcap
-XCP7 VBP VDDP ml_bias_pcap
-XCP8 VBP VDDP ml_bias_pcap
-XCP9 VBP VDDP ml_bias_pcap
-XCP10 VBP VDDP ml_bias_pcap
-XCP11 VBP VDDP ml_bias_pcap
-XCP12 VBP VDDP ml_bias_pcap
-XCP13 VBP VDDP ml_bias_pcap
-XCP14 VBP VDDP ml_bias_pcap
-XCP15 VBP VDDP ml_bias_pcap
-XCP16 VBP VDDP ml_bias_pcap
-XCP17 VBP VDDP ml_bias_pcap
-XCP18 VBP VDDP ml_bias_pcap
-XCP19 VBP VDDP ml_bias_pcap
-XCP20 VBP VDDP ml_bias_pcap
-XCP21 VBP VDDP ml_bias_pcap
-XCP22 VBP VDDP ml_bias_pcap
-XCP23 VBP VDDP ml_bias_pcap
-XCP24 VBP VDDP ml_bias_pcap
-XCP25 VBP VDDP ml_bias_pcap
-XCP26 VBP VDDP ml_bias_pcap
-XCP27 VBP VDDP ml_bias_pcap
-XCP28 VBP VDDP ml_bias_pcap
-XCP29 VBP VDDP ml_bias_pcap
-XCP30 VBP VDDP ml_bias_pcap
-XCP31 VBP VDDP ml_bias_pcap
-* ---------------- VBC decoupling: 2 pfet gate capacitors to VDDP, 64 um2, about 0.5 pF ----------------
-XCC0 VBC VDDP ml_bias_pcap
-XCC1 VBC VDDP ml_bias_pcap
-* ---------------- TRIM inverters ----------------
-XT0 TRIM0 TRIMB0 VDDP VSS ml_bias_inv
-XT1 TRIM1 TRIMB1 VDDP VSS ml_bias_inv
-XT2 TRIM2 TRIMB2 VDDP VSS ml_bias_inv
-XT3 TRIM3 TRIMB3 VDDP VSS ml_bias_inv
+* ---------------- start-up: two copies of the VBP diode's unit against one NB unit, inverter, pull-downs ----------------
+XSC0 NC VSS VBP VBC VDDP ml_unit
+XSC1 NC VSS VBP VBC VDDP ml_unit
+XSL NC NB VSS ml_bias_nu $ 1.67 uA against the copies' 3.3 uA: NC rises to VDDP once the copies carry half their current
+XSCC VSS NC VSS VSS sky130_fd_pr__nfet_01v8 l=1 w=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ W 2 L 1, ~17 fF to VSS: holds NC below the inverter's threshold against the copies' drain junctions (in the n-well, on VDDP) while VDDP ramps
+XSIP K NC VDDP VDDP sky130_fd_pr__pfet_01v8 l=0.15 w=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ W 2 L 0.15: K follows VDDP up while NC is low, also at the cold corners' 1.54 V
+XSIN K NC VSS VSS sky130_fd_pr__nfet_01v8 l=0.15 w=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ W 0.5 L 0.15: the inverter switches with NC well above an nfet threshold, so K stays high until the copies have current
+XSM VBP K VSS VSS sky130_fd_pr__nfet_01v8 l=0.15 w=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ W 2 L 0.15: ~1 mA at K = VDDP, pulls VBP's ~4 pF down by 1 V in ~3 ns; it overshoots below the target by 0.1 to 0.25 V, which the diode recovers at large overdrive
+XSMC VBC K VBP VSS sky130_fd_pr__nfet_01v8 l=0.15 w=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ W 1 L 0.15: ties VBC to VBP while K is high; VBC then sits 0.1 to 0.16 V above its target and its sinks finish from above, the generator's fast side
+* ---------------- TRIM inverters, their wake pull-downs gated by K ----------------
+XT0 TRIM0 TRIMB0 K VDDP VSS ml_bias_inv
+XT1 TRIM1 TRIMB1 K VDDP VSS ml_bias_inv
+XT2 TRIM2 TRIMB2 K VDDP VSS ml_bias_inv
+XT3 TRIM3 TRIMB3 K VDDP VSS ml_bias_inv
 .ends ml_bias
