@@ -223,6 +223,7 @@ Tried (tt unless named; wake figure as above, a 70 ns version of the bench; runs
 | same, VG also fed by 2 PD copies | 16.3 (ss_cold 22.7, ff_hot 14.0, sf_cold 24.3, fs_hot 21.0) | VG overshoots at the cold corners |
 | committed cut | 19.1 (sf_cold 14.2, fs_hot 21.2) | |
 | committed cut + 16 pfet caps (1.85 pF) VBP to VDDP, TRIMB rise through W 0.42 L 2 with a wake pull-up | 33.2 (fs_hot 35.7) | kicks VBP 6.6 / 5.9 mV, VBC 20.9 / 7.8 mV; VDDP step -5.1 % at 4 ns |
+| committed cut, no caps, TRIMB rise through W 0.42 L 4 and fall through L 20, wake pull-up gated by NC | 22.1 (sf_cold 31.9, fs_hot 22.3) | kicks VBP 6.5 / 5.5 mV at tt, 7.9 / 5.1 at sf_cold; VBC 14.4 / 4.8 and 16.7 / 5.8 mV |
 
 Bias current against settling: every variant drew 165 to 195 uA (the 80 uA VBP diode sets VBP's C/gm, ~2 ns
 now); no lower-current variant was simulated, so the 70 uA goal is not addressed (1.25 pJ a 4 ns search at tt).
@@ -238,8 +239,10 @@ ff_hot / sf_cold / fs_hot (limit 60 mV). fs_hot (slow nfet, hot, 1.62 V) is the 
 - Wake: I_ML within 1 % 14 to 21 ns after VDDP has ramped (limit 16 ns, met at sf_cold only); VREF within 5 mV 17
   to 35 ns after (its 1.6 pF charges at 33 uA once VBP is down; no start-up path of its own).
 - Trim-code change: with VBP undecoupled, VBP moves 15 to 22 mV and VBC up to 16.5 mV (limit 10 mV). Decoupling
-  VBP again (1.85 pF) fixes VBP but costs ~14 ns of wake and leaves VBC at 21 mV; slower TRIMB edges in normal
-  operation (the wake handled by K) were tried only with that decoupling.
+  VBP again (1.85 pF) fixes VBP but costs ~14 ns of wake and leaves VBC at 21 mV; slow TRIMB edges both ways
+  (wake handled by K and NC) bring VBP to 5 to 8 mV but the wake to 22 ns at tt and 32 ns at sf_cold (not yet
+  understood: NC ends the TRIMB pull-up before the off groups' lines are settled is the first suspect). VBC's
+  7-to-8 kick stays at 14 to 17 mV in every variant.
 - VDDP step: 7 to 11 % of I_ML within 4 ns of a 50 mV step (second cut 2 to 4 %, then 8 to 9 % for tens of ns).
 - Pin voltage 0.015 V at sf_cold: the host's sink must work there.
 - VREF - vth at sf_cold 0.147 V, 3 mV under the window; cold I_ML ~3 % lower than the second cut (L 1 units).
