@@ -94,40 +94,56 @@ module jerit_seq #(
   logic          sae_q;
   logic          wren_q;
   logic          we_q, se_q; // WE and SEARCH as sampled (ERR: a request that was not accepted)
+  logic          acc_q;     // a request accepted at the last edge (s1_q or wren_q, in a register of its own)
   logic          pd_pend_q; // PD seen in a search's second cycle, taken at the next edge
 
   // ---- next state of the request and power flip-flops (u_next: hand-mapped, three stages at most) ----
   // ok_q: a request at the next edge is accepted unless PD is high (ready, not busy, no PD pending). A power-down
   // is taken at an edge with PD or pd_pend_q high and s1_q low. An accepted search sets s1_q and an accepted
-  // write wren_q, so ERR is decoded from them after the edge.
-  logic acc_w, acc_s, race_d, ok_d, sae_d, ready_d, on_d, hdr_on_d, pd_pend_d;
-  jerit_seq_next u_next (.PD(PD), .WE(WE), .SEARCH(SEARCH), .OK(ok_q), .SRCH1(s1_q), .PDP(pd_pend_q),
-                         .READY(ready_q), .SAE(sae_q), .HDR_ON(hdr_on_q), .SOFT(soft_q), .WAKE(wake_q),
-                         .ACC_S(acc_s), .ACC_W(acc_w), .RACE_D(race_d), .OK_D(ok_d), .SAE_D(sae_d),
-                         .READY_D(ready_d), .ON_D(on_d), .HDR_ON_D(hdr_on_d), .PDP_D(pd_pend_d));
+  // write wren_q, and either sets acc_q, so ERR is decoded from acc_q after the edge. acc_s and acc_w drive the
+  // clock gates alone (their clock comes first, at the tree's root); s1_d and wren_d are the same functions for
+  // the flip-flops.
+  logic acc_w, acc_s, s1_d, wren_d, acc_d, race_d, ok_d, sae_d, ready_d, on_d, hdr_on_d, pd_pend_d, pd_n;
+  logic pd_pend_o_q, ok_g_q, rdy_x_q;  // pd_pend_q again, for OK_D alone; ok_q again, for the clock gates; ready_q
+                                       // again, for u_next (the copies below)
+  jerit_seq_next u_next (.PD(PD), .WE(WE), .SEARCH(SEARCH), .OK(ok_q), .OKG(ok_g_q), .SRCH1(s1_q), .PDP(pd_pend_q),
+                         .PDP_O(pd_pend_o_q), .READY(rdy_x_q), .SAE(sae_q), .HDR_ON(hdr_on_q), .SOFT(soft_q),
+                         .WAKE(wake_q), .ACC_S(acc_s), .ACC_W(acc_w), .S1_D(s1_d), .WREN_D(wren_d), .ACC_D(acc_d),
+                         .RACE_D(race_d), .OK_D(ok_d), .SAE_D(sae_d), .READY_D(ready_d), .ON_D(on_d),
+                         .HDR_ON_D(hdr_on_d), .PDP_D(pd_pend_d), .PD_N(pd_n));
 
   // ---- power state, clocked every edge (PD must be seen at any edge) ----
-  logic rdy_c_q;            // READY again, for the wake counter's first stage
   always_ff @(posedge CLK or negedge rst_n_d) begin
     if (!rst_n_d) begin
       on_q      <= 1'b0;
       hdr_on_q  <= 1'b0;
       ready_q   <= 1'b0;
-      rdy_c_q   <= 1'b0;
       ok_q      <= 1'b0;
       pd_pend_q <= 1'b0;
     end else begin
       on_q      <= on_d;
       hdr_on_q  <= hdr_on_d;
       ready_q   <= ready_d;
-      rdy_c_q   <= ready_d;
       ok_q      <= ok_d;
       pd_pend_q <= pd_pend_d;
     end
   end
 
+  // Copies of flip-flops, as kit flip-flops (synthesis merges a copy written as a register with its original):
+  // on_c_q and on_e_q clear the wake counter's lower and upper stages (on_q, with its own loads HDR_WK_N and DIS
+  // and the counter's nine, needed a 0.39 ns buffer at the slow corner); rdy_x_q feeds u_next (ready_q, with the
+  // outputs READY and ISO and u_next's five loads, took 1.0 ns to fall);
+  // pd_pend_o_q feeds OK_D's NOR2 (pd_pend_q, with the four AOIs' loads too, took 1.05 ns to fall); ok_g_q feeds
+  // the clock gates' two NAND2s alone (ok_q, with five loads, took 0.93 ns to rise, their clock being 0.3 ns early).
+  logic on_c_q, on_e_q;
+  jerit_seq_dffr u_ff_pdo (.CLK(CLK), .RESET_B(rst_n_d), .D(pd_pend_d), .Q(pd_pend_o_q));
+  jerit_seq_dffr u_ff_okg (.CLK(CLK), .RESET_B(rst_n_d), .D(ok_d), .Q(ok_g_q));
+  jerit_seq_dffr u_ff_onc (.CLK(CLK), .RESET_B(rst_n_d), .D(on_d), .Q(on_c_q));
+  jerit_seq_dffr u_ff_one (.CLK(CLK), .RESET_B(rst_n_d), .D(on_d), .Q(on_e_q));
+  jerit_seq_dffr u_ff_rdx (.CLK(CLK), .RESET_B(rst_n_d), .D(ready_d), .Q(rdy_x_q));
+
   // ---- wake counter: counts only while waking ----
-  // While off (on_q low, in reset too) each edge clears the count, so the reset's release (two edges) and w0
+  // While off (on_c_q low, in reset too) each edge clears the count, so the reset's release (two edges) and w0
   // leave it at 0, and it counts from w0+1; it wraps to 0 at w0+WAKE, and while READY a zero count stays zero
   // (only stage 0 takes a new bit, and not while READY). A power-down taken while waking leaves a count that the
   // next w0 clears. So the counter needs no reset of its own, and its flip-flops have none (shorter
@@ -136,11 +152,14 @@ module jerit_seq #(
   // neither the gate's enable nor the decodes met the 2 ns period there.
   // soft_q and wake_q are the decodes of the count's next value (SOFT-1, WAKE-1: from SOFT-2, WAKE-2 while on,
   // with PD low), registered beside it, so the other flip-flops read them straight from a register; both are 0
-  // while off or READY (the count is 0, and SOFT-2 and WAKE-2 are at least 1).
+  // while off or READY (the count is 0, and SOFT-2 and WAKE-2 are at least 1). PD comes inverted from u_next (one
+  // load on the port instead of two).
+  localparam int NLO = NJ / 2 + 1;  // stages 0 .. NLO-1 cleared through on_c_q, the others through on_e_q
   always_ff @(posedge CLK) begin
-    jc_q   <= on_q ? {jc_q[NJ-2:0], ~jc_q[NJ-1] & ~rdy_c_q} : '0;
-    soft_q <= ~PD & on_q & jc_at(jc_q, SOFT - 2);
-    wake_q <= ~PD & on_q & jc_at(jc_q, WAKE - 2);
+    for (int i = 0; i < NJ; i++)
+      jc_q[i] <= (i < NLO ? on_c_q : on_e_q) & (i == 0 ? ~jc_q[NJ-1] & ~ready_q : jc_q[i-1]);
+    soft_q <= pd_n & on_c_q & jc_at(jc_q, SOFT - 2);
+    wake_q <= pd_n & on_e_q & jc_at(jc_q, WAKE - 2);
   end
 
   // ---- request registers ----
@@ -152,20 +171,22 @@ module jerit_seq #(
       wren_q <= 1'b0;
       we_q   <= 1'b0;
       se_q   <= 1'b0;
+      acc_q  <= 1'b0;
     end else begin
-      s1_q   <= acc_s;
+      s1_q   <= s1_d;
       race_q <= race_d;
       sae_q  <= sae_d;
-      wren_q <= acc_w;
+      wren_q <= wren_d;
       we_q   <= WE;
       se_q   <= SEARCH;
+      acc_q  <= acc_d;
     end
   end
 
   // The search's output flip-flops, each loaded by its output alone (its clock-to-output sets MLPRE's and SAE's
   // times after the edge): pre_q is s1_q again, driving only the MLPRE gate; SAE is sae_q again.
   logic pre_q;
-  jerit_seq_dffr u_ff_pre (.CLK(CLK), .RESET_B(rst_n_d), .D(acc_s), .Q(pre_q));
+  jerit_seq_dffr u_ff_pre (.CLK(CLK), .RESET_B(rst_n_d), .D(s1_d), .Q(pre_q));
   jerit_seq_dffr u_ff_sae (.CLK(CLK), .RESET_B(rst_n_d), .D(sae_d), .Q(SAE));
 
   // ---- DONE ends the race: MLPRE = not (pre or (race and not DONE)) ----
@@ -192,6 +213,6 @@ module jerit_seq #(
   assign READY    = ready_q;
   assign WREN     = wren_q;
   jerit_seq_wlen u_wlen (.CLK(CLK), .WREN(wren_q), .WLEN(WLEN));  // WREN and CLK low: no glitch at either edge
-  assign ERR      = (we_q | se_q) & ~s1_q & ~wren_q;  // a request sampled at the last edge and not accepted
+  assign ERR      = (we_q | se_q) & ~acc_q;  // a request sampled at the last edge and not accepted
 
 endmodule

@@ -64,7 +64,8 @@ module jerit_seq_dly_l (
 endmodule
 
 // Flip-flop with asynchronous reset, sky130_fd_sc_hd__dfrtp_1: the search's output flops (MLPRE's and SAE's), kept
-// apart from the logic's copies so that each carries its output's load alone.
+// apart from the logic's copies so that each carries its output's load alone, and the wake counter's copies of
+// on_q and ready_q (a copy written as a register is merged with its original by synthesis).
 module jerit_seq_dffr (
   input  logic CLK,
   input  logic RESET_B,
@@ -99,83 +100,107 @@ module jerit_seq_done (
 `endif
 endmodule
 
-// Next-state logic of the request and power flip-flops, hand-mapped as NAND-NAND sums of products: at most
-// three inverting stages from an input or a flip-flop to a D pin (the inputs arrive 0.4 ns after the edge at the
-// latest; at the slow corner a flip-flop's clock-to-output and setup leave about 0.6 ns of logic in a 2 ns period).
+// Next-state logic of the request and power flip-flops, hand-mapped: at most three inverting stages from an input or
+// a flip-flop to a D pin. At the slow corner the inputs reach this block about 0.85 ns after the clock (0.4 ns at the
+// port, its buffer) and a flip-flop's clock-to-output is 0.8 to 1.0 ns, so about 0.5 ns of logic fits a 2 ns period,
+// less for a falling D (0.36 to 0.41 ns of setup, against 0.13 to 0.25 ns for a rising one).
+// - READY_D, HDR_ON_D and SAE_D end in an AND-OR-invert whose B1 input is PDP (pd_pend_q): one stage from that
+//   flip-flop, which through a NOR2 and two NAND levels met READY_D by 0.00 ns. The late inputs sit on each gate's
+//   fastest pin (A of a NAND, A1 of an AOI).
+// - The clock gates' clock comes 0.3 to 0.4 ns before the flip-flops' (they sit at the tree's root, so that CKW
+//   and CKK reach the register banks early): each gate's enable is one NOR3 of its own, the two refusing inputs
+//   (PD, and WE or SEARCH) on it directly and the other two through a NAND2, one load a stage. Its rise, three
+//   pfets in series, takes 0.25 to 0.35 ns there, still less than an inverter, a NAND4 and an inverter (0.37 ns,
+//   0.01 ns of slack from PD) or a NOR2, a NAND3 and an inverter (0.56 ns). The flip-flops take the same functions
+//   from NAND4s of their own.
+// - Flip-flops with many loads elsewhere come as copies (OKG: ok_q for the two NAND2s; PDP_O: pd_pend_q for OK_D's
+//   NOR2; READY: ready_q's copy), and not PD for the wake count's decodes has an inverter of its own.
 // The functions use the sequencer's invariants: SAE high means READY, and then ok_q = not pd_pend_q unless a search
 // is in its first cycle; wake_q is high only while not READY (so ok_q is low); s1_q and pd_pend_q are never both
-// high. With pdn = not (PD or pd_pend_q), "a power-down is taken" is (not pdn) and not s1_q.
+// high, nor s1_q and soft_q or wake_q. "A power-down is taken" is (PD or PDP) and not SRCH1.
 module jerit_seq_next (
   input  logic PD, WE, SEARCH,
-  input  logic OK, SRCH1, PDP, READY, SAE, HDR_ON, SOFT, WAKE,   // registers: ok_q, s1_q (a search in its first
-                                                                 // cycle), pd_pend_q, ready_q, sae_q, hdr_on_q, soft_q, wake_q
-  output logic ACC_S,     // a search accepted at this edge (s1_q's and pre_q's D, CKK's gate)
-  output logic ACC_W,     // a write accepted (WREN's D, CKW's gate)
-  output logic RACE_D,    // acc_s or s1_q
+  input  logic OK, OKG, SRCH1, PDP, PDP_O, READY, SAE, HDR_ON, SOFT, WAKE,  // registers: ok_q and its copy for the
+                                                                       // clock gates, s1_q (a search in its first
+                                                                       // cycle), pd_pend_q and its copy for OK_D,
+                                                                       // ready_q's copy, sae_q, hdr_on_q, soft_q,
+                                                                       // wake_q
+  output logic ACC_S,     // a search accepted at this edge (CKK's gate alone)
+  output logic ACC_W,     // a write accepted (CKW's gate alone)
+  output logic S1_D,      // ACC_S again (s1_q's and pre_q's D)
+  output logic WREN_D,    // ACC_W again (WREN's D)
+  output logic ACC_D,     // ACC_S or ACC_W (acc_q's D)
+  output logic RACE_D,    // ACC_S or SRCH1
   output logic OK_D,      // ready next, not busy next, no PD pending next
-  output logic SAE_D,     // s1_q, or SAE held: no request accepted and no power-down
+  output logic SAE_D,     // SRCH1, or SAE held: no request accepted and no power-down
   output logic READY_D,
   output logic ON_D,      // no power-down taken
   output logic HDR_ON_D,
-  output logic PDP_D      // PD in a search's second cycle
+  output logic PDP_D,     // PD in a search's second cycle
+  output logic PD_N       // not PD, for the wake count's decodes
 );
 `ifdef JERIT_SKY130
-  logic pdn, pdn_o, pdn_s, pdx, pd_n, we_n, se_n, s1_n, ok_n, ns_we, nw_se, nacc_s, nacc_w;
+  logic pdn_o, pd_a, pd_b, we_n, se_n, s1_n, ok_n, nacc_s, nacc_w, gk, gw;
   logic o1, o2, o3, o4, h1, h2, r1, r2, r3, e1, e2, e3;
-  // inputs and flip-flops inverted, and pdn
-  // pdn in three copies of three or four loads each (one NOR2 with all eleven rose in 0.48 ns at the slow corner)
-  sky130_fd_sc_hd__nor2_2  u_pdn (.A(PD), .B(PDP), .Y(pdn));            // READY_D, HDR_ON_D, pdx
-  sky130_fd_sc_hd__nor2_4  u_pdo (.A(PD), .B(PDP), .Y(pdn_o));          // OK_D (four loads)
-  sky130_fd_sc_hd__nor2_2  u_pds (.A(PD), .B(PDP), .Y(pdn_s));          // SAE_D
-  sky130_fd_sc_hd__inv_1   u_pdx (.A(pdn), .Y(pdx));
-  sky130_fd_sc_hd__inv_1   u_pdi (.A(PD), .Y(pd_n));
-  sky130_fd_sc_hd__inv_1   u_wei (.A(WE), .Y(we_n));
-  sky130_fd_sc_hd__inv_1   u_sei (.A(SEARCH), .Y(se_n));
+  // ---- inputs and flip-flops inverted ----
+  sky130_fd_sc_hd__inv_2   u_pda (.A(PD), .Y(pd_a));                   // two NAND4s, PDP_D, SAE_D's two hold terms
+  sky130_fd_sc_hd__inv_2   u_pdb (.A(PD), .Y(pd_b));                   // READY_D, HDR_ON_D
+  sky130_fd_sc_hd__inv_1   u_pdd (.A(PD), .Y(PD_N));                   // the two decodes
+  sky130_fd_sc_hd__nor2_2  u_pdo (.A(PD), .B(PDP_O), .Y(pdn_o));        // OK_D (four loads)
+  sky130_fd_sc_hd__inv_2   u_wei (.A(WE), .Y(we_n));                   // a NAND4, SAE_D
+  sky130_fd_sc_hd__inv_2   u_sei (.A(SEARCH), .Y(se_n));               // a NAND4, SAE_D, OK_D
   sky130_fd_sc_hd__inv_2   u_s1i (.A(SRCH1), .Y(s1_n));
   sky130_fd_sc_hd__inv_1   u_oki (.A(OK), .Y(ok_n));
-  // acceptance: ok, the one request, no PD
-  sky130_fd_sc_hd__nor2_2  u_ns  (.A(WE), .B(PD), .Y(ns_we));
-  sky130_fd_sc_hd__nor2_2  u_nw  (.A(SEARCH), .B(PD), .Y(nw_se));
-  sky130_fd_sc_hd__nand3_2 u_as  (.A(OK), .B(SEARCH), .C(ns_we), .Y(nacc_s));
-  sky130_fd_sc_hd__nand3_2 u_aw  (.A(OK), .B(WE), .C(nw_se), .Y(nacc_w));
-  sky130_fd_sc_hd__inv_2   u_is  (.A(nacc_s), .Y(ACC_S));
-  sky130_fd_sc_hd__inv_2   u_iw  (.A(nacc_w), .Y(ACC_W));
+  // ---- acceptance: ok, the one request, no PD ----
+  // the clock gates' enables: ACC_S = not (PD or WE or not (SEARCH and OKG)); C is the NOR3's fastest input
+  sky130_fd_sc_hd__nand2_1 u_gk  (.A(SEARCH), .B(OKG), .Y(gk));
+  sky130_fd_sc_hd__nand2_1 u_gw  (.A(WE), .B(OKG), .Y(gw));
+  sky130_fd_sc_hd__nor3_2  u_igk (.A(PD), .B(WE), .C(gk), .Y(ACC_S));
+  sky130_fd_sc_hd__nor3_2  u_igw (.A(PD), .B(SEARCH), .C(gw), .Y(ACC_W));
+  // the flip-flops' copies
+  sky130_fd_sc_hd__nand4_2 u_as  (.A(pd_a), .B(we_n), .C(SEARCH), .D(OK), .Y(nacc_s));   // three loads
+  sky130_fd_sc_hd__nand4_1 u_aw  (.A(pd_a), .B(se_n), .C(WE), .D(OK), .Y(nacc_w));
+  sky130_fd_sc_hd__inv_2   u_s1d (.A(nacc_s), .Y(S1_D));                // two D pins
+  sky130_fd_sc_hd__inv_1   u_wrd (.A(nacc_w), .Y(WREN_D));
+  sky130_fd_sc_hd__nand2_1 u_acd (.A(nacc_s), .B(nacc_w), .Y(ACC_D));
   sky130_fd_sc_hd__nand2_1 u_rc  (.A(nacc_s), .B(s1_n), .Y(RACE_D));
-  // OK_D = pdn and (WAKE or (READY and (not OK or not SEARCH or WE)))
+  // ---- OK_D = pdn and (WAKE or (READY and (not OK or not SEARCH or WE))), pdn = not (PD or PDP) ----
   sky130_fd_sc_hd__nand2_1 u_o1  (.A(pdn_o), .B(WAKE), .Y(o1));
   sky130_fd_sc_hd__nand3_1 u_o2  (.A(pdn_o), .B(READY), .C(ok_n), .Y(o2));
   sky130_fd_sc_hd__nand3_1 u_o3  (.A(pdn_o), .B(READY), .C(se_n), .Y(o3));
   sky130_fd_sc_hd__nand3_1 u_o4  (.A(pdn_o), .B(READY), .C(WE), .Y(o4));
   sky130_fd_sc_hd__nand4_1 u_ok  (.A(o1), .B(o2), .C(o3), .D(o4), .Y(OK_D));
-  // SAE_D = SRCH1 or (SAE and pdn and (WE xnor SEARCH))
-  sky130_fd_sc_hd__nand4_1 u_h1  (.A(SAE), .B(pdn_s), .C(we_n), .D(se_n), .Y(h1));
-  sky130_fd_sc_hd__nand4_1 u_h2  (.A(SAE), .B(pdn_s), .C(WE), .D(SEARCH), .Y(h2));
-  sky130_fd_sc_hd__nand3_2 u_sae (.A(s1_n), .B(h1), .C(h2), .Y(SAE_D));
-  // READY_D = (pdn or SRCH1) and (READY or WAKE); SRCH1 and WAKE are never both high
-  sky130_fd_sc_hd__nand2_1 u_r1  (.A(pdn), .B(READY), .Y(r1));
-  sky130_fd_sc_hd__nand2_1 u_r2  (.A(pdn), .B(WAKE), .Y(r2));
+  // ---- SAE_D = not PDP and (SRCH1 or (SAE and not PD and (WE xnor SEARCH))) ----
+  sky130_fd_sc_hd__nand4_1 u_h1  (.A(pd_a), .B(we_n), .C(se_n), .D(SAE), .Y(h1));
+  sky130_fd_sc_hd__nand4_1 u_h2  (.A(pd_a), .B(WE), .C(SEARCH), .D(SAE), .Y(h2));
+  sky130_fd_sc_hd__a31oi_2 u_sae (.A1(s1_n), .A2(h1), .A3(h2), .B1(PDP), .Y(SAE_D));   // two D pins
+  // ---- READY_D = not PDP and (not PD or SRCH1) and (READY or WAKE); SRCH1 and WAKE are never both high ----
+  sky130_fd_sc_hd__nand2_1 u_r1  (.A(pd_b), .B(READY), .Y(r1));
+  sky130_fd_sc_hd__nand2_1 u_r2  (.A(pd_b), .B(WAKE), .Y(r2));
   sky130_fd_sc_hd__nand2_1 u_r3  (.A(SRCH1), .B(READY), .Y(r3));
-  sky130_fd_sc_hd__nand3_1 u_rd  (.A(r1), .B(r2), .C(r3), .Y(READY_D));
-  // ON_D = pdn or SRCH1
-  sky130_fd_sc_hd__nand2_1 u_on  (.A(pdx), .B(s1_n), .Y(ON_D));
-  // HDR_ON_D = (pdn or SRCH1) and (HDR_ON or SOFT); SRCH1 and SOFT are never both high
-  sky130_fd_sc_hd__nand2_1 u_e1  (.A(pdn), .B(HDR_ON), .Y(e1));
-  sky130_fd_sc_hd__nand2_1 u_e2  (.A(pdn), .B(SOFT), .Y(e2));
+  sky130_fd_sc_hd__a31oi_2 u_rd  (.A1(r1), .A2(r2), .A3(r3), .B1(PDP), .Y(READY_D));   // two D pins
+  // ---- ON_D = not PDP and (not PD or SRCH1) ----
+  sky130_fd_sc_hd__a21oi_2 u_on  (.A1(PD), .A2(s1_n), .B1(PDP), .Y(ON_D));            // three D pins
+  // ---- HDR_ON_D = not PDP and (not PD or SRCH1) and (HDR_ON or SOFT); SRCH1 and SOFT are never both high ----
+  sky130_fd_sc_hd__nand2_1 u_e1  (.A(pd_b), .B(HDR_ON), .Y(e1));
+  sky130_fd_sc_hd__nand2_1 u_e2  (.A(pd_b), .B(SOFT), .Y(e2));
   sky130_fd_sc_hd__nand2_1 u_e3  (.A(SRCH1), .B(HDR_ON), .Y(e3));
-  sky130_fd_sc_hd__nand3_1 u_hd  (.A(e1), .B(e2), .C(e3), .Y(HDR_ON_D));
-  // PDP_D = PD and SRCH1
-  sky130_fd_sc_hd__nor2_1  u_pp  (.A(pd_n), .B(s1_n), .Y(PDP_D));
+  sky130_fd_sc_hd__a31oi_1 u_hd  (.A1(e1), .A2(e2), .A3(e3), .B1(PDP), .Y(HDR_ON_D));
+  // ---- PDP_D = PD and SRCH1 ----
+  sky130_fd_sc_hd__nor2_1  u_pp  (.A(pd_a), .B(s1_n), .Y(PDP_D));
 `else
-  logic pdn;
-  assign pdn      = ~(PD | PDP);
-  assign ACC_S    = OK & SEARCH & ~WE & ~PD;
-  assign ACC_W    = OK & WE & ~SEARCH & ~PD;
-  assign RACE_D   = ACC_S | SRCH1;
-  assign OK_D     = pdn & (WAKE | (READY & (~OK | ~SEARCH | WE)));
-  assign SAE_D    = SRCH1 | (SAE & pdn & ~(WE ^ SEARCH));
-  assign READY_D  = (pdn | SRCH1) & (READY | WAKE);
-  assign ON_D     = pdn | SRCH1;
-  assign HDR_ON_D = (pdn | SRCH1) & (HDR_ON | SOFT);
+  assign ACC_S    = OKG & SEARCH & ~WE & ~PD;
+  assign ACC_W    = OKG & WE & ~SEARCH & ~PD;
+  assign S1_D     = OK & SEARCH & ~WE & ~PD;
+  assign WREN_D   = OK & WE & ~SEARCH & ~PD;
+  assign ACC_D    = S1_D | WREN_D;
+  assign RACE_D   = S1_D | SRCH1;
+  assign OK_D     = ~PD & ~PDP_O & (WAKE | (READY & (~OK | ~SEARCH | WE)));
+  assign SAE_D    = ~PDP & (SRCH1 | (SAE & ~PD & ~(WE ^ SEARCH)));
+  assign READY_D  = ~PDP & (~PD | SRCH1) & (READY | WAKE);
+  assign ON_D     = ~PDP & (~PD | SRCH1);
+  assign HDR_ON_D = ~PDP & (~PD | SRCH1) & (HDR_ON | SOFT);
   assign PDP_D    = PD & SRCH1;
+  assign PD_N     = ~PD;
 `endif
 endmodule

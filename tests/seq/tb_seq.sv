@@ -152,6 +152,30 @@ module tb_seq;
     check(ERR === 1'b0, $sformatf("%s: ERR for one cycle only", what));
   endtask
 
+  // from READY: power down, wake at w0 and power down again at edge w0+c (PD for that one edge), then wake at
+  // once at w0' = w0+c+1 with CLK running: the headers, ISO and READY follow w0', not the first wake's count
+  task automatic power_cycle_at(input int c, input string what);
+    int n0, w1, w2;
+    drive(1'b0, 1'b0, 1'b1);
+    n0 = ne + 1;
+    drive(1'b0, 1'b0, 1'b0);
+    w1 = ne + 1;
+    idle(c - 1);
+    drive(1'b0, 1'b0, 1'b1);
+    n0 = ne + 1;
+    drive(1'b0, 1'b0, 1'b0);
+    w2 = ne + 1;
+    if (n0 != w1 + c || w2 != n0 + 1)
+      $fatal(1, "tb_seq: %s: the bench's sequence is wrong (w0 %0d, PD %0d, w0' %0d)", what, w1, n0, w2);
+    at(w2, 0.75);
+    check(HDR_WK_N === 1'b0 && HDR_N === 1'b1 && READY === 1'b0 && ISO === 1'b1,
+          $sformatf("%s: at w0' only the weak header is on", what));
+    at(w2 + WAKE, 0.75);
+    check(in_win(HDR_N_f, te[w2 + SOFT], 0, DQ + TOL), $sformatf("%s: HDR_N falls at w0'+SOFT", what));
+    check(in_win(READY_r, te[w2 + WAKE], 0, DQ + TOL) && in_win(ISO_f, te[w2 + WAKE], 0, DQ + TOL),
+          $sformatf("%s: READY and ISO at w0'+WAKE", what));
+  endtask
+
   int w0, k, j, n, c0, c1, m0;
   initial begin
     // ---------------- reset ----------------
@@ -352,6 +376,11 @@ module tb_seq;
     check_off("aborted wake");
     clk_run = 1'b1;
     wake(w0, "wake after an aborted wake");
+
+    // ---------------- PD at the edge before w0+SOFT or w0+WAKE, and a new wake at the next edge ----------------
+    // the count's decodes for that next edge are already registered: the new wake must start from zero
+    power_cycle_at(SOFT - 1, "PD at w0+SOFT-1");
+    power_cycle_at(WAKE - 1, "PD at w0+WAKE-1");
 
     // ---------------- asynchronous reset with CLK stopped ----------------
     drive(1'b0, 1'b1, 1'b0);
