@@ -113,15 +113,15 @@ endmodule
 //   pfets in series, takes 0.25 to 0.35 ns there, still less than an inverter, a NAND4 and an inverter (0.37 ns,
 //   0.01 ns of slack from PD) or a NOR2, a NAND3 and an inverter (0.56 ns). The flip-flops take the same functions
 //   from NAND4s of their own.
-// - Flip-flops with many loads elsewhere come as copies (OKG: ok_q for the two NAND2s; PDP_O: pd_pend_q for OK_D's
+// - Flip-flops with many loads elsewhere come as copies (OKK, OKW: ok_q for each NAND2; PDP_O: pd_pend_q for OK_D's
 //   NOR2; READY: ready_q's copy), and not PD for the wake count's decodes has an inverter of its own.
 // The functions use the sequencer's invariants: SAE high means READY, and then ok_q = not pd_pend_q unless a search
 // is in its first cycle; wake_q is high only while not READY (so ok_q is low); s1_q and pd_pend_q are never both
 // high, nor s1_q and soft_q or wake_q. "A power-down is taken" is (PD or PDP) and not SRCH1.
 module jerit_seq_next (
   input  logic PD, WE, SEARCH,
-  input  logic OK, OKG, SRCH1, PDP, PDP_O, READY, SAE, HDR_ON, SOFT, WAKE,  // registers: ok_q and its copy for the
-                                                                       // clock gates, s1_q (a search in its first
+  input  logic OK, OKK, OKW, SRCH1, PDP, PDP_O, READY, SAE, HDR_ON, SOFT, WAKE,  // registers: ok_q and its copies for
+                                                                       // the clock gates, s1_q (a search in its first
                                                                        // cycle), pd_pend_q and its copy for OK_D,
                                                                        // ready_q's copy, sae_q, hdr_on_q, soft_q,
                                                                        // wake_q
@@ -140,21 +140,20 @@ module jerit_seq_next (
   output logic PD_N       // not PD, for the wake count's decodes
 );
 `ifdef JERIT_SKY130
-  logic pdn_o, pd_a, pd_b, we_n, se_n, s1_n, ok_n, nacc_s, nacc_w, gk, gw;
-  logic o1, o2, o3, o4, h1, h2, r1, r2, r3, e1, e2, e3;
+  logic pdn_o, pd_a, pd_b, we_n, se_n, s1_n, t, nacc_s, nacc_w, gk, gw;
+  logic o1, o5, h1, h2, r1, r2, r3, e1, e2, e3;
   // ---- inputs and flip-flops inverted ----
   sky130_fd_sc_hd__inv_2   u_pda (.A(PD), .Y(pd_a));                   // two NAND4s, PDP_D, SAE_D's two hold terms
   sky130_fd_sc_hd__inv_2   u_pdb (.A(PD), .Y(pd_b));                   // READY_D, HDR_ON_D
   sky130_fd_sc_hd__inv_1   u_pdd (.A(PD), .Y(PD_N));                   // the two decodes
-  sky130_fd_sc_hd__nor2_2  u_pdo (.A(PD), .B(PDP_O), .Y(pdn_o));        // OK_D (four loads)
-  sky130_fd_sc_hd__inv_2   u_wei (.A(WE), .Y(we_n));                   // a NAND4, SAE_D
-  sky130_fd_sc_hd__inv_2   u_sei (.A(SEARCH), .Y(se_n));               // a NAND4, SAE_D, OK_D
+  sky130_fd_sc_hd__nor2_2  u_pdo (.A(PD), .B(PDP_O), .Y(pdn_o));        // OK_D
+  sky130_fd_sc_hd__inv_2   u_wei (.A(WE), .Y(we_n));                   // a NAND4, SAE_D, OK_D
+  sky130_fd_sc_hd__inv_1   u_sei (.A(SEARCH), .Y(se_n));               // a NAND4, SAE_D
   sky130_fd_sc_hd__inv_2   u_s1i (.A(SRCH1), .Y(s1_n));
-  sky130_fd_sc_hd__inv_1   u_oki (.A(OK), .Y(ok_n));
   // ---- acceptance: ok, the one request, no PD ----
-  // the clock gates' enables: ACC_S = not (PD or WE or not (SEARCH and OKG)); C is the NOR3's fastest input
-  sky130_fd_sc_hd__nand2_1 u_gk  (.A(SEARCH), .B(OKG), .Y(gk));
-  sky130_fd_sc_hd__nand2_1 u_gw  (.A(WE), .B(OKG), .Y(gw));
+  // the clock gates' enables: ACC_S = not (PD or WE or not (SEARCH and OKK)); C is the NOR3's fastest input
+  sky130_fd_sc_hd__nand2_2 u_gk  (.A(SEARCH), .B(OKK), .Y(gk));         // drive 2: a sharp edge into the NOR3
+  sky130_fd_sc_hd__nand2_2 u_gw  (.A(WE), .B(OKW), .Y(gw));
   sky130_fd_sc_hd__nor3_2  u_igk (.A(PD), .B(WE), .C(gk), .Y(ACC_S));
   sky130_fd_sc_hd__nor3_2  u_igw (.A(PD), .B(SEARCH), .C(gw), .Y(ACC_W));
   // the flip-flops' copies
@@ -162,18 +161,18 @@ module jerit_seq_next (
   sky130_fd_sc_hd__nand4_1 u_aw  (.A(pd_a), .B(se_n), .C(WE), .D(OK), .Y(nacc_w));
   sky130_fd_sc_hd__inv_2   u_s1d (.A(nacc_s), .Y(S1_D));                // two D pins
   sky130_fd_sc_hd__inv_1   u_wrd (.A(nacc_w), .Y(WREN_D));
-  sky130_fd_sc_hd__nand2_1 u_acd (.A(nacc_s), .B(nacc_w), .Y(ACC_D));
+  sky130_fd_sc_hd__nand2_2 u_acd (.A(nacc_s), .B(nacc_w), .Y(ACC_D));
   sky130_fd_sc_hd__nand2_1 u_rc  (.A(nacc_s), .B(s1_n), .Y(RACE_D));
-  // ---- OK_D = pdn and (WAKE or (READY and (not OK or not SEARCH or WE))), pdn = not (PD or PDP) ----
+  // ---- OK_D = pdn and (WAKE or (READY and t)), pdn = not (PD or PDP), t = not (OK and SEARCH and not WE) ----
+  // PD reaches the D pin through a NOR2, a NAND3 and a NAND2 (a NAND4 of four terms was 0.25 ns, a falling D)
+  sky130_fd_sc_hd__nand3_1 u_t   (.A(we_n), .B(SEARCH), .C(OK), .Y(t));
   sky130_fd_sc_hd__nand2_1 u_o1  (.A(pdn_o), .B(WAKE), .Y(o1));
-  sky130_fd_sc_hd__nand3_1 u_o2  (.A(pdn_o), .B(READY), .C(ok_n), .Y(o2));
-  sky130_fd_sc_hd__nand3_1 u_o3  (.A(pdn_o), .B(READY), .C(se_n), .Y(o3));
-  sky130_fd_sc_hd__nand3_1 u_o4  (.A(pdn_o), .B(READY), .C(WE), .Y(o4));
-  sky130_fd_sc_hd__nand4_1 u_ok  (.A(o1), .B(o2), .C(o3), .D(o4), .Y(OK_D));
+  sky130_fd_sc_hd__nand3_1 u_o5  (.A(pdn_o), .B(t), .C(READY), .Y(o5));
+  sky130_fd_sc_hd__nand2_2 u_ok  (.A(o5), .B(o1), .Y(OK_D));                 // two D pins
   // ---- SAE_D = not PDP and (SRCH1 or (SAE and not PD and (WE xnor SEARCH))) ----
   sky130_fd_sc_hd__nand4_1 u_h1  (.A(pd_a), .B(we_n), .C(se_n), .D(SAE), .Y(h1));
   sky130_fd_sc_hd__nand4_1 u_h2  (.A(pd_a), .B(WE), .C(SEARCH), .D(SAE), .Y(h2));
-  sky130_fd_sc_hd__a31oi_2 u_sae (.A1(s1_n), .A2(h1), .A3(h2), .B1(PDP), .Y(SAE_D));   // two D pins
+  sky130_fd_sc_hd__a31oi_2 u_sae (.A1(h1), .A2(h2), .A3(s1_n), .B1(PDP), .Y(SAE_D));   // two D pins
   // ---- READY_D = not PDP and (not PD or SRCH1) and (READY or WAKE); SRCH1 and WAKE are never both high ----
   sky130_fd_sc_hd__nand2_1 u_r1  (.A(pd_b), .B(READY), .Y(r1));
   sky130_fd_sc_hd__nand2_1 u_r2  (.A(pd_b), .B(WAKE), .Y(r2));
@@ -185,12 +184,12 @@ module jerit_seq_next (
   sky130_fd_sc_hd__nand2_1 u_e1  (.A(pd_b), .B(HDR_ON), .Y(e1));
   sky130_fd_sc_hd__nand2_1 u_e2  (.A(pd_b), .B(SOFT), .Y(e2));
   sky130_fd_sc_hd__nand2_1 u_e3  (.A(SRCH1), .B(HDR_ON), .Y(e3));
-  sky130_fd_sc_hd__a31oi_1 u_hd  (.A1(e1), .A2(e2), .A3(e3), .B1(PDP), .Y(HDR_ON_D));
+  sky130_fd_sc_hd__a31oi_2 u_hd  (.A1(e1), .A2(e2), .A3(e3), .B1(PDP), .Y(HDR_ON_D));
   // ---- PDP_D = PD and SRCH1 ----
   sky130_fd_sc_hd__nor2_1  u_pp  (.A(pd_a), .B(s1_n), .Y(PDP_D));
 `else
-  assign ACC_S    = OKG & SEARCH & ~WE & ~PD;
-  assign ACC_W    = OKG & WE & ~SEARCH & ~PD;
+  assign ACC_S    = OKK & SEARCH & ~WE & ~PD;
+  assign ACC_W    = OKW & WE & ~SEARCH & ~PD;
   assign S1_D     = OK & SEARCH & ~WE & ~PD;
   assign WREN_D   = OK & WE & ~SEARCH & ~PD;
   assign ACC_D    = S1_D | WREN_D;
