@@ -106,10 +106,10 @@ module jerit_seq #(
   logic acc_w, acc_s, s1_d, wren_d, acc_d, race_d, ok_d, sae_d, ready_d, on_d, hdr_on_d, pd_pend_d, pd_n;
   logic pd_pend_o_q, ok_k_q, ok_w_q, rdy_x_q;  // pd_pend_q again, for OK_D alone; ok_q again, for each clock gate;
                                                // ready_q again, for u_next (the copies below)
-  jerit_seq_next u_next (.PD(PD), .WE(WE), .SEARCH(SEARCH), .OK(ok_q), .OKK(ok_k_q), .OKW(ok_w_q), .SRCH1(s1_q), .PDP(pd_pend_q),
-                         .PDP_O(pd_pend_o_q), .READY(rdy_x_q), .SAE(sae_q), .HDR_ON(hdr_on_q), .SOFT(soft_q),
-                         .WAKE(wake_q), .ACC_S(acc_s), .ACC_W(acc_w), .S1_D(s1_d), .WREN_D(wren_d), .ACC_D(acc_d),
-                         .RACE_D(race_d), .OK_D(ok_d), .SAE_D(sae_d), .READY_D(ready_d), .ON_D(on_d),
+  jerit_seq_next u_next (.PD(PD), .WE(WE), .SEARCH(SEARCH), .OK(ok_q), .OKK(ok_k_q), .OKW(ok_w_q), .SRCH1(s1_q),
+                         .PDP(pd_pend_q), .PDP_O(pd_pend_o_q), .READY(rdy_x_q), .SAE(sae_q), .HDR_ON(hdr_on_q),
+                         .SOFT(soft_q), .WAKE(wake_q), .ACC_S(acc_s), .ACC_W(acc_w), .S1_D(s1_d), .WREN_D(wren_d),
+                         .ACC_D(acc_d), .RACE_D(race_d), .OK_D(ok_d), .SAE_D(sae_d), .READY_D(ready_d), .ON_D(on_d),
                          .HDR_ON_D(hdr_on_d), .PDP_D(pd_pend_d), .PD_N(pd_n));
 
   // ---- power state, clocked every edge (PD must be seen at any edge) ----
@@ -129,13 +129,12 @@ module jerit_seq #(
     end
   end
 
-  // Copies of flip-flops, as kit flip-flops (synthesis merges a copy written as a register with its original):
-  // on_c_q and on_e_q clear the wake counter's lower and upper stages (on_q, with its own loads HDR_WK_N and DIS
-  // and the counter's nine, needed a 0.39 ns buffer at the slow corner); rdy_x_q feeds u_next (ready_q, with the
-  // outputs READY and ISO and u_next's five loads, took 1.0 ns to fall);
-  // pd_pend_o_q feeds OK_D's NOR2 (pd_pend_q, with the four AOIs' loads too, took 1.05 ns to fall); ok_k_q and
-  // ok_w_q each feed one clock gate's NAND2 (ok_q, with five loads, took 0.93 ns to rise, and the gates' clock is
-  // 0.3 ns early).
+  // Copies of flip-flops, as kit flip-flops (synthesis merges a copy written as a register with its original), each
+  // for loads that its original, with its own, drove too slowly at the slow corner:
+  //   on_c_q, on_e_q  the wake counter's lower and upper stages (on_q with them and HDR_WK_N, DIS: a 0.39 ns buffer)
+  //   rdy_x_q         u_next (ready_q with the outputs READY and ISO too: 1.0 ns to fall)
+  //   pd_pend_o_q     OK_D's NOR2 (pd_pend_q with the three AOIs and ON_D too: 1.05 ns to fall)
+  //   ok_k_q, ok_w_q  one clock gate's NAND2 each (ok_q with five loads: 0.93 ns to rise; the gates' clock is early)
   logic on_c_q, on_e_q;
   jerit_seq_dffr u_ff_pdo (.CLK(CLK), .RESET_B(rst_n_d), .D(pd_pend_d), .Q(pd_pend_o_q));
   jerit_seq_dffr u_ff_okk (.CLK(CLK), .RESET_B(rst_n_d), .D(ok_d), .Q(ok_k_q));

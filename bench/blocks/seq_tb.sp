@@ -1,14 +1,14 @@
 * seq_tb: the sequencer's gate netlist (build/seq/seq.sp, kit cells' transistors): after-edge and DONE times
 * CLK (500 MHz, 80 ps edges) through a kit clkbuf_4, as in the macro; RST_N, PD, WE and SEARCH through kit buf_1
-* cells, changing 200 ps after an edge; DONE from a kit inv_2 (about the DONE tree's last gate). Outputs into the
-* macro's loads: SAE and MLPRE 20 fF of wire and ctl_drv's first inverter (nfet 1.2, pfet 2.4); VALID 20 fF and
-* out_iso's NAND input (nfet 0.64, pfet 0.42); the others 10 fF.
+* cells, changing 200 ps after an edge; DONE from a kit inv_2 (about the DONE tree's last gate; DONE is also the
+* macro's VALID, which the sequencer no longer makes). Outputs into the macro's loads: SAE and MLPRE 20 fF of wire
+* and ctl_drv's first inverter (nfet 1.2, pfet 2.4); the others 10 fF.
 * Sequence: reset (RST_N low to 2.2 ns), PD low from edge 3 (w0 = edge 4), READY at edge 18, a search accepted at
 * edge k = 19, DONE 1.4 ns after edge k+1 (after SAE has risen), low again 1.3 ns after edge 21, where a write
-* ends the search.
+* ends the search (after SAE_I has fallen, as ctl_drv's tree, gated by the SAE line, drops it).
 * Figures (ns): clk_mlpre_f (CLK pin at half the supply to MLPRE_I falling through half the supply, edge k),
-* clk_sae_r (to SAE_I rising, edge k+1), done_valid_r (DONE rising to VALID_I rising), done_mlpre_r (DONE rising
-* to MLPRE_I rising); the same two edge times from the clock buffer's output (ck_*).
+* clk_sae_r (to SAE_I rising, edge k+1), done_mlpre_r (DONE rising to MLPRE_I rising); the same two edge times
+* from the clock buffer's output (ck_*).
 .include ../../build/seq/seq.sp
 .include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 .param tr=80p
@@ -39,7 +39,7 @@ VDONEB DONEB 0 PWL(0 {vdd} {te0+20*tp+1.4n} {vdd} {te0+20*tp+1.4n+tr} 0 {te0+21*
 XDINV DONEB VSS VSS VDDA VDDA DONE sky130_fd_sc_hd__inv_2
 
 * ---------------- the sequencer ----------------
-XSEQ CLK RST_N PD WE SEARCH DONE HDR_WK_N HDR_N DIS ISO CKW CKK WLEN WREN MLPRE_I SAE_I VALID_I READY ERR VDDA VSS seq
+XSEQ CLK RST_N PD WE SEARCH DONE HDR_WK_N HDR_N DIS ISO CKW CKK WLEN WREN MLPRE_I SAE_I READY ERR VDDA VSS seq
 
 * ---------------- loads ----------------
 CWSAE SAE_I 0 20f
@@ -48,9 +48,6 @@ XLSP VDDA SAE_I VDDA VDDA sky130_fd_pr__pfet_01v8 l=0.15 w=2.4 ad=0.696 as=0.696
 CWPRE MLPRE_I 0 20f
 XLPN VSS MLPRE_I VSS VSS sky130_fd_pr__nfet_01v8 l=0.15 w=1.2 ad=0.348 as=0.348 pd=2.98 ps=2.98
 XLPP VDDA MLPRE_I VDDA VDDA sky130_fd_pr__pfet_01v8 l=0.15 w=2.4 ad=0.696 as=0.696 pd=5.38 ps=5.38
-CWVAL VALID_I 0 20f
-XLVN VSS VALID_I VSS VSS sky130_fd_pr__nfet_01v8 l=0.15 w=0.64 ad=0.1856 as=0.1856 pd=1.86 ps=1.86
-XLVP VDDA VALID_I VDDA VDDA sky130_fd_pr__pfet_01v8 l=0.15 w=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 CHWK HDR_WK_N 0 10f
 CHN HDR_N 0 10f
 CDIS DIS 0 10f
@@ -63,7 +60,7 @@ CRDY READY 0 10f
 CERR ERR 0 10f
 
 .tran 10p 46n
-.save v(VDDA) v(CLKS) v(CLK) v(SAE_I) v(MLPRE_I) v(VALID_I) v(DONE) v(READY)
+.save v(VDDA) v(CLKS) v(CLK) v(SAE_I) v(MLPRE_I) v(DONE) v(READY)
 .control
 set num_threads=1
 run
@@ -78,14 +75,12 @@ meas tran t_sae_r when v(SAE_I)=$&vh rise=1 td=38n
 meas tran t_done_r when v(DONE)=$&vh rise=1 td=38n
 meas tran t_sae_f when v(SAE_I)=$&vh fall=1 td=38n
 meas tran t_done_f when v(DONE)=$&vh fall=1 td=38n
-meas tran t_val_r when v(VALID_I)=$&vh rise=1 td=38n
 meas tran t_pre_r when v(MLPRE_I)=$&vh rise=1 td=38n
 meas tran t_ready when v(READY)=$&vh rise=1
 let clk_mlpre_f = (t_pre_f - t_ck_k)*1e9
 let clk_sae_r = (t_sae_r - t_ck_k1)*1e9
 let ck_mlpre_f = (t_pre_f - t_bk_k)*1e9
 let ck_sae_r = (t_sae_r - t_bk_k1)*1e9
-let done_valid_r = (t_val_r - t_done_r)*1e9
 let done_mlpre_r = (t_pre_r - t_done_r)*1e9
 let ready_ns = t_ready*1e9
 * order checks: SAE rises before DONE, DONE falls after SAE (1 when so)
@@ -96,7 +91,6 @@ print clk_mlpre_f
 print clk_sae_r
 print ck_mlpre_f
 print ck_sae_r
-print done_valid_r
 print done_mlpre_r
 quit
 .endc
