@@ -50,10 +50,10 @@ set_false_path -hold -from [get_ports RST_N]
 # runs from the port to the output gate's pin (the gate carries the port's load; the clock, its uncertainty and
 # the outputs' external delay have no part in it):
 #  - to MLPRE: the clamp must pull each match line back near ground before the next race starts at edge k+2.
-#    At ss_cold in ngspice DONE comes about 1.75 ns after edge k+1 (SAE_I 0.94 ns, ctl_drv 0.1 ns, the latch
-#    0.5 ns, the tree about 0.2 ns) and MLPRE_I falls 0.78 ns after edge k+2: about 1.0 ns for this path (0.35 ns
-#    there), ctl_drv and the clamp. 0.6 ns at the slow Liberty corner (about 0.4 ns at ss_cold) leaves the clamp
-#    about 0.5 ns.
+#    At ss_cold in ngspice DONE comes about 1.8 ns after edge k+1 (SAE_I 0.98 ns, ctl_drv 0.1 ns, the latch
+#    0.5 ns, the tree about 0.2 ns) and MLPRE_I falls 0.82 ns after edge k+2: about 1.0 ns for this path (0.34 ns
+#    there, bench/blocks/seq_tb.sp), ctl_drv and the clamp. 0.6 ns at the slow Liberty corner (about 0.4 ns at
+#    ss_cold) leaves the clamp about 0.5 ns.
 # No hold check: DONE changes only well away from the edges that move SAE and the race (it follows SAE's
 # own edges by the latches' decision and the tree, or by the tree's last gate).
 set_max_delay 0.6 -from [get_ports DONE] -to [get_pins u_done.u_mlpre/Y]
