@@ -75,8 +75,9 @@ All from the worktree root, one at a time, with at least 5 GB of memory free.
 `signoff sim signoff/jerit.toml seq --corner tt` (1.2 s wall, 1.5 s CPU, 0.10 GB): failures = 0,
 unknown_outputs = 0; the bench passes 105 checks on the RTL and 105 on the gate netlist.
 
-`signoff sim signoff/jerit.toml flow --corner tt` (about 1 min 50 s wall, 129 s user CPU, 0.61 GB peak): setup slow
-+0.088 ns, hold slow +0.117, setup fast +0.454, hold fast +0.090, 0 route violations, derate 5 %, period 2 ns.
+`signoff sim signoff/jerit.toml flow --corner tt` (1 min 49 s wall, 129 s user CPU, 0.60 GB peak): setup slow
++0.088 ns, hold slow +0.117, setup fast +0.454, hold fast +0.090, 0 route violations, derate 5 %, period 2 ns; two
+runs of the same RTL (before and after a change of comments) gave the same figures.
 The worst slow setup paths are the clock gates' enables (CKK's from SEARCH and ok_k_q) and the on_q copies' D
 (0.09 to 0.10 ns); DONE to MLPRE's AOI takes 0.47 ns of its 0.6 ns. Placement is not timing-driven: while this
 cut was made, a change of one pin in the next-state logic moved single paths by up to 0.06 ns through the new
