@@ -110,7 +110,7 @@ endmodule
 // - The clock gates' clock comes 0.3 to 0.4 ns before the flip-flops' (they sit at the tree's root, so that CKW
 //   and CKK reach the register banks early): each gate's enable is one NOR3 of its own, the two refusing inputs
 //   (PD, and WE or SEARCH) on it directly and the other two through a NAND2, one load a stage. Its rise, three
-//   pfets in series, takes 0.25 to 0.35 ns there, still less than an inverter, a NAND4 and an inverter (0.37 ns,
+//   pfets in series, took 0.22 to 0.25 ns in the routed block, less than an inverter, a NAND4 and an inverter (0.37 ns,
 //   0.01 ns of slack from PD) or a NOR2, a NAND3 and an inverter (0.56 ns). The flip-flops take the same functions
 //   from NAND4s of their own.
 // - Flip-flops with many loads elsewhere come as copies (OKK, OKW: ok_q for each NAND2; PDP_O: pd_pend_q for OK_D's
