@@ -333,10 +333,11 @@ def clock_source(first, last, skip=()):
 
 # The sequencer's flip-flops in the awake, idle state (READY high, both header sections on, nothing in flight),
 # by the net that each drives; every other flop of rtl/jerit_seq.sv idles at 0.
-AWAKE = {"on_q": 1, "hdr_on_q": 1, "ready": 1, "ok_q": 1, "rst_m_q": 1, "rst_n_q": 1}
+AWAKE = {"on_q": 1, "hdr_on_q": 1, "ready": 1, "ok_q": 1, "rst_m_q": 1, "rst_n_q": 1, "ok_k_q": 1, "ok_w_q": 1,
+         "on_c_q": 1, "on_e_q": 1, "rdy_x_q": 1}
 SEQ_FLOPS = {"s1_q", "race_q", "sae_q", "wren", "we_q", "se_q", "jc_q_0", "jc_q_1", "jc_q_2", "jc_q_3", "jc_q_4",
              "jc_q_5", "jc_q_6", "rst_m_q", "rst_n_q", "on_q", "hdr_on_q", "ok_q", "pd_pend_q", "ready", "soft_q",
-             "u_next_wake", "pre_q", "sae"}
+             "u_next_wake", "pre_q", "sae", "acc_q", "ok_k_q", "ok_w_q", "on_c_q", "on_e_q", "pd_pend_o_q", "rdy_x_q"}
 
 
 def start_pulses(start, instance="xj"):

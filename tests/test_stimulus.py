@@ -99,7 +99,7 @@ def test_written_words_start_from_the_complement_by_pulses():
     assert out_of("xj.xw2.xb15.x") and into("xj.xw2.xb15.y")
     # every pulse is 20 uA and ends at 200 ps
     assert all(line.endswith("pwl(0 20u 1.8e-10 20u 2e-10 0)") for line in lines)
-    assert len(lines) == 24 * 4 + 52 + 16 * 16 * 4
+    assert len(lines) == 31 * 4 + 52 + 16 * 16 * 4
 
 
 def test_the_sequencer_starts_awake():
@@ -275,7 +275,7 @@ def test_wake_stimulus_file(tmp_path):
     saved = set(" ".join(re.findall(r"(?m)^\.save (.*)$", text)).split())
     measured = set(re.findall(r"(?m)^\.meas tran \w+ \w+ ([vi]\([^)]+\))", text))
     assert len(measured) == 512 + 3 + 62 and measured <= saved
-    assert len(re.findall(r"(?m)^IST", text)) == 24 * 4 + 52 + 16 * 16 * 4        # the macro bench's pulses
+    assert len(re.findall(r"(?m)^IST", text)) == 31 * 4 + 52 + 16 * 16 * 4        # the macro bench's pulses
 
 
 @pytest.mark.parametrize("text", ["search 1010011001011001\nwrite 0 1010011001011001\n",
