@@ -3,12 +3,13 @@
 #   make demo       the macro bench at the typical corner: the eight searches' flags and times
 #   make check      unit tests, then `signoff run` whole on signoff/jerit.toml, then the pending list
 #   make sizing     refit the velocity-saturation model and rewrite sizing/tables (ngspice, about a minute)
+#   make frozen     rewrite trim/frozen.json: the production trim of each process's nominal die (ngspice, minutes)
 PYTHON ?= .venv/bin/python
 BENCH := build/bench
 # benches signoff runs at once: a whole-macro ngspice run needs about 7 GB (.ci/run sets it from free memory)
 JOBS ?= 1
 
-.PHONY: all seq stim test signoff check demo sizing clean
+.PHONY: all seq stim test signoff check demo sizing frozen clean
 all: seq stim
 
 seq:
@@ -40,6 +41,9 @@ signoff: all
 check: test
 	status=0; signoff run signoff/jerit.toml -j $(JOBS) || status=$$?; \
 	echo "--- signoff/pending (unmet rows and parts not yet built)"; cat signoff/pending; exit $$status
+
+frozen: seq
+	$(PYTHON) trim/frozen.py --jobs $(or $(FROZEN_JOBS),3)
 
 demo: all
 	signoff sim signoff/jerit.toml macro --corner tt -j 1

@@ -9,7 +9,8 @@ trim/frozen.py) gives it for each process of the kit. signoff runs this script o
 SIGNOFF_HEADER (the kit's models for the corner), SIGNOFF_NETLIST (the listed cells), SIGNOFF_DIR and
 SIGNOFF_PROCESS set. The script writes SIGNOFF_DIR/run.sp: the header and the cells, then the bench's deck with
 its `.include` of netlist/jerit.sp replaced by that file's top-level subcircuits (its own `.include` lines are
-the listed cells, which come from SIGNOFF_NETLIST) and its other `.include` paths made absolute, then the TRIM
+the listed cells, which come from SIGNOFF_NETLIST), its other `.include` paths made absolute and its own `.param
+vdd` dropped (the header's is the corner's supply: a later definition would win), then the TRIM
 sources of the frozen code (bench/stimulus.py: trim_sources). ngspice runs it in SIGNOFF_DIR with one thread
 (run.log), and the bench's post-processing script (bench/macro_post.py or bench/wake_post.py) reads what it
 wrote. Printed: trim_code, then every figure of the post-processing script.
@@ -33,6 +34,7 @@ BENCHES = {"macro": ("bench/macro.sp", "bench/macro_post.py", "build/bench/macro
            "wake": ("bench/wake.sp", "bench/wake_post.py", "build/bench/wake_plan.json")}
 TOP = os.path.join(ROOT, "netlist", "jerit.sp")
 INCLUDE = re.compile(r"(?im)^\s*\.include\s+(\S+)\s*$")
+VDD_PARAM = re.compile(r"(?i)^\s*\.param\s+vdd\s*=")
 SPICEINIT = ["set num_threads=1", "set ng_nomodcheck", "set norefvalue", "set numdgt=10", "set ngbehavior=hsa"]
 
 
@@ -74,6 +76,9 @@ def compose(deck_text, deck_dir, header, netlist, trim_lines, top_text):
     found = 0
     body = []
     for line in lines[1:]:
+        if VDD_PARAM.match(line):
+            body.append(f"* (the deck's own {line.strip()} dropped: the corner's supply comes from the header)")
+            continue
         match = INCLUDE.match(line)
         if not match:
             body.append(line)

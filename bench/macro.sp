@@ -13,6 +13,10 @@
 .include ../build/bench/macro_stim.sp
 .include host.sp
 .param vdd=1.8
+* 1 Tohm from every node to ground: without it the operating point at ss_cold and sf_cold failed every gmin and
+* source step (the periphery is powered at t = 0 while the sequencer's rail starts at 0). It adds at most the
+* sum of the node voltages over 1 Tohm to the supplies, under 0.1 uA for the whole macro.
+.option rshunt=1e12
 * --- reference current: the host sinks 20 uA, through 1 Mohm and 1 pF
 IREF IREF 0 20u
 RIREF IREF 0 1meg

@@ -56,6 +56,8 @@ def test_compose_puts_the_top_in_place_of_its_include():
     assert ".subckt jerit A" in lines and not any("netlist/jerit.sp" in line for line in lines)
     assert f'.include "{os.path.join(bench, "host.sp")}"' in lines
     assert lines.index(".subckt jerit A") < lines.index(".end")
+    # the deck's own supply is dropped: the header's .param vdd (the corner's) must be the only one
+    assert not any(line.startswith(".param vdd") for line in lines)
 
 
 def test_top_cells_drop_the_leaf_includes():

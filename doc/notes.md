@@ -194,3 +194,40 @@ misses by one bit through its SL stack and through its SLB stack.
   window VDDA delivers 52 uA at tt (60 uA at ff_hot) while 44 uA (35.5 uA) flows back into the VDDPER supply;
   leak_ua counts the difference (8.8 uA at tt, 43.6 uA at ff_hot with the pins). Only the header touches VDDPER in
   the netlists, and it is off with VDDP at 3 to 6 mV; the path has not been traced yet.
+
+## Second release: the always-on slices, the nfet latch and the DONE tree in the macro
+
+- **At ss_cold every search's VALID came 0.1 ns after the reading edge** (sim macro at ss_cold, the first
+  integration: VALID 1.10 ns after SAE, of which the latch's completion 0.68, ctl_drv's DONE tree 0.24 and the
+  sequencer's VALID = DONE and SAE gates 0.19; 3.37 ns from the search-line edge). Every flag was right. Cause: two
+  kit gates in the sequencer after the tree, on top of the tree's four stages; the same path missed the flow's
+  slow setup by 0.06 ns. Fix: the tree's last NAND takes the SAE line as a fourth input, so DONE is already DONE
+  and SAE and falls as soon as SAE falls (bench/blocks/done_tb.sp: 0.13 to 0.25 ns after the SAE line, before the
+  latches' flags at 0.23 to 0.48 ns); the macro's VALID is DONE through out_iso, and the sequencer lost its VALID
+  output (every flow row then met after a next-state rework: doc/seq_timing.md).
+- **The whole-macro operating point failed at ss_cold and sf_cold** (every gmin and source step, then ngspice's
+  transient operating point, which ran for more than 10 minutes) once the periphery's blocks changed; it had
+  converged on the first integration and converges at tt. Ramping VDDPER from 0 with VDDA made the operating
+  point trivial, but the header's 1,056 um gate, held by one clkinv_1 on the rising VDDA, was coupled up to 1.4 V
+  by the ramp and took 14 ns to fall back, so VDDP sagged to 0.7 V and word 0's write failed (a debug run with
+  the header's and the write path's nodes saved). Fix: VDDPER at its full value from t = 0 as before, and
+  `.option rshunt=1e12` in the whole-macro decks (dynamic gmin stepping then converges at ss_cold); it adds at
+  most the node voltages over 1 Tohm, under 0.1 uA over the macro.
+- **The first command-mode runs of the macro at ss_cold ran at 1.8 V.** bench/corner_run.py put the deck's own
+  `.param vdd=1.8` after the header's corner supply, and the later definition wins (signoff's deck mode puts the
+  corner's after the deck's). Fix: the runner drops the deck's `.param vdd` (tests/test_corner_run.py checks it).
+- **Three whole-macro runs and a helper's margin samples at once were killed by the kernel's out-of-memory
+  killer** (7.9 GB a macro run on 23 GB). Fix: at most two whole-macro runs beside the helpers' block decks.
+- **The sequencer's register copies were merged by synthesis** (rdy_c_q was never a separate flip-flop): a copy
+  written as a register is identical to its original. Fix: copies as kit flip-flop instances (doc/seq_timing.md).
+- **ml_bias took 93 to 150 ns to settle after VDDP at wake**: the IREF pin followed VDDP's ramp and fed its
+  charge into the mirror afterwards, the nfet units at L 4 were slow, and VBP and VBC rode up with VDDP on their
+  decoupling and came down on small sinks; an on group's TRIMB was lifted by the ramp and discharged by an L 16
+  nfet over 150 ns. Fix (doc/slice_design.md): a pin cascode with a ground-referenced gate, L 1 units, no VBP or
+  VBC decoupling, a start-up pull-down that releases once copies of the diode's unit carry current, and a
+  start-up-gated pull-down on the TRIMB lines: 14 to 21 ns. Its cost: a trim-code change kicks VBP by 15 to 22 mV
+  (the plan's budget is 10 mV; the code changes only during the trim scan) and VREF settles in 17 to 35 ns.
+- **The replica flipped at code 8 at tt with k = 3.7** (W 0.42 L 0.93): the frozen code at the slow process would
+  have been 4 (20 uA) and the matched line too slow at ss_cold. The trim window is set by the spread of the
+  replica's current over the processes at the tester (22 to 30 uA), not by the one-bit-miss bound, which is far
+  away (doc/trim_analysis.md). Fix: the replica's stack W 0.47 (k = 3.3 at tt).
