@@ -1,116 +1,105 @@
 """Margin bench: the production trim and the current-race margins of one mismatch sample, in one ngspice session
 with one netlist expansion.
 
-Fixture (bench/margin_fixture.sp): the macro's search path around word 0, about 1,550 transistors with the host's
-buffers: sequencer (758), control-line drivers, bias, header, trim replica and one word, whole; of the search-line
-drivers, the KEY register's clock buffer and the one column of the bit that the two keys change (TOGGLE), whose
-other 15 columns' clock gates load CK and CKB. KEY_MATCH and KEY_MISS differ in bit 0 only, so search-line pairs
-1 to 15 hold one level for the whole run; the fixture ties them to the rails as the key sets them, with their wire
-and the left-out words' compare gates kept (check_held_lines checks the ties against the key; a key that moves a
-held bit fails). The 15 other words' slices, latches and compare gates load the shared lines as one kit device a
-line and gate type. Against the whole sl_drv, on a tt run without mismatch: the replica's levels at SAE in the
-scan within 2.1 mV, VREF within 0.9 mV, S0's and S1's levels at SAE within 0.3 mV, U0's margin within 1 ps. P
-moved (below). It starts awake from 20 uA current pulses that end at 200 ps (the sequencer's flip-flops idle and
-awake, the KEY register bit at 0, word 0 holding WORD), never from .ic and never through the 17-cycle wake; until
-the pulses end the host's inputs agree with that state. VDDA (array and sequencer) starts at 0 V and rises over
-RAMP (vdda_points: the operating point at the full supply was not unique, and the solver left cells half-way or
-wrong in ff at 105 C), and the first clock edge comes at FIRST_EDGE. Host inputs come from PWL sources through
-kit buffers and change 200 ps after a rising edge; the clock comes through a kit clock buffer; each supply pin
-through 1 ohm and 0.5 nH with 100 pF (VDDA's returned to the host's ground, VDDPER's to the VSS pin, which has 1
-ohm and 0.5 nH too).
+Fixture (bench/margin_fixture.sp, 2,270 transistors and the host's kit buffers): the macro's sequencer (1,075),
+control-line drivers with the DONE tree, bias, header, trim replica and word 0, whole; of the search-line drivers,
+the KEY register's clock buffer and the one column of the bit that the two keys change (TOGGLE), whose other 15
+columns' clock gates load CK and CKB. KEY_MATCH and KEY_MISS differ in bit 0 only, so search-line pairs 1 to 15
+hold one level for the whole run; the fixture ties them to the rails as the key sets them, with their wire and the
+left-out words' compare gates kept (check_held_lines checks the ties against the key; a key that moves a held bit
+fails). The 15 other words' slices, latches and clamps load the shared lines as one kit device a line and gate
+type; their completions are tied to VDDP, so DONE is the AND of word 0's and the replica's. Each transient starts
+awake from 20 uA current pulses that end at 200 ps (the sequencer's flip-flops idle and awake, the KEY register
+bit at 0, word 0 holding WORD), never from .ic and never through the wake; until the pulses end the host's inputs
+agree with that state. VDDA (array and sequencer) starts at 0 V and rises over RAMP (vdda_points: the operating
+point at the full supply was not unique). Host inputs come from PWL sources through kit buffers and change 200 ps
+after a rising edge; the clock comes through a kit clock buffer; each supply pin through 1 ohm and 0.5 nH with
+100 pF (VDDA's returned to the host's ground, VDDPER's to the VSS pin, which has 1 ohm and 0.5 nH too).
 
-One session: `source` once (one expansion, one mismatch draw), then two transients of that same circuit.
-1. Trim scan at the tester's condition, 1.8 V and 27 C (`option temp=27`, the supply sources at 1.8 V). TRIM
-   steps up from code 0, one search a code. The code changes 200 ps after the reading edge of the previous code
-   (the edge after that search's second cycle, when its latch has decided), and the search starts at the next
-   edge, 1.8 ns later (SCAN_GAP = 1: three cycles a code). bench/margin_settle.py, on tt sample 1 after the
-   7-to-8 step (every trim switch turns; one code 30 mV there): with gap 1 the first search at the new code reads
-   2.9 mV (10 % of a code) above a search at the settled code that also follows an idle cycle, and a search that
-   follows an idle cycle reads 11 mV above one that follows a search (every scan search follows one idle cycle);
-   with gap 0 (two cycles a code: the next search accepted at the reading edge, the step landing 0.5 ns before
-   its race starts) it reads 87 mV (3 codes) above a settled search that also follows a search, so the scan keeps
-   three cycles a code. A step at the falling edge of the second cycle would come before VALID (1.4 ns after the
-   second edge at tt). REP_MATCH is read 50 ps before the reading edge, and only if VALID rose after the
-   search's accepting edge and is high then. The
-   transient pauses at each reading (`stop when time > t`, then `resume`), and the scan ends two codes after the
-   first match, at code 15, or at the first missing reading (trim.scan_done); trim/trim.py decides from it.
+Every code in its own transient. ml_bias turns a trim group on slowly (its TRIMB inverter's nfet is L 16: TRIMB
+falls over 110 to 250 ns), so a search soon after a TRIM step reads the old code. bench/margin_settle.py, tt
+sample 1, code 7 to 8 (every group switches): the replica's level at SAE 0.7, 4.7, 10.7 and 30.7 ns after the step
+reads 3.1, 5.4, 5.5 and 5.5 codes below the settled code 8 (one code 64 mV there), 60.7 ns 1.8 codes, 100.7 ns
+0.38, 150.7 ns 0.10, 200.7 ns 0.03; two or three cycles a code cannot hold, and a scan that waits 200 ns a code
+costs about 0.9 CPU-s a simulated ns. So each code is one transient of the same circuit from its own operating
+point, where the bias sits at that code: `alter` sets the host's sources (TRIM held at the code from t = 0) and
+`tran` starts anew. The operating point is found with VDDA at 0, where MLPRE is low and word 0's line floats up
+with its slice off; the slice turns on when MLPRE clamps the line as VDDA rises, and the bias recovers from that
+step. The first search of a transient, against a search after 80 ns of idle at the same code (tt sample 1, code
+7, bench/margin_settle.py and the same schedule with the first edge moved): with the first edge at 3.6, 8 and 12
+ns, word 0's matched line 1.5 ns into the race stands 26, 5.6 and 0 mV higher and the replica's level at SAE 10,
+5.5 and 3 mV higher (16, 9 and 5 % of a code). FIRST_EDGE is 12 ns; the first search's SAE also comes 13 ps later
+after its race's start than a later one's.
+
+1. Trim scan at the tester's condition, 1.8 V and 27 C (`option temp=27`, the supply sources at 1.8 V), from code 0
+   up: a transient a code with one search of KEY_MATCH at the first edge; REP_MATCH is read 50 ps before the
+   reading edge (the edge after the search's second cycle), and only if VALID rose after the accepting edge and is
+   high then. The scan ends two codes after the first match, at code 15, or at the first missing reading
+   (trim.scan_done); trim/trim.py decides from it. A die that the trim rejects runs the corner's trimmed slots at
+   code 8 and prints REJECTED_PS for both trimmed margins.
 2. At the corner's supply and temperature, the same draw: `alter` sets the supply and host supply sources,
-   `option temp` the temperature, `alter @V[pwl]` rewrites the host's PWL sources, and a new transient starts from
-   its own operating point. Searches, every two cycles: P (KEY_MATCH at code SLOW, its SAE edge SHIFT_MAX early: a
-   probe, see below), TRIM to the frozen code, S1 (KEY_MISS), S0 (KEY_MATCH), the
-   probes B (KEY_MATCH), TRIM to 8, U1 (KEY_MISS), U0 (KEY_MATCH). Each margin slot follows a search of the other
-   key, so bit 0's search lines switch in every one of them, and the trimmed and untrimmed slots use the same keys.
-   KEY holds through the cycle after its search, as the macro bench's host holds it (the KEY register samples on
-   the gated CKK, about 0.6 ns after the host's edge at tt: a key changed 200 ps after the edge is taken instead).
-   A die that the trim rejects runs these slots at code 8.
+   `option temp` the temperature. Three transients: the frozen code (S1 of KEY_MISS, S0 of KEY_MATCH), mid-scale 8
+   (U1, U0; where the frozen code is 8, or the die was rejected, the frozen code's transient is read as U1 and U0)
+   and the probes at code SLOW = 0 (P0, P1..). Each margin slot follows a search of the other key (S1 and U1 follow
+   the starting register's KEY_MATCH), so bit 0's search lines switch in every one of them, and the trimmed and
+   untrimmed slots use the same keys. Every search but a transient's first follows the reading edge's cycle, idle:
+   at ss_cold (samples 1 and 2, code 8) SAE rose 1.40 and 1.29 ns after its edge and DONE 0.86 and 0.80 ns after
+   SAE, after the reading edge, so with searches back to back MLPRE never rose between them and each race started
+   from the line that the search before left.
 ngspice prints "Doing analysis at TEMP = ..." at each transient and resume; the bench checks it against the
-phase's temperature, and the supply sources in the waveform against the phase's supply, and says so in its output
-("# phase ...") besides the session log's echo lines. The session log (session.log) gives each command's
-wall time.
+phase's temperature, and the supply sources in the waveform against the phase's supply, and says so in its output.
+The session log (session.log) gives each command's wall time.
 
-V_SENSE from word 0's own latch on its own match line (nothing but the circuit touches the line). A probe is S0
-again (the frozen code, KEY_MATCH, the same slope of the matched line) with the clock edge that launches SAE moved
-by a shift: the cycle from the probe's accepting edge is PERIOD - shift long, the next one PERIOD, so the latch
-has the same time from SAE to MLPRE's rise and to its reading as in S0. The line stands at another level when SAE
-reaches the latch, and the latch's nodes A and B at the reading edge say how it decided. While the transient
-pauses at each reading, the next probe's level is chosen (next_level, probe_step): first VREF, then outward,
-VREF -+ 32, 64 mV, while the probes decide one way, then halving; a target level becomes a shift through S0's own
-waveform (each aim corrected by how far the previous probe landed from its target), and the level recorded is
-the line's measured level at the probe's SAE. A probe's request is made a cycle before its level is known, so a
-probe with nothing left to narrow repeats S0, and a probe taken as far as the shift goes is the last (at tt and
-ff_hot the frozen line read a match at every level within reach). At most PROBES = 3 probes, the shift within
-+-SHIFT_MAX (a 1.2 ns cycle, above the sequencer's s1-to-SAE path): where the threshold lies within 32 mV of VREF
-the bracket is 16 mV, within 64 mV 32 mV; the matched line rises 0.36 to 0.39 mV/ps where it crosses (tt and
-ff_hot), so match_setup_err_ps is at most about 45 and 90 ps, always on the short side (a margin printed at or
-above 150 ps holds), against measured match margins of 740 to 1,230 ps. The miss margins use lo (from P, 289 to
-371 mV at tt and ff_hot), above the miss lines' highest level in the window (S1 118 to 155 mV, U1 163 to 188
-mV, the latch's kick at SAE included), so they run to MLPRE's rise whatever the bracket.
-P adds the lowest level that a matched line reaches (the slowest code, SAE early). With the held key lines its
-search no longer loads seven key bits, whose edges had lifted the line by about 140 mV at tt: it stands at 290
-mV at SAE at tt and 370 mV at ff_hot (435 and 540 mV before), where word 0's latch decided it nearly
-metastably at ff_hot (both nodes near 0.8 V 150 ps after SAE, in both fixtures). At ff_hot sample 2 it read a
-match at 369 mV (sample 1 a miss at 371 mV): no level within reach was read as a miss, and the miss margins fail
-there for want of a lower bound (below).
+Word 0's latch (ml_sa): OM falls on a match, OR on a miss. It has decided at a time when one node is below LOW and
+the other above HIGH times the supply (latch_decision); both high, both low or either between is undecided.
+
+V_SENSE from word 0's own latch on its own match line (nothing but the circuit touches the line). A probe is a
+search of KEY_MATCH whose SAE edge is moved by a shift: the cycle from its accepting edge is PERIOD - shift long,
+the next one PERIOD, so the latch has the same time from SAE to its reading as in any search; the line stands at
+another level when SAE reaches the latch, and OM and OR at the reading edge say how it decided. The probes run on
+the slowest line, code 0: P0 where the sequencer puts SAE, then while the transient pauses at each reading edge
+(before the next probe's request, 200 ps after it) the next level is chosen (next_level, probe_step): VREF + CENTRE
+first (60 mV below VREF: the slow line's threshold sat 47 to 72 mV below VREF in two samples at tt and two at
+ss_cold, the line rising while the latch decides), then outward, -+ 32, 64 mV, while the aimed probes decide one
+way, then halving; a target level becomes a
+shift through P0's own waveform (extended at its slope past its peak, each aim corrected by how far the last probe
+landed from its target), and the level recorded is the line's measured level at the probe's SAE. At most PROBES
+aimed probes; a shift within SHIFT_MAX early (a 1.4 ns cycle: at ss_cold, sample 1, SAE still rose on its edge
+with a 1.3 ns cycle) and SHIFT_LATE late; a probe taken as far as the shift goes is the last.
 A line that rises more slowly is decided at a higher level (it gains less during the decision), and a flat one
-higher still. So each margin takes the bound that errs on its own unfavourable side: the match margins use hi,
-the lowest level read as a match on the frozen code's line or a slower one (an upper bound of the frozen code's
-threshold; U0 at code 8 rises faster still); the miss margins use lo, the highest level read as a miss on any
-probed line (a lower bound of a flat line's threshold). Printed: vsense_hi_mv, vsense_lo_mv, and where the frozen
-code's line was read both ways, vsense_mv (the middle of that bracket), vsense_bracket_mv (its width) and
-match_setup_err_ps (the width over the line's slope where it crosses hi: how much shorter than the true one the
-match margin may be; never longer). Where every probed level read a match, the match margins are lower bounds,
-said so. No decided miss leaves the miss margins without a bound: they fail, with the reason. The kickback of the
-15 left-out latches on VREF is not in the fixture (the macro bench's vref_kick_mv measures it).
+higher still. So each margin takes the bound that errs on its own unfavourable side: the match margins use hi, the
+lowest level read as a match on the slow line or on the frozen code's line itself (S0): an upper bound of the
+frozen code's threshold (U0 at code 8 rises at least as fast); the miss margins use lo, the highest level read as
+a miss on any probed line, a lower bound of a flat line's threshold. Printed: vsense_hi_mv, vsense_lo_mv, and where
+the slow line was read both ways, vsense_mv (the middle of its bracket), vsense_bracket_mv (its width) and
+match_setup_err_ps (hi less the bracket's lower end, over S0's slope where it crosses hi: how much shorter than the
+true one the match margin may be at most, when the frozen line's threshold lies in the slow line's bracket; it may
+lie below, and the margin is longer still). No decided miss leaves the miss margins without a bound, and no match
+the match margins: they fail, with the reason. The kickback of the 15 left-out latches on VREF is not in the
+fixture (the macro bench's vref_kick_mv measures it).
 
 Figures, each printed once a sample (`name = number`):
-- match_setup_ps: t(SAE) - t(the matched line crosses hi), S0; match_setup_untrimmed_ps: the same, U0.
-- miss_hold_ps: how long after SAE the one-bit-miss line stays below lo, S1, the window ending when MLPRE rises
-  (up to a period after the reading edge; the reading edge if it does not); negative if the line is above lo at
-  SAE (minus the time since it crossed). miss_hold_untrimmed_ps: the same, U1.
+- match_setup_ps: t(SAE) - t(the matched line crosses hi), S0: the last rise through hi after the race's start
+  and before SAE; a line below hi at SAE gives minus the time to its crossing after SAE (minus SAE to the reading
+  edge if none). match_setup_untrimmed_ps: the same, U0.
+- miss_hold_ps: the time from SAE to the one-bit-miss line's first rise through lo, S1, within the window from SAE
+  to the search's reading edge; a line that does not cross before the reading edge (MLPRE grounds it once DONE has
+  risen) holds for the whole window, and the figure is that window. A line above lo at SAE gives minus the time
+  since its last rise through lo. miss_hold_untrimmed_ps: the same, U1.
 - trim_code (-1 for a rejected die), trim_rejected, trim_flip (c_f, -1 if none), vref_mv (VREF at S0's SAE) and
   the V_SENSE values above.
 A margin slot whose latch has not decided by its reading edge, or decided the wrong way, prints its measured
-figure if that already fails, else minus the time from SAE to the reading edge; a slot with no SAE prints minus a
-period; a reason line goes with each. A die that the trim rejects prints REJECTED_PS for both trimmed margins; a
-sample never drops out of the rows.
+figure if that already fails, else minus the time from SAE to the reading edge; a slot with no SAE, no reading edge
+in its waveform or no waveform prints minus a period; a reason line goes with each. A die that the trim rejects
+prints REJECTED_PS for both trimmed margins; a sample never drops out of the rows.
 
-Steps: 50 ps in both phases. Against 20 ps (scan) and 10 ps (phase 2) on one tt sample, the replica's levels at
-SAE moved by under 0.5 mV (one code is 40 to 80 mV) and the margins by under 5 ps; a 100 ps scan step moved the
-levels by up to 4.5 mV and was not taken.
-Cost, measured with two samples side by side (`signoff sim -j 2 ... --samples 2` at tt, ff_hot and ss_cold; this
-bench prints each phase's share from ngspice's rusage): 184 to 229 s of CPU a sample and 1.25 to 1.35 GB (270 to
-400 s and 1.9 GB with the whole sl_drv and four probes), against the plan's budget of about 60 s. Load and
-expansion 4 to 7 s; the scan 92 to 142 s (6 ns a code, 8 or 9 codes, 50 to 56 ns); phase 2 74 to 88 s (32 to 41
-ns). Where the time goes: 1.8 to 2.6 s of CPU a simulated ns, that is 44 to 69 time points a ns (a fifth of them
-rejected by the truncation-error test; a larger iteration limit changed none of them), 4.3 to 5.0 Newton
-iterations a point and 8 to 9 ms an iteration, three quarters of it evaluating the devices (the kit's BSIM4 with
-its body-resistor network, about 5.4 equations a transistor); the points cluster at the clock's edges, once a
-ns, where the sequencer switches. The sequencer is half of the transistors and stays whole, and the protocol sets
-the simulated time (three cycles a code, above), so no further cut of the fixture or the schedule reaches 60 s.
-Tried and not taken: a 100 ps scan step (15 % less scan time, the replica's levels moved 4.5 mV), ngspice's
-bypass option (20 % less time a ns in one trial, none in the whole bench, the levels moved up to 7.7 mV), looser
-vntol, abstol and chgtol (more iterations, not fewer), the host's sources as behavioural sources without
-breakpoints (12 % fewer iterations on a 16 ns stretch, but the probes rewrite the host's PWL sources by alter).
+Steps: 50 ps in every transient, as measured on the first cut (against 20 ps in the scan and 10 ps in the corner
+phase on one tt sample, the replica's levels at SAE moved by under 0.5 mV and the margins by under 5 ps); not
+measured again on these blocks.
+Cost (this bench prints each phase's share from ngspice's rusage): 8 to 10 CPU-minutes and 2.2 to 2.3 GB a sample
+(doc/benches.md has the runs), against the plan's 1. A transient a scan code, each with its operating point (about
+4.5 s), VDDA's ramp and the 12 ns before the first edge, and one search; the scan runs 13 to 16 of them (every code
+up to two past the flip), 60 to 75 % of a sample.
 """
 
 import dataclasses
@@ -137,38 +126,42 @@ KEY_MISS = "1010011001010101"      # bit 0 flipped: SL0 meets X0 = 1, a one-bit 
 TOGGLE = 0                         # the one key bit that the searches change; the fixture holds the others on the rails
 KEY_START = KEY_MATCH[:15 - TOGGLE] + "0" + KEY_MATCH[16 - TOGGLE:]   # the key seen at t = 0: the register bit at 0
 MID = 8                            # the untrimmed mid-scale code
-SLOW = 0                           # the lead-in probe's code: the slowest matched line
+SLOW = 0                           # P's code: the slowest matched line
 PERIOD, SKEW, EDGE = stimulus.PERIOD, stimulus.SKEW, stimulus.EDGE
 START = states.PULSE_END           # the host presents the first edge's inputs once the starting pulses have ended
-FIRST_EDGE = 3.6e-9                # the first rising clock edge: VDDA has risen (RAMP) and rung down to within 1.5 %
+FIRST_EDGE = 12e-9                 # the first rising clock edge: VDDA has risen (RAMP) and the bias has settled (docstring)
 RAMP = 2.5e-9                      # s: VDDA's rise from 0 at the start of each transient (vdda_points)
 SCAN_VDD, SCAN_TEMP = 1.8, 27.0
-SETTLE = 0                         # phase 2: idle cycles after the one in which TRIM changes
-SCAN_GAP = 1                       # the scan: cycles from a code's reading edge to the next code's search (margin_settle.py)
-SCAN_STEP, MEASURE_STEP = 50e-12, 50e-12   # ngspice's maximum time step in the two phases (see the docstring)
-PROBES = 3                         # probe searches at the frozen code, at most
+STEP = 50e-12                      # ngspice's maximum time step in every transient (see the docstring)
+PROBES = 3                         # aimed probes on the slow line after P0, at most
 FIRST_STEP = 0.032                 # V: the first step away from a known decision while no bracket exists
-RESOLUTION = 0.004                 # V: no more probes once the frozen-code bracket is this narrow
-SHIFT_MAX = 0.8e-9                 # s: the most by which a probe moves its SAE edge either way (a 1.2 ns cycle)
+RESOLUTION = 0.004                 # V: no more probes once the bracket is this narrow
+CENTRE = -0.060                    # V: the first aim, from VREF (the slow line's threshold: 47 to 72 mV below it)
+SHIFT_MAX = 0.6e-9                 # s: the most by which a probe moves its SAE edge early (a 1.4 ns cycle; docstring)
+SHIFT_LATE = 1.6e-9                # s: the most by which a probe moves its SAE edge late (a 3.6 ns cycle)
 READ_SETUP = 50e-12                # a flag is read this long before the host's sampling edge
+LOW, HIGH = 0.3, 0.7               # a latch node is low below LOW x supply and high above HIGH x supply
 REJECTED_PS = -1000.0
-SAVED = ["v(clk)", "v(valid)", "v(rep_match)", "v(match)", "v(xf.sae)", "v(xf.mlpre)", "v(xf.ml)", "v(xf.mlr)",
-         "v(xf.vref)", "v(xf.vbp)", "v(xf.vbc)", "v(xf.xw.xsa.a)", "v(xf.xw.xsa.b)", "v(vdda_s)", "v(vddper_s)",
-         "v(hvdd)"]
+SAVED = ["v(clk)", "v(valid)", "v(rep_match)", "v(match)", "v(xf.sae)", "v(xf.mlpre)", "v(xf.done)", "v(xf.ml)",
+         "v(xf.mlr)", "v(xf.vref)", "v(xf.vbp)", "v(xf.vbc)", "v(xf.xw.xsa.om)", "v(xf.xw.xsa.or)", "v(vdda_s)",
+         "v(vddper_s)", "v(hvdd)"]
 INPUTS = ["SEARCH", f"KEY{TOGGLE}"] + [f"TRIM{b}" for b in range(4)]
-HOLD_UNTIL = 1e-6                  # s: every PWL source ends on a point this late (after any phase's end)
+HOLD_UNTIL = 1e-6                  # s: every PWL source ends on a point this late (after any transient's end)
 ALTER_LIMIT = 3000                 # characters: ngspice drops the tail of a longer `alter` vector silently
+TAIL = 20e-12                      # s: a transient runs this far past its plan's last reading edge
 
 
 # ---------------------------------------------------------------- the host's schedule
 
 @dataclasses.dataclass
 class Cycle:
-    """One clock cycle: its length and what the host presents for the edge that starts it."""
+    """One clock cycle: its length, the time the clock stays high in it (None: half the cycle), and what the host
+    presents for the edge that starts it."""
     length: float
     search: int
     key: str
     code: int
+    high: float | None = None
 
 
 @dataclasses.dataclass
@@ -181,26 +174,33 @@ class Slot:
 
 
 class Plan:
-    """A phase's host schedule: cycles from the first rising edge at FIRST_EDGE, and the searches in them. Until
-    START the host's inputs agree with the starting state (no request, the KEY register's bit at 0, the first
-    cycle's code), so that the operating point holds what the pulses store."""
+    """One transient's host schedule: cycles from the first rising edge at FIRST_EDGE, and the searches in them.
+    TRIM holds the first cycle's code from t = 0 (the operating point settles the bias at that code). Until START
+    the host's inputs agree with the starting state (no request, the KEY register's bit at 0), so that the operating
+    point holds what the pulses store."""
 
     def __init__(self, cycles, slots):
-        self.cycles, self.slots = cycles, slots
+        if not cycles:
+            raise ValueError("a plan needs at least one cycle")
+        self.cycles, self.slots = _with_keys(cycles), slots
         self.initial = Cycle(0.0, 0, KEY_START, cycles[0].code)
         self.edges = [FIRST_EDGE]
         for cycle in cycles:
             self.edges.append(self.edges[-1] + cycle.length)
 
     def slot(self, name):
-        return next(slot for slot in self.slots if slot.name == name)
+        found = [slot for slot in self.slots if slot.name == name]
+        if len(found) != 1:
+            raise measure.MeasureError(f"the plan has {len(found)} searches named {name}")
+        return found[0]
 
     def read_time(self, slot):
         """The host's sampling edge after the search's second cycle."""
         return self.edges[slot.edge + 2]
 
     def end(self):
-        return self.edges[-1]
+        """The last search's reading edge (the last edge where there is no search)."""
+        return max((self.read_time(slot) for slot in self.slots), default=self.edges[-1])
 
 
 def _with_keys(cycles, initial=KEY_START):
@@ -214,54 +214,50 @@ def _with_keys(cycles, initial=KEY_START):
     return cycles
 
 
-def scan_plan(gap=SCAN_GAP, codes=trim.CODES):
-    """Phase 1: one search a code from 0 up. TRIM steps 200 ps after the reading edge of the previous code's search,
-    and the next search is accepted `gap` cycles after that edge: with gap 0 at the reading edge itself (back to back,
-    the step landing 200 ps into the search's first cycle, before its race starts), with gap 1 after the reading
-    edge's cycle, idle; each gap cycle after the first is idle at the new code. A cycle's code is what the host
-    presents for the edge that starts it, from 200 ps after the edge before."""
-    if isinstance(gap, bool) or not isinstance(gap, int) or gap < 0:
-        raise ValueError(f"gap {gap!r}: a whole number of cycles")
+def _searches(spec):
+    """A plan of searches [(name, key, code, shift)], each after an idle cycle but the first: a search's first cycle
+    is PERIOD - shift long (its SAE edge shift early), its second a whole period, then its reading edge's cycle
+    passes idle (MLPRE clamps the line again after DONE, and by that edge's successor at every corner). The plan
+    ends at the last reading edge; its idle cycle is in the plan, so that a plan extended by one more search
+    presents the same clock and inputs up to 200 ps after that edge."""
     cycles, slots = [], []
-    for code in range(codes):
-        slots.append(Slot(f"scan{code}", len(cycles), KEY_MATCH, code))
-        first = max(code - 1, 0) if gap == 0 else code        # gap 0: the previous code until 200 ps after this edge
-        cycles += [Cycle(PERIOD, 1, KEY_MATCH, first), Cycle(PERIOD, 0, KEY_MATCH, code)]
-        if gap:
-            cycles.append(Cycle(PERIOD, 0, KEY_MATCH, code))
-            cycles += [Cycle(PERIOD, 0, KEY_MATCH, min(code + 1, codes - 1)) for _ in range(gap - 1)]
-    if gap == 0:
-        cycles.append(Cycle(PERIOD, 0, KEY_MATCH, codes - 1))          # the last reading edge's cycle
-    return Plan(_with_keys(cycles), slots)
-
-
-def measure_plan(frozen, shifts, settle=SETTLE):
-    """Phase 2: P (KEY_MATCH at code SLOW with its SAE edge SHIFT_MAX early: the lowest level a matched line
-    reaches, a probe of the latch; it also loads the KEY register), TRIM to the frozen code, S1 (KEY_MISS), S0 (KEY_MATCH) and the probes B (KEY_MATCH) at the frozen
-    code, TRIM to MID, U1 (KEY_MISS) and U0 (KEY_MATCH). Each margin slot follows a search of the other key.
-    shifts[i] moves probe Bi's SAE edge earlier (positive) or later (negative)."""
-    cycles, slots = [], []
-
-    def search(name, key, code, length=PERIOD):
+    codes = {code for _, _, code, _ in spec}
+    if len(codes) != 1:
+        raise ValueError(f"one transient holds one code (TRIM settles only in its operating point), not {sorted(codes)}")
+    for name, key, code, shift in spec:
+        if not -PERIOD < shift < PERIOD:
+            raise ValueError(f"{name}: a shift of {shift:g} s leaves no cycle")
+        if cycles:
+            cycles.append(Cycle(PERIOD, 0, key, code))           # the idle cycle after the search before
         slots.append(Slot(name, len(cycles), key, code))
-        cycles.extend([Cycle(length, 1, key, code), Cycle(PERIOD, 0, key, code)])
+        cycles += [Cycle(PERIOD - shift, 1, key, code), Cycle(PERIOD, 0, key, code)]
+    cycles.append(Cycle(PERIOD, 0, spec[-1][1], spec[-1][2]))
+    return Plan(cycles, slots)
 
-    def change(old, new):
-        """The reading edge's cycle at the old code, then `settle` idle cycles at the new one."""
-        cycles.append(Cycle(PERIOD, 0, KEY_MATCH, old))
-        cycles.extend(Cycle(PERIOD, 0, KEY_MATCH, new) for _ in range(settle))
 
-    search("P", KEY_MATCH, SLOW, PERIOD - SHIFT_MAX)
-    change(SLOW, frozen)
-    search("S1", KEY_MISS, frozen)
-    search("S0", KEY_MATCH, frozen)
-    for i, shift in enumerate(shifts):
-        search(f"B{i}", KEY_MATCH, frozen, PERIOD - shift)
-    change(frozen, MID)
-    search("U1", KEY_MISS, MID)
-    search("U0", KEY_MATCH, MID)
-    cycles.append(Cycle(PERIOD, 0, KEY_MATCH, MID))                          # U0's reading edge
-    return Plan(_with_keys(cycles), slots)
+def scan_plan(code=0):
+    """The scan's transient at one code: one search of KEY_MATCH at the first edge, read at its reading edge."""
+    if isinstance(code, bool) or code not in range(trim.CODES):
+        raise ValueError(f"code {code!r}: 0 to {trim.CODES - 1}")
+    return _searches([(f"scan{code}", KEY_MATCH, code, 0.0)])
+
+
+def probe_plan(shifts):
+    """The probes of word 0's latch on its own matched line at code SLOW, the slowest: P0 with its SAE edge where
+    the sequencer puts it, then P1, P2.., Pi's SAE edge shifts[i - 1] early (negative: late)."""
+    return _searches([("P0", KEY_MATCH, SLOW, 0.0)] + [(f"P{i + 1}", KEY_MATCH, SLOW, shift)
+                                                       for i, shift in enumerate(shifts)])
+
+
+def frozen_plan(frozen):
+    """At the frozen code: S1 (KEY_MISS), then S0 (KEY_MATCH). S1 switches bit 0's search lines from the starting
+    key, S0 back."""
+    return _searches([("S1", KEY_MISS, frozen, 0.0), ("S0", KEY_MATCH, frozen, 0.0)])
+
+
+def mid_plan():
+    """At mid-scale: U1 (KEY_MISS) and U0 (KEY_MATCH), as S1 and S0."""
+    return _searches([("U1", KEY_MISS, MID, 0.0), ("U0", KEY_MATCH, MID, 0.0)])
 
 
 def _bit(key, i):
@@ -303,12 +299,12 @@ def pwl_points(plan, levels, vdd):
 
 
 def clock_points(plan, vdd):
-    """The host clock: rising at each edge, falling half-way through each cycle, 80 ps edges."""
+    """The host clock: rising at each edge, high for half the cycle (or the cycle's `high`), 80 ps edges."""
     points = [(0.0, 0.0)]
     for t, cycle in zip(plan.edges, plan.cycles):
-        half = cycle.length / 2
-        points += [(t - EDGE / 2, 0.0), (t + EDGE / 2, vdd), (t + half - EDGE / 2, vdd), (t + half + EDGE / 2, 0.0)]
-    return points
+        high = cycle.length / 2 if cycle.high is None else cycle.high
+        points += [(t - EDGE / 2, 0.0), (t + EDGE / 2, vdd), (t + high - EDGE / 2, vdd), (t + high + EDGE / 2, 0.0)]
+    return points + [(HOLD_UNTIL, 0.0)]
 
 
 def vdda_points(vdd):
@@ -316,8 +312,8 @@ def vdda_points(vdd):
     0.5 nH and 100 pF, which ring at about 700 MHz). With VDDA at 0 no latch on it is bistable, so the operating
     point is unique; the 20 uA pulses push each 6T cell's and flip-flop's nodes apart before they end at 200 ps,
     and the rising rail regenerates that state. Found at the full supply by the solver, the same pulses left cells
-    half-way or on the wrong side in ff at 105 C with 1.4, 1.8 and 1.98 V and at 27 C with 1.98 V (and the
-    sequencer's s2n flip-flop at 1), by the path that the solver took."""
+    half-way or on the wrong side in ff at 105 C with 1.4, 1.8 and 1.98 V and at 27 C with 1.98 V, by the path
+    that the solver took."""
     steps = 8
     return [(RAMP * k / steps, vdd * (1 - math.cos(math.pi * k / steps)) / 2) for k in range(steps + 1)] + [(HOLD_UNTIL, vdd)]
 
@@ -409,7 +405,7 @@ def check_held_lines(fixture=FIXTURE, key=KEY_MATCH):
 
 
 def deck(header, netlist, plan, vdd=SCAN_VDD):
-    """The session's deck: the first phase's host at supply vdd, the fixture and its starting pulses."""
+    """The session's deck: the first transient's host at supply vdd, the fixture and its starting pulses."""
     check_held_lines()
     lines = ["* margin bench session deck (written by bench/margin.py)", f'.include "{header}"', f'.include "{netlist}"',
              f'.include "{FIXTURE}"',
@@ -454,12 +450,16 @@ def flag_with_valid(table, vdd, plan, slot, flag="v(rep_match)"):
 
 
 def latch_decision(table, vdd, t):
-    """Word 0's latch at time t: 1 (node B high: a match), 0 (node A high: a miss), None (undecided)."""
-    a = measure.value_at(table["time"], measure.column(table, "v(xf.xw.xsa.a)"), t)
-    b = measure.value_at(table["time"], measure.column(table, "v(xf.xw.xsa.b)"), t)
-    if abs(a - b) < vdd / 2:
-        return None
-    return int(b > a)
+    """Word 0's latch at time t: 1 (OM low and OR high: a match), 0 (OR low and OM high: a miss), None (undecided:
+    both nodes high, both low, or either between LOW and HIGH times the supply)."""
+    om = measure.value_at(table["time"], measure.column(table, "v(xf.xw.xsa.om)"), t)
+    orr = measure.value_at(table["time"], measure.column(table, "v(xf.xw.xsa.or)"), t)
+    low, high = LOW * vdd, HIGH * vdd
+    if om < low and orr > high:
+        return 1
+    if orr < low and om > high:
+        return 0
+    return None
 
 
 @dataclasses.dataclass
@@ -467,21 +467,19 @@ class SlotTimes:
     start: float        # the accepting edge
     race: float         # MLPRE falls (the race starts); the accepting edge if it never does
     sae: float          # SAE rises at the latches
-    pre: float          # MLPRE rises after SAE (the end of the miss window; up to a period after the reading
-    pre_found: bool     # edge), or the reading edge where it does not
-    read: float         # the reading edge
+    read: float         # the reading edge: the end of every window
 
 
 def slot_times(table, vdd, plan, slot):
     times = table["time"]
     start, second, read = plan.edges[slot.edge], plan.edges[slot.edge + 1], plan.read_time(slot)
+    if times[-1] < read:
+        raise measure.MeasureError(f"{slot.name}: the waveform ends at {times[-1]:.4g} s, before the reading edge")
     sae = measure.crossing(times, measure.column(table, "v(xf.sae)"), vdd / 2, second, read, +1)
     if sae is None:
         raise measure.MeasureError(f"{slot.name}: sense enable never rose between its second edge and its reading edge")
-    mlpre = measure.column(table, "v(xf.mlpre)")
-    race = measure.crossing(times, mlpre, vdd / 2, start, sae, -1)
-    pre = measure.crossing(times, mlpre, vdd / 2, sae, min(read + PERIOD, times[-1]), +1)
-    return SlotTimes(start, race if race is not None else start, sae, pre if pre is not None else read, pre is not None, read)
+    race = measure.crossing(times, measure.column(table, "v(xf.mlpre)"), vdd / 2, start, sae, -1)
+    return SlotTimes(start, race if race is not None else start, sae, read)
 
 
 def _rises(times, values, level, start, stop):
@@ -497,28 +495,30 @@ def match_setup(table, st, vsense):
 
     The crossing is the last rise through vsense between the race's start and SAE; if the line is still below
     vsense at SAE, the first rise after it (a negative figure), and if it never rises through vsense before the
-    window's end, minus the time from SAE to that end."""
+    reading edge, minus the time from SAE to that edge."""
     times, ml = table["time"], measure.column(table, "v(xf.ml)")
     if measure.value_at(times, ml, st.sae) >= vsense:
         before = _rises(times, ml, vsense, st.race, st.sae)
         if not before:
             return st.start - st.sae, "the line was not below V_SENSE after the accepting edge (not precharged)"
         return st.sae - before[-1], ""
-    after = measure.crossing(times, ml, vsense, st.sae, st.pre, +1)
+    after = measure.crossing(times, ml, vsense, st.sae, st.read, +1)
     if after is None:
-        return st.sae - st.pre, "the matched line stays below V_SENSE until the window's end"
+        return st.sae - st.read, "the matched line stays below V_SENSE until the reading edge"
     return st.sae - after, "the matched line crosses V_SENSE after SAE"
 
 
 def miss_hold(table, st, vsense):
-    """How long after SAE the one-bit-miss line stays below vsense, up to the window's end (MLPRE's rise);
-    negative (minus the time since it rose through vsense) if it is above vsense at SAE."""
+    """How long after SAE the one-bit-miss line stays below vsense: from SAE to its first rise through vsense,
+    within the window from SAE to the reading edge; a line that does not cross before the reading edge holds for
+    the whole window (MLPRE grounds it once DONE has risen), and the figure is that window. Negative (minus the time
+    since its last rise through vsense) if the line is above vsense at SAE."""
     times, ml = table["time"], measure.column(table, "v(xf.ml)")
     if measure.value_at(times, ml, st.sae) >= vsense:
         before = _rises(times, ml, vsense, st.start, st.sae)
         return -(st.sae - (before[-1] if before else st.start)), "the miss line is above V_SENSE at SAE"
-    after = measure.crossing(times, ml, vsense, st.sae, st.pre, +1)
-    return (after if after is not None else st.pre) - st.sae, ""
+    after = measure.crossing(times, ml, vsense, st.sae, st.read, +1)
+    return (after if after is not None else st.read) - st.sae, ""
 
 
 def ml_level(table, t):
@@ -528,76 +528,87 @@ def ml_level(table, t):
 @dataclasses.dataclass(frozen=True)
 class Probe:
     """One decision of word 0's latch on its own matched line: the line's level at SAE, the decision (1 a match,
-    0 a miss, None undecided by the reading edge), whether the line rose at the frozen code's slope, and whether
-    its SAE edge had been moved as far as SHIFT_MAX allows."""
+    0 a miss, None undecided by the reading edge), whether the line is the probed slow line (code SLOW; S0, on the
+    frozen code's faster line, is not), and the shift of its SAE edge (positive: early)."""
     level: float
     decision: int | None
-    frozen: bool
+    slow: bool
     shift: float = 0.0
 
 
 def bounds(probes):
-    """(lo, hi, lo_frozen) of V_SENSE from the latch's decisions: lo, the highest level read as a miss (a decided
-    one); hi, the lowest read as a match; lo_frozen, the highest level on the frozen code's line not read as a match
-    by the reading edge (a miss, or no decision yet: either fails a matched line). A line rising more slowly is
-    decided at a higher level than the frozen code's and a flat one higher still, so a match on a slower line
-    bounds the frozen code's threshold from above, and a miss on any rising line bounds a flat line's threshold
-    from below."""
-    lows = [p.level for p in probes if p.decision == 0]
-    highs = [p.level for p in probes if p.decision == 1]
-    frozen_lows = [p.level for p in probes if p.decision != 1 and p.frozen]
-    return (max(lows) if lows else None), (min(highs) if highs else None), (max(frozen_lows) if frozen_lows else None)
+    """(lo, hi, lo_slow, hi_slow) of V_SENSE from the latch's decisions: lo, the highest level read as a miss (a
+    decided one); hi, the lowest read as a match; lo_slow and hi_slow, the highest level on the slow line not read
+    as a match by the reading edge (a miss, or no decision yet) and the lowest read as one there, the bracket of the
+    slow line's own threshold. A line rising more slowly is decided at a higher level than a faster one (it gains
+    less while the latch decides) and a flat one higher still, so a match on the slow line (or on the frozen code's
+    line itself) bounds the frozen code's threshold from above, and a miss on any rising line bounds a flat line's
+    threshold from below. None where no probe gives the bound."""
+    top = lambda levels: max(levels) if levels else None
+    bottom = lambda levels: min(levels) if levels else None
+    return (top([p.level for p in probes if p.decision == 0]), bottom([p.level for p in probes if p.decision == 1]),
+            top([p.level for p in probes if p.decision != 1 and p.slow]),
+            bottom([p.level for p in probes if p.decision == 1 and p.slow]))
 
 
-def next_level(probes, vref, step=FIRST_STEP):
-    """The next probe's target level at SAE on the frozen code's line, or None when no probe can narrow the
-    bracket. While the probes that moved SAE (the B probes) have all decided one way: VREF first, then outward on the
-    open side, VREF -+ step, 2 step, 4 step... (one more for each B probe taken, always beyond the nearest decision on
-    that side and inside the bracket: where a step would leave the bracket, its middle). Once the B probes have
-    decided both ways: halving. None once the bracket is RESOLUTION wide or the open side is out of reach (a probe
-    at +-SHIFT_MAX decided as the others did)."""
-    _, hi, lo = bounds(probes)
+def _at_limit(shift):
+    return shift >= SHIFT_MAX or shift <= -SHIFT_LATE
+
+
+def next_level(probes, centre, step=FIRST_STEP):
+    """The next probe's target level at SAE on the slow line, or None when no probe can narrow the bracket. While
+    the probes that moved SAE have all decided one way: the centre first (VREF + CENTRE), then outward on the open
+    side, centre -+ step, 2 step, 4 step... (one more for each moved probe, always beyond the nearest decision on
+    that side and inside the bracket: where a step would leave the bracket, its middle). Once the moved probes have decided both ways:
+    halving. None once the bracket is RESOLUTION wide or the open side is out of reach (a probe at the shift's
+    limit decided as the others did)."""
+    _, _, lo, hi = bounds(probes)
     if lo is not None and hi is not None and hi - lo <= RESOLUTION:
         return None
-    moved = [p for p in probes if p.frozen and p.shift != 0]
+    moved = [p for p in probes if p.slow and p.shift != 0]
     if any(p.decision == 1 for p in moved) and any(p.decision != 1 for p in moved):
         return (lo + hi) / 2
     away = 0.0 if not moved else step * 2 ** (len(moved) - 1)
     down = moved[0].decision == 1 if moved else (hi is not None and lo is None)
     if down:   # every level read as a match so far: go lower
-        if any(p.frozen and p.decision == 1 and p.shift >= SHIFT_MAX for p in probes):
+        if any(p.slow and p.decision == 1 and p.shift >= SHIFT_MAX for p in probes):
             return None
-        target = min(vref - away, hi - step / 4) if hi is not None else vref - away
+        target = min(centre - away, hi - step / 4) if hi is not None else centre - away
     else:      # up
-        if any(p.frozen and p.decision != 1 and p.shift <= -SHIFT_MAX for p in probes):
+        if any(p.slow and p.decision != 1 and p.shift <= -SHIFT_LATE for p in probes):
             return None
-        target = max(vref + away, lo + step / 4) if lo is not None else vref + away
+        target = max(centre + away, lo + step / 4) if lo is not None else centre + away
     if lo is not None and hi is not None and not lo < target < hi:
         return (lo + hi) / 2
     return target
 
 
 def shift_for_level(table, st, level):
-    """The shift of the SAE edge that puts SAE where S0's match line stands at `level` (positive: earlier),
-    within +-SHIFT_MAX."""
+    """The shift of the SAE edge that puts SAE where the reference probe's line stands at `level` (positive:
+    earlier), within -SHIFT_LATE..SHIFT_MAX: from its first rise through the level before the line turns back
+    (the clamp after DONE); a level above its peak is reached later at the line's slope just before SAE."""
     times, ml = table["time"], measure.column(table, "v(xf.ml)")
-    rises = _rises(times, ml, level, st.race, st.pre)
-    if not rises:
-        return -SHIFT_MAX if ml_level(table, st.sae) < level else SHIFT_MAX
-    return max(-SHIFT_MAX, min(SHIFT_MAX, st.sae - rises[0]))
+    rises = _rises(times, ml, level, st.race, st.read)
+    if rises:
+        shift = st.sae - rises[0]
+    else:
+        slope = slope_at(table, st.sae - 60e-12)
+        at_sae = ml_level(table, st.sae)
+        shift = SHIFT_MAX if level < at_sae else (-SHIFT_LATE if slope <= 0 else -(level - at_sae) / slope)
+    return max(-SHIFT_LATE, min(SHIFT_MAX, shift))
 
 
-def probe_step(probes, vref, shift_of):
+def probe_step(probes, centre, shift_of):
     """(target level or None, shift of the SAE edge, whether no probe follows) of the next probe, given the
-    probes so far and shift_of(level), the shift that puts SAE where the frozen line stands at that level. None:
-    nothing left to narrow, or out of reach and already probed as far as it goes; the probe then repeats S0
-    (shift 0). A probe taken as far as the shift goes is the last: if it decides as the others did, nothing is left
-    to narrow (as met at tt and ff_hot); if not, the bracket that it closes is printed with its error."""
-    target = next_level(probes, vref)
+    probes so far and shift_of(level), the shift that puts SAE where the slow line stands at that level. None:
+    nothing left to narrow, or out of reach and already probed as far as it goes. A probe taken as far as the
+    shift goes is the last: if it decides as the others did, nothing is left to narrow; if not, the bracket that it
+    closes is printed with its error."""
+    target = next_level(probes, centre)
     shift = 0.0 if target is None else shift_of(target)
-    if abs(shift) >= SHIFT_MAX and any(p.frozen and p.shift == shift for p in probes):
+    if _at_limit(shift) and any(p.slow and p.shift == shift for p in probes):
         target, shift = None, 0.0
-    return target, shift, target is None or abs(shift) >= SHIFT_MAX
+    return target, shift, target is None or _at_limit(shift)
 
 
 def slope_at(table, t, span=50e-12):
@@ -606,19 +617,26 @@ def slope_at(table, t, span=50e-12):
     return (measure.value_at(times, ml, b) - measure.value_at(times, ml, a)) / (b - a)
 
 
-def margin_slot(table, vdd, plan, name, want, threshold):
+@dataclasses.dataclass
+class Waves:
+    """One transient's plan and waveform."""
+    plan: Plan
+    table: dict
+
+
+def margin_slot(waves, vdd, name, want, threshold):
     """(seconds, notes) of one margin slot: match_setup (want 1) against the upper bound of V_SENSE, or miss_hold
     (want 0) against its lower bound. A latch that decided the wrong way or not at all by the reading edge keeps
-    the measured figure if that already fails (is negative), else gets minus the time from SAE to that edge."""
-    slot = plan.slot(name)
+    the measured figure if that already fails (is negative), else gets minus the time from SAE to that edge. A slot
+    with no waveform or no SAE gets minus a period."""
+    if waves is None:
+        return -PERIOD, [f"{name}: no waveform: minus a period, the most that the slot can tell"]
+    plan, table = waves.plan, waves.table
     try:
-        st = slot_times(table, vdd, plan, slot)
+        st = slot_times(table, vdd, plan, plan.slot(name))
     except measure.MeasureError as error:
         return -PERIOD, [f"{error}: minus a period, the most that the slot can tell"]
-    notes = []
-    if not st.pre_found:
-        notes.append(f"{name}: MLPRE did not rise within a period after the reading edge; the window ends there")
-    value = None
+    notes, value = [], None
     if threshold is None:
         notes.append(f"{name}: no {'match' if want else 'miss'} was read at any probed level, so V_SENSE has no "
                      f"{'upper' if want else 'lower'} bound")
@@ -643,109 +661,147 @@ def _check_phase(output, table, temp, vdd, name):
     """The transient ran at temp (ngspice's own line) and the supply sources stood at vdd; returns what it found."""
     found = re.findall(r"Doing analysis at TEMP = (\S+)", output)
     if not found or any(abs(float(value) - temp) > 1e-6 for value in found):
-        raise ngsession.SessionError(f"phase {name} ran at TEMP {sorted(set(found))}, not {temp:g} C")
+        raise ngsession.SessionError(f"{name} ran at TEMP {sorted(set(found))}, not {temp:g} C")
     for node in ("v(vdda_s)", "v(vddper_s)", "v(hvdd)"):
         if abs(measure.column(table, node)[-1] - vdd) > 1e-6:
-            raise ngsession.SessionError(f"phase {name}: {node} is {measure.column(table, node)[-1]} V, not {vdd} V")
-    return f"phase {name}: ngspice ran {len(found)} stretch(es) at TEMP = {temp:g} C; VDDA, VDDPER and the host at {vdd:g} V"
+            raise ngsession.SessionError(f"{name}: {node} is {measure.column(table, node)[-1]} V, not {vdd} V")
+    return f"{name}: ngspice ran {len(found)} stretch(es) at TEMP = {temp:g} C; VDDA, VDDPER and the host at {vdd:g} V"
 
 
 class Run:
-    """One sample's session: the transient in progress, paused at times the bench chooses."""
+    """One sample's session: its transients, each run from its own operating point or paused at times the bench
+    chooses."""
 
     def __init__(self, session, folder):
         self.session, self.folder, self.dumps = session, folder, 0
+        self.simulated = 0.0
+
+    def _dump(self):
+        self.dumps += 1
+        path = os.path.join(self.folder, f"wave{self.dumps}.dat")
+        self.session.command(f"wrdata {path} " + " ".join(SAVED))
+        return measure.read_table(path)
 
     def until(self, t, start=None):
         """Run (start: a new transient with that command) or resume until just past t; return the waveform."""
         self.session.command(f"delete all\nstop when time > {t:.6e}")
         output = self.session.command(start or "resume")
-        self.dumps += 1
-        path = os.path.join(self.folder, f"wave{self.dumps}.dat")
-        self.session.command(f"wrdata {path} " + " ".join(SAVED))
-        return output, measure.read_table(path)
+        return output, self._dump()
+
+    def transient(self, plan):
+        """A new transient of the plan from its own operating point, to just past its last reading edge."""
+        self.session.command("delete all")
+        output = self.session.command(f"tran {STEP:g} {plan.end() + TAIL:.6e}")
+        return output, self._dump()
 
 
-def scan(run, log):
-    """Phase 1: the trim scan. Returns (readings, table)."""
-    plan = scan_plan()
-    readings, output = [], ""
-    for n, slot in enumerate(plan.slots):
-        start = f"tran {SCAN_STEP:g} {plan.end():.6e}" if n == 0 else None
-        text, table = run.until(plan.read_time(slot), start)
-        output += text
-        readings.append(flag_with_valid(table, SCAN_VDD, plan, slot))
+def transient(run, plan, vdd, temp, name, old):
+    """Alter the host's sources from `old` to the plan's and run the plan's transient; returns (sources, Waves,
+    output). The phase check (temperature and supplies) runs on each transient."""
+    new = sources(plan, vdd)
+    if lines := alter_lines(old, new):
+        run.session.command("\n".join(lines))
+    output, table = run.transient(plan)
+    run.simulated += table["time"][-1]
+    _check_phase(output, table, temp, vdd, name)
+    return new, Waves(plan, table), output
+
+
+def scan(run, log, old):
+    """Phase 1: the trim scan, one transient a code from its own operating point. Returns (readings, sources)."""
+    readings = []
+    for code in range(trim.CODES):
+        plan = scan_plan(code)
+        old, waves, _ = transient(run, plan, SCAN_VDD, SCAN_TEMP, f"scan code {code}", old)
+        slot = plan.slots[0]
+        readings.append(flag_with_valid(waves.table, SCAN_VDD, plan, slot))
         try:
-            st = slot_times(table, SCAN_VDD, plan, slot)
-            level = f"replica ML {measure.value_at(table['time'], measure.column(table, 'v(xf.mlr)'), st.sae) * 1e3:.1f} mV at SAE"
+            st = slot_times(waves.table, SCAN_VDD, plan, slot)
+            level = f"replica ML {ml_level_of(waves.table, 'v(xf.mlr)', st.sae) * 1e3:.1f} mV at SAE"
         except measure.MeasureError as error:
             level = str(error)
-        log(f"# scan: code {slot.code} read {readings[-1]} ({level})")
+        log(f"# scan: code {code} read {readings[-1]} ({level})")
         if trim.scan_done(readings):
             break
-    log(f"# {_check_phase(output, table, SCAN_TEMP, SCAN_VDD, 'scan')}")
-    return readings, table
+    log(f"# scan: {len(readings)} transients at TEMP = {SCAN_TEMP:g} C, the supplies at {SCAN_VDD:g} V")
+    return readings, old
 
 
-def corner(run, log, frozen, vdd, temp, old_sources):
-    """Phase 2 at the corner. Returns (plan, table, probes, VREF at S0's SAE)."""
-    shifts = [0.0] * PROBES
-    plan = measure_plan(frozen, shifts)
-    new = sources(plan, vdd)
-    run.session.command("\n".join([f"alter vsupp dc={vdd:g}", f"alter vhost dc={vdd:g}",
-                                   f"alter vrst_n dc={vdd:g}", f"option temp={temp:g}", *alter_lines(old_sources, new),
+def ml_level_of(table, node, t):
+    return measure.value_at(table["time"], measure.column(table, node), t)
+
+
+def corner(run, log, frozen, vdd, temp, old):
+    """Phase 2 at the corner: the frozen code's transient (S1, S0), mid-scale's (U1, U0) and the probes' at code
+    SLOW. Returns ({slot name: Waves}, probes, VREF at S0's SAE)."""
+    run.session.command("\n".join([f"alter vsupp dc={vdd:g}", f"alter vhost dc={vdd:g}", f"alter vrst_n dc={vdd:g}",
+                                   f"option temp={temp:g}",
                                    f"echo phase corner: supply {vdd:g} V, temperature {temp:g} C, frozen code {frozen}"]))
-    output, table = run.until(plan.read_time(plan.slot("S0")), f"tran {MEASURE_STEP:g} {plan.end() + PROBES * SHIFT_MAX:.6e}")
-    probes, s0 = [], None
-    for name in ("P", "S0"):
+    found, probes, vref = {}, [], None
+    old, waves, _ = transient(run, frozen_plan(frozen), vdd, temp, "corner, frozen code", old)
+    found["S1"] = found["S0"] = waves
+    try:
+        st = slot_times(waves.table, vdd, waves.plan, waves.plan.slot("S0"))
+        probes.append(Probe(ml_level(waves.table, st.sae), latch_decision(waves.table, vdd, st.read), False))
+        vref = ml_level_of(waves.table, "v(xf.vref)", st.sae)
+        log(f"# S0: ML {probes[-1].level * 1e3:.1f} mV at SAE, decision {probes[-1].decision}, VREF {vref * 1e3:.1f} mV")
+    except measure.MeasureError as error:
+        log(f"# S0: no probe ({error})")
+    if frozen == MID:       # the same transient as mid-scale's (a rejected die runs at MID): read it once
+        found["U1"] = found["U0"] = Waves(mid_plan(), waves.table)
+        log(f"# U1, U0: the frozen code is mid-scale: the frozen code's transient read as U1 and U0")
+    else:
+        old, waves, _ = transient(run, mid_plan(), vdd, temp, "corner, mid-scale", old)
+        found["U1"] = found["U0"] = waves
+    # the probes: P0, then each aimed probe's shift chosen while the transient pauses at the reading edge before it,
+    # ahead of its request (presented 200 ps after that edge)
+    plan, longest = probe_plan([]), probe_plan([-SHIFT_LATE] * PROBES)
+    new = sources(plan, vdd)
+    if lines := alter_lines(old, new):
+        run.session.command("\n".join(lines))
+    output, table = run.until(plan.read_time(plan.slot("P0")), f"tran {STEP:g} {longest.end() + TAIL:.6e}")
+    p0 = None
+    try:
+        p0 = slot_times(table, vdd, plan, plan.slot("P0"))
+        probes.append(Probe(ml_level(table, p0.sae), latch_decision(table, vdd, p0.read), True))
+        log(f"# P0: code {SLOW}: ML {probes[-1].level * 1e3:.1f} mV at SAE, decision {probes[-1].decision}")
+    except measure.MeasureError as error:
+        log(f"# P0: no probe ({error})")
+    if vref is None:
+        vref = ml_level_of(table, "v(xf.vref)", p0.sae if p0 else plan.edges[1] + PERIOD / 2)
+    # A probe's line does not quite retrace P0's, so each aim is corrected by how far the last probe landed from its
+    # target.
+    p0_table, shifts, aim = table, [], 0.0
+    while p0 is not None and len(shifts) < PROBES:
+        target, shift, last = probe_step(probes, vref + CENTRE,
+                                         lambda level: shift_for_level(p0_table, p0, level + aim))
+        if target is None:
+            log(f"# P{len(shifts) + 1}: nothing left to narrow, no probe")
+            break
+        shifts.append(shift)
+        old, plan = new, probe_plan(shifts)
+        new = sources(plan, vdd)
+        if lines := alter_lines(old, new):
+            run.session.command("\n".join(lines))
+        name = f"P{len(shifts)}"
+        text, table = run.until(plan.read_time(plan.slot(name)))
+        output += text
         try:
             st = slot_times(table, vdd, plan, plan.slot(name))
         except measure.MeasureError as error:
-            log(f"# {name}: no probe ({error})")
+            log(f"# {name}: shift {shift * 1e12:.0f} ps, no probe ({error})")
             continue
-        probes.append(Probe(ml_level(table, st.sae), latch_decision(table, vdd, st.read), name == "S0",
-                            SHIFT_MAX if name == "P" else 0.0))
-        log(f"# {name}: ML {probes[-1].level * 1e3:.1f} mV at SAE, decision {probes[-1].decision}")
-        s0 = st if name == "S0" else None
-    s0_table = table
-    at = s0.sae if s0 else plan.edges[plan.slot("S0").edge + 1] + PERIOD / 2
-    vref = measure.value_at(table["time"], measure.column(table, "v(xf.vref)"), at)
-    log(f"# VREF {vref * 1e3:.1f} mV at S0's SAE")
-    # At each pause (a reading edge, which is the next probe's accepting edge) probe i has been requested already:
-    # only its SAE edge can still move. Whether probe i + 1 is requested (200 ps after probe i's second edge) is
-    # decided now, so a probe is dropped one step ahead; a probe with nothing left to narrow repeats S0.
-    # A probe's line does not quite retrace S0's (S0 follows a miss search, the probes follow searches of its own
-    # key), so each aim is corrected by how far the last probe landed from its target.
-    i, aim = 0, 0.0
-    while i < len(shifts):
-        target, shift, last = probe_step(probes, vref, lambda level: shift_for_level(s0_table, s0, level + aim)) \
-            if s0 else (None, 0.0, True)
-        shifts[i] = shift
-        if last:
-            del shifts[i + 1:]
-        old, plan = new, measure_plan(frozen, shifts)
-        new = sources(plan, vdd)
-        if alter := alter_lines(old, new):
-            run.session.command("\n".join(alter))
-        text, table = run.until(plan.read_time(plan.slot(f"B{i}")))
-        output += text
-        try:
-            st = slot_times(table, vdd, plan, plan.slot(f"B{i}"))
-        except measure.MeasureError as error:
-            log(f"# B{i}: shift {shifts[i] * 1e12:.0f} ps, no probe ({error})")
-            i += 1
-            continue
-        probes.append(Probe(ml_level(table, st.sae), latch_decision(table, vdd, st.read), True, shifts[i]))
-        if target is not None and abs(shifts[i]) < SHIFT_MAX:
+        probes.append(Probe(ml_level(table, st.sae), latch_decision(table, vdd, st.read), True, shift))
+        if not _at_limit(shift):
             aim += target - probes[-1].level
-        what = "nothing left to narrow: S0 again" if target is None else f"target {target * 1e3:.1f} mV"
-        log(f"# B{i}: {what}, shift {shifts[i] * 1e12:.0f} ps, ML {probes[-1].level * 1e3:.1f} mV at SAE, "
-            f"decision {probes[-1].decision}")
-        i += 1
-    text, table = run.until(plan.end() - 1e-12)
-    output += text
-    log(f"# {_check_phase(output, table, temp, vdd, 'corner')}")
-    return plan, table, probes, vref
+        log(f"# {name}: target {target * 1e3:.1f} mV, shift {shift * 1e12:.0f} ps, ML {probes[-1].level * 1e3:.1f} mV "
+            f"at SAE, decision {probes[-1].decision}")
+        if last:
+            break
+    run.simulated += table["time"][-1]
+    log(f"# {_check_phase(output, table, temp, vdd, 'corner, probes')}")
+    found["P"] = Waves(plan, table)
+    return found, probes, vref
 
 
 RUSAGE = {"points": "Transient timepoints", "rejected": "Rejected timepoints", "iterations": "Transient iterations",
@@ -775,23 +831,24 @@ def cost_line(phase, now, before, simulated, wall):
             f"{d['load'] / d['analysis'] * 100:.0f} % of it")
 
 
-def figures(table, vdd, plan, probes, vref, result):
-    """{figure: value} and notes, from the corner phase's waveform, the probes and the trim."""
+def figures(found, vdd, probes, vref, result):
+    """{figure: value} and notes, from the corner phase's waveforms ({slot name: Waves}), the probes and the trim."""
     values, notes = {}, []
-    lo, hi, lo_frozen = bounds(probes)
-    if lo_frozen is not None and hi is not None and lo_frozen >= hi:
-        notes.append(f"V_SENSE: the decisions are not monotonic in the level (no match at {lo_frozen * 1e3:.1f} mV on the "
-                     f"frozen code's line, a match at {hi * 1e3:.1f} mV)")
+    lo, hi, lo_slow, hi_slow = bounds(probes)
+    if lo_slow is not None and hi_slow is not None and lo_slow >= hi_slow:
+        notes.append(f"V_SENSE: the decisions are not monotonic in the level (no match at {lo_slow * 1e3:.1f} mV on the "
+                     f"slow line, a match at {hi_slow * 1e3:.1f} mV)")
+    # S0's own match bounds U0's threshold only where U0's line (code MID) rises at least as fast as S0's
+    frozen = MID if result.rejected else result.code
+    hi_mid = hi if frozen <= MID else hi_slow
+    slots = [("match_setup_untrimmed_ps", "U0", 1, hi_mid), ("miss_hold_untrimmed_ps", "U1", 0, lo)]
     if result.rejected:
         notes.append(f"trim rejected ({result.reason}): both trimmed margins print {REJECTED_PS:g} ps")
         values["match_setup_ps"] = values["miss_hold_ps"] = REJECTED_PS
     else:
-        for figure, name, want, threshold in (("match_setup_ps", "S0", 1, hi), ("miss_hold_ps", "S1", 0, lo)):
-            value, more = margin_slot(table, vdd, plan, name, want, threshold)
-            values[figure] = value * 1e12
-            notes += more
-    for figure, name, want, threshold in (("match_setup_untrimmed_ps", "U0", 1, hi), ("miss_hold_untrimmed_ps", "U1", 0, lo)):
-        value, more = margin_slot(table, vdd, plan, name, want, threshold)
+        slots = [("match_setup_ps", "S0", 1, hi), ("miss_hold_ps", "S1", 0, lo)] + slots
+    for figure, name, want, threshold in slots:
+        value, more = margin_slot(found.get(name), vdd, name, want, threshold)
         values[figure] = value * 1e12
         notes += more
     values["trim_code"] = -1 if result.rejected else result.code
@@ -802,19 +859,20 @@ def figures(table, vdd, plan, probes, vref, result):
         values["vsense_hi_mv"] = hi * 1e3
     if lo is not None:
         values["vsense_lo_mv"] = lo * 1e3
-    if hi is not None and lo_frozen is not None and lo_frozen < hi:
-        values["vsense_mv"] = (hi + lo_frozen) / 2 * 1e3
-        values["vsense_bracket_mv"] = (hi - lo_frozen) * 1e3
+    if hi_slow is not None and lo_slow is not None and lo_slow < hi_slow:
+        values["vsense_mv"] = (hi_slow + lo_slow) / 2 * 1e3
+        values["vsense_bracket_mv"] = (hi_slow - lo_slow) * 1e3
+        s0 = found.get("S0")
         try:
-            s0 = slot_times(table, vdd, plan, plan.slot("S0"))
-            slope = slope_at(table, s0.sae - match_setup(table, s0, hi)[0])
-        except measure.MeasureError:
+            st = slot_times(s0.table, vdd, s0.plan, s0.plan.slot("S0"))
+            slope = slope_at(s0.table, st.sae - match_setup(s0.table, st, hi)[0])
+        except (measure.MeasureError, AttributeError):
             slope = 0.0
-        if slope > 0:
-            values["match_setup_err_ps"] = (hi - lo_frozen) / slope * 1e12
+        if slope > 0 and lo_slow < hi:
+            values["match_setup_err_ps"] = (hi - lo_slow) / slope * 1e12
     elif hi is not None:
-        notes.append(f"V_SENSE: the frozen code's line read a match at every level probed, down to {hi * 1e3:.1f} mV: "
-                     "the match margins are lower bounds")
+        notes.append(f"V_SENSE: no level on the slow line was read both ways; the lowest match, {hi * 1e3:.1f} mV, "
+                     "bounds the match margins from below")
     return values, notes
 
 
@@ -822,7 +880,7 @@ def main():
     folder = os.environ["SIGNOFF_DIR"]
     vdd, temp = float(os.environ["SIGNOFF_VDD"]), float(os.environ["SIGNOFF_TEMP"])
     wall = time.time()
-    first = scan_plan()
+    first = scan_plan(0)
     path = os.path.join(folder, "margin.sp")
     with open(path, "w") as file:
         file.write(deck(os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"], first))
@@ -841,18 +899,18 @@ def main():
                         f"temperature {SCAN_TEMP:g} C")
         run = Run(session, folder)
         began = time.time()
-        readings, scanned = scan(run, log)
+        readings, old = scan(run, log, sources(first, SCAN_VDD))
         after_scan = rusage(session.command("rusage all"))
-        log(f"# {cost_line('scan', after_scan, None, scanned['time'][-1], time.time() - began)}")
+        log(f"# {cost_line('scan', after_scan, None, run.simulated, time.time() - began)}")
         result = trim.pick(readings)
         log(f"# trim: readings {readings}; {result.reason or f'code {result.code}'}")
         frozen = MID if result.rejected else result.code
-        began = time.time()
-        plan, table, probes, vref = corner(run, log, frozen, vdd, temp, sources(first, SCAN_VDD))
-        log(f"# {cost_line('corner', rusage(session.command('rusage all')), after_scan, table['time'][-1], time.time() - began)}")
+        began, scanned = time.time(), run.simulated
+        found, probes, vref = corner(run, log, frozen, vdd, temp, old)
+        log(f"# {cost_line('corner', rusage(session.command('rusage all')), after_scan, run.simulated - scanned, time.time() - began)}")
     finally:
         session.close()
-    values, notes = figures(table, vdd, plan, probes, vref, result)
+    values, notes = figures(found, vdd, probes, vref, result)
     for note in notes:
         log(f"# {note}")
     used = resource.getrusage(resource.RUSAGE_CHILDREN)
