@@ -142,7 +142,7 @@ SHIFT_LATE = 1.6e-9                # s: the most by which a probe moves its SAE 
 READ_SETUP = 50e-12                # a flag is read this long before the host's sampling edge
 LOW, HIGH = 0.3, 0.7               # a latch node is low below LOW x supply and high above HIGH x supply
 REJECTED_PS = -1000.0
-SAVED = ["v(clk)", "v(valid)", "v(rep_match)", "v(match)", "v(xf.sae)", "v(xf.mlpre)", "v(xf.done)", "v(xf.ml)",
+SAVED = ["v(clk)", "v(valid)", "v(rep_match)", "v(match)", "v(xf.sae)", "v(xf.mlpre)", "v(xf.ml)",
          "v(xf.mlr)", "v(xf.vref)", "v(xf.vbp)", "v(xf.vbc)", "v(xf.xw.xsa.om)", "v(xf.xw.xsa.or)", "v(vdda_s)",
          "v(vddper_s)", "v(hvdd)"]
 INPUTS = ["SEARCH", f"KEY{TOGGLE}"] + [f"TRIM{b}" for b in range(4)]

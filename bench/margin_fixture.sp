@@ -5,7 +5,8 @@
 * Function: the macro's sequencer, control-line drivers with the DONE tree, bias, header, trim replica and word 0
 * (WE held low, word line held low, bit lines at VDDA: the cells keep what the bench's current pulses store),
 * whole; of the search-line drivers, the KEY register's local clock buffer and the one column whose key bit
-* toggles. VALID, MATCH and REP_MATCH leave without out_iso (ISO is low while awake).
+* toggles. VALID, MATCH and REP_MATCH leave without out_iso (ISO is low while awake); VALID is ctl_drv's DONE (the
+* AND of the completions, gated by SAE), the net that also ends the race in the sequencer.
 * DONE: the tree's inputs from the 15 left-out words (CMPL1 to CMPL15) are tied to VDDP, as if those latches had
 * decided at once, so DONE is the AND of word 0's and the replica's completions and rises with the later of them.
 * Search lines: the bench's two keys differ in bit 0 only, so search-line pairs 1 to 15 hold one level for the
@@ -29,12 +30,12 @@
 .subckt margin_fixture CLK RST_N PD SEARCH KEY0 TRIM0 TRIM1 TRIM2 TRIM3 IREF VALID REP_MATCH MATCH VDDA VDDPER VSS
 
 * ======== sequencer (kit cells on VDDA), header, bias, control-line drivers and the DONE tree
-XSEQ CLK RST_N PD VSS SEARCH DONE HDR_WK_N HDR_N DIS ISO CKW CKK WLEN WREN MLPRE_I SAE_I VALID READY ERR VDDA VSS seq
+XSEQ CLK RST_N PD VSS SEARCH VALID HDR_WK_N HDR_N DIS ISO CKW CKK WLEN WREN MLPRE_I SAE_I READY ERR VDDA VSS seq
 XHDR HDR_WK_N HDR_N DIS VDDPER VDDP VSS header
 XBIAS IREF TRIM0 TRIM1 TRIM2 TRIM3 VBP VBC VREF TRIMB0 TRIMB1 TRIMB2 TRIMB3 VDDP VSS ml_bias
 * completions: word 0 on CMPL0, the replica on CMPL16 (the tree's slowest input), words 1 to 15 decided (VDDP)
 XCTL SAE_I MLPRE_I CMPL0 VDDP VDDP VDDP VDDP VDDP VDDP VDDP VDDP VDDP VDDP VDDP VDDP VDDP VDDP VDDP CMPLR
-+ SAE MLPRE DONE VDDP VSS ctl_drv
++ SAE MLPRE VALID VDDP VSS ctl_drv
 
 * ======== search-line drivers: sl_drv's local clock buffer (as in netlist/sl_drv.sp) and the column of key bit 0
 XSLB1N CKB CKK VSS VSS sky130_fd_pr__nfet_01v8 l=0.15 w=3 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ as sl_drv: CKB into 16 columns
@@ -106,7 +107,7 @@ CCMPL0 CMPL0 VSS 0.9f
 CCMPLR CMPLR VSS 15.3f
 CW_SAE SAE VSS 80f
 CW_MLPRE MLPRE VSS 80f
-CW_DONE DONE VSS 50f
+CW_DONE VALID VSS 50f
 CW_SAE_I SAE_I VSS 20f
 CW_MLPRE_I MLPRE_I VSS 20f
 CW_CKW CKW VSS 20f
