@@ -104,24 +104,39 @@ Findings on the first cut (S1 to S14)
      - Closed: the macro's operating point converges directly and a run takes about 12 minutes (``doc/benches.md``).
    * - S3
      - The pfet-input latch takes about 2 ns at ss_cold.
-     - The margin bench at ss_cold: the latch is undecided 0.7 ns after SAE on every matched line.
-     - Open (next release: nfet latch). Listed in ``signoff/pending`` under function, search_time and the margins.
+     - ``netlist/ml_sa.sp``: an nfet StrongARM latch with a completion output; ``bench/blocks/ml_sa_tb.sp`` at
+       every corner (ss_cold: the winning node at 0.39 ns, CMPL at 0.68 ns with ML 50 mV from VREF); sim macro at
+       ss_cold and sf_cold: every flag right.
+     - Decided at every corner; completion 0.68 ns at ss_cold against the plan's 0.5 ns: open under search_time
+       (``signoff/pending``).
    * - S4
      - VALID from a delay chain can precede the latches.
-     - The macro bench counts a flag that moves after VALID as an error.
-     - Open: VALID still comes from the delay chain (next release: DONE tree).
+     - VALID is ctl_drv's DONE (the AND of the 17 completions, gated by the SAE line) through out_iso;
+       ``bench/blocks/done_tb.sp`` (17 latches, the replica late: DONE 0.28 ns after the last completion at
+       ss_cold; DONE falls 0.13 to 0.25 ns after SAE, before the flags); the macro bench counts a flag that moves
+       after VALID as an error (none at tt, ss_cold, sf_cold in sim macro).
+     - Closed in structure; VALID's time at ss_cold and sf_cold is open under search_time.
    * - S5
      - The array leaks about 12.5 uA at ff_hot.
-     - The wake bench's leak_ua at ff_hot.
-     - Open: leakage fails at ff_hot (``signoff/pending``).
+     - The array's pull-ups at L 0.25 (``netlist/tcam_cell.sp``): one cell 0.42 nA at ff_hot against 15.8 nA at
+       L 0.15 (``bench/blocks/cell_leak_tb.sp``); writes at sf_cold, fs_hot and ss_cold (``wr_drv_tb``, errors 0);
+       the wake bench's leak_ua at ff_hot.
+     - Closed at ff_hot: sim wake ff_hot, leak_ua 1.49 uA (1.12 uA of it the input pins), against 43.6 uA before;
+       the 1 uA stretch is not met.
    * - S6
      - The cascode slice collapses at ss_cold.
-     - None yet (the slice bench belongs to the next release).
-     - Open.
+     - ``bench/blocks/ml_slice_tb.sp`` at ss_cold and sf_cold with the header's drop: source-unit margin 164 and
+       154 mV over V_DSAT, cascode 235 and 319 mV, I_ML flat within 0.51 and 0.59 % from 0.3 V to VREF
+       (``doc/slice_design.md``).
+     - Closed at the block; the margin rows that it feeds are not measured in this tree.
    * - S7
      - k and g put the frozen current at the match edge.
-     - None yet.
-     - Open (next release).
+     - ``doc/trim_analysis.md`` from ``bench/blocks/stack_tb.sp``: the one-bit-miss bound lies above the slice's
+       range at every corner, and the replica's spread over the processes (three codes of first match, ss to ff)
+       and the top of the slice's range set the window; k = 4.1 (W 0.42 L 1.06), g = 2; each process's frozen code
+       from ``trim/frozen.py`` (``trim/frozen.json``).
+     - Set by analysis; its effect on the margin rows is not measured in this tree (the margin bench is out of
+       CI).
    * - S8
      - Statuses claimed runs that had not completed.
      - This table and ``signoff/pending`` say what ran; pending reasons name the known design misses.
@@ -171,16 +186,20 @@ Findings on the revised plan (T1 to T5)
      - Standing
    * - T1
      - No headroom for the slice at ss_cold and sf_cold; a switch in the match-line path.
-     - None yet (slice bench, next release).
-     - Open.
+     - ``netlist/ml_slice.sp``: trim switches at the supply end of each unit, nothing between a cascode and the
+       match line; the slice bench at ss_cold and sf_cold (S6).
+     - Closed at the block.
    * - T2
      - Switching the slices every search kicks VBP and VBC.
-     - The margin bench: a search after an idle cycle reads the replica 10 mV above one after a search.
-     - Open (always-on slices, next release).
+     - Always-on slices: nothing in a slice switches during a search. A trim-code change (only during the trim
+       scan) kicks VBP by 15 to 22 mV with the bias that settles at wake in 14 to 21 ns (``doc/slice_design.md``),
+       over the plan's 10 mV budget.
+     - Closed for searches; the code-change kick is open (a budget of the plan, no specification row).
    * - T3
      - VALID from the replica alone.
-     - None yet (DONE tree, next release).
-     - Open.
+     - The DONE tree on all 17 completions (S4). The run of the macro at ss_cold with word 5's latch slowed in a
+       copy (``tests/cases/slow_latch.patch``) is not made yet.
+     - Built; the slowed-latch run is open.
    * - T4
      - Host inputs at 1 forward-bias the unpowered periphery.
      - ``reg_bit`` takes D on gates only; the wake bench holds every input at 1 in power-down and counts the pins'
@@ -220,8 +239,10 @@ Cases from a second reading of the plan (C1 to C4)
      - Closed at tt and ff_hot (sim macro, errors 0); sf_cold, the write corner: CI.
    * - C3
      - The macro and wake benches run at mid-scale TRIM, not the die's frozen code.
-     - None yet: both use code 8.
-     - Open, listed (``signoff/pending``: trim_per_corner).
+     - ``bench/corner_run.py`` runs both benches with the frozen code of the corner's process from
+       ``trim/frozen.json`` (``make frozen``: the margin bench's scan on each process's nominal die at 1.8 V and
+       27 C); ``tests/test_corner_run.py``, ``tests/test_frozen.py``.
+     - Closed in CI's runs (each run prints trim_code).
    * - C4
      - Samples that the trim rejects could drop out of the margin rows.
      - A rejected sample prints failing values for both trimmed rows (``tests/test_margin.py``).

@@ -6,12 +6,12 @@
 *   TRIMB0..TRIMB3      trim code, active low
 *   MATCH CMPL          flag (REP_MATCH before isolation), the latch's completion
 *   VDDP VSS            gated periphery rail, ground
-* Function: a fixed one-bit miss that reads as a match once I_ML exceeds its weak stack's current at V_SENSE,
-* 1/k of a cell's one-bit miss there (k = 3.3 at 1.8 V and 27 C, 2.9 to 3.7 over the processes). The trim
+* Function: a fixed one-bit miss that reads as a match once I_ML charges its line to V_SENSE before SAE against
+* its weak stack, whose current at V_SENSE is 1/k of a cell's one-bit miss there (k = 4.1 at 1.8 V and 27 C). The trim
 * procedure finds the code where it flips and backs off a guard from it (trim/trim.py; doc/trim_analysis.md).
 * The same match line, slice and sense latch as a word, but no storage: 31 of the 32 compare stacks are present
 * with their gates tied to VSS (they load the line as a word's do) and one stack is the fixed weak one-bit miss
-* (both devices W 0.47 L 0.93 against a cell's W 0.42 L 0.15). The weak stack conducts whenever VDDP is up (a
+* (both devices W 0.42 L 1.06 against a cell's W 0.42 L 0.15). The weak stack conducts whenever VDDP is up (a
 * static miss, gates on VDDP); the clamp holds ML near ground between searches like every word's.
 .include ml_slice.sp
 .include ml_sa.sp
@@ -58,8 +58,8 @@ XC28 ML VSS word_rep_off
 XC29 ML VSS word_rep_off
 XC30 ML VSS word_rep_off
 * ---------------- the weak one-bit miss, gates on VDDP ----------------
-XW0 ML VDDP CW VSS sky130_fd_pr__nfet_01v8 l=0.93 w=0.47 ad=0.0987 as=0.0987 pd=0.89 ps=0.89 $ W 0.47 L 0.93: with XW1, a cell's one-bit miss carries k = 3.3 times this stack's current at 0.8 V (V_SENSE), 1.8 V, 27 C (bench/blocks/stack_tb.sp; doc/trim_analysis.md)
-XW1 CW VDDP VSS VSS sky130_fd_pr__nfet_01v8 l=0.93 w=0.47 ad=0.0987 as=0.1363 pd=0.89 ps=1.52 $ as XW0
+XW0 ML VDDP CW VSS sky130_fd_pr__nfet_01v8 l=1.06 w=0.42 ad=0.0882 as=0.0882 pd=0.84 ps=0.84 $ W 0.42 L 1.06: with XW1, the replica's first match at code 10 at tt, 9 to 12 over the processes, a code under the last the trim accepts at ff (trim/frozen.json; doc/trim_analysis.md)
+XW1 CW VDDP VSS VSS sky130_fd_pr__nfet_01v8 l=1.06 w=0.42 ad=0.0882 as=0.1218 pd=0.84 ps=1.42 $ as XW0
 * ---------------- match-line current, sense latch ----------------
 XI ML TRIMB0 TRIMB1 TRIMB2 TRIMB3 VBP VBC VDDP VSS ml_slice
 XSA ML VREF SAE MATCH CMPL VDDP VSS ml_sa

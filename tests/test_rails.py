@@ -37,8 +37,9 @@ def expanded_listing(deck_text, folder, work):
     absolute against the deck's own folder), read with signoff's `.param vdd` and the stand-in devices."""
     body = re.sub(r"(?ims)^\.control\b.*?^\.endc\b", "", deck_text)
     body = re.sub(r"(?im)^\.(tran|op|dc|ac|noise|end)\b.*$", "", body)
+    kit = os.environ.get("PDK_ROOT", "/opt/pdk")
     body = re.sub(r"""(?im)^(\.include\s+)["']?([^"'\s]+)["']?""",
-                  lambda m: f'{m[1]}"{os.path.normpath(os.path.join(folder, m[2]))}"', body)
+                  lambda m: f'{m[1]}"{os.path.normpath(os.path.join(folder, m[2].replace("$PDK_ROOT", kit)))}"', body)
     with open(os.path.join(work, "standins.sp"), "w") as file:
         file.write(STANDINS)
     deck = os.path.join(work, "expand.sp")
@@ -84,7 +85,9 @@ def bench_decks():
 def test_no_node_in_braces(path, tmp_path):
     listing = expanded_listing(open(path).read(), os.path.dirname(path), str(tmp_path))
     bad, read = braced_nodes(listing)
-    assert read > 20, f"only {read} elements expanded"
+    # at least as many elements as the deck writes at its top level (the expansion adds the subcircuits' devices)
+    written = len(re.findall(r"(?m)^[XxMmRrCcLlVvIiBbEeGgFfHh]\S*\s", re.sub(r"(?ims)^\.(subckt|control)\b.*?^\.(ends|endc)\b", "", open(path).read())))
+    assert read >= max(written, 1), f"only {read} elements expanded, the deck writes {written}"
     assert not bad, f"{len(bad)} element(s) with a node in braces, first: {bad[:3]}"
 
 

@@ -1,7 +1,7 @@
 * stack_tb: the one-bit-miss compare stack of a tcam_cell and the trim replica's weak stack, current against the
 * match line's voltage, for the trim analysis (doc/trim_analysis.md).
 * Cell stack: two nfets W 0.42 L 0.15 in series, gates at the supply (the SL gate from VDDP, the data gate from
-* VDDA); replica stack: two nfets W 0.47 L 0.93 in series, gates at VDDP (word_rep's XW0/XW1). The drain is
+* VDDA); replica stack: two nfets W 0.42 L 1.06 in series, gates at VDDP (word_rep's XW0/XW1). The drain is
 * swept 0 to 1.2 V; the figures are each stack's current at 0.3 to 1.0 V (uA) and the ratio k at each level.
 * Junctions as in tcam_cell and word_rep.
 VG G 0 {vdd}
@@ -10,8 +10,8 @@ VAC D DC 0
 VAR D DR 0
 XC0 DC G CX 0 sky130_fd_pr__nfet_01v8 l=0.15 w=0.42 ad=0.0882 as=0.0882 pd=0.84 ps=0.84
 XC1 CX G 0 0 sky130_fd_pr__nfet_01v8 l=0.15 w=0.42 ad=0.0882 as=0.1218 pd=0.84 ps=1.42
-XW0 DR G CW 0 sky130_fd_pr__nfet_01v8 l=0.93 w=0.47 ad=0.0987 as=0.0987 pd=0.89 ps=0.89
-XW1 CW G 0 0 sky130_fd_pr__nfet_01v8 l=0.93 w=0.47 ad=0.0987 as=0.1363 pd=0.89 ps=1.52
+XW0 DR G CW 0 sky130_fd_pr__nfet_01v8 l=1.06 w=0.42 ad=0.0882 as=0.0882 pd=0.84 ps=0.84
+XW1 CW G 0 0 sky130_fd_pr__nfet_01v8 l=1.06 w=0.42 ad=0.0882 as=0.1218 pd=0.84 ps=1.42
 .control
 set num_threads=1
 dc VD 0 1.2 0.01

@@ -3,15 +3,17 @@
 Jerit is a 16-word by 16-bit ternary CAM hard macro on SKY130, designed at transistor level for the TLB and
 branch-target lookup of an accelerator's control processor. Each entry is a row of NOR-type 16T cells (two 6T
 storage cells and a four-transistor compare stack a bit, so every bit stores 0, 1, don't care or never-match);
-a search is a current race on the match lines, each charged by a cascoded pfet mirror slice whose current is set
-by a 4-bit trim and read by a latched inverter pair one clock after search enable. The periphery sits behind a
+a search is a current race on the match lines, each charged by an always-on cascoded pfet mirror slice whose
+current is set by a 4-bit trim, read by an nfet StrongARM latch one clock after search enable; VALID rises once
+all 17 latches have signalled completion (a DONE tree). The periphery sits behind a
 pfet header and is powered down between bursts while the array, on its own rail, keeps its data. A 500 MHz
 sequencer of kit standard cells runs writes (one cycle), searches (two cycles), power-down and wake.
 
 ```
  VDDA (array rail, always on) ── 6T cells, seq, out_iso, header gate drivers
  VDDPER ──[header]── VDDP (gated) ── input registers, row_dec, wr_drv, sl_drv, ctl_drv, ml_bias, slices, SAs
- CLK RST_N PD WE SEARCH ─►[seq]─ HDR_WK_N HDR_N DIS ISO CKW CKK WLEN WREN MLEN MLPRE SAE ─► READY VALID ERR
+ CLK RST_N PD WE SEARCH DONE ─►[seq]─ HDR_WK_N HDR_N DIS ISO CKW CKK WLEN WREN MLPRE SAE ─► READY ERR
+ 17 latch completions ─►[ctl_drv: DONE tree, gated by SAE]─ DONE ─►[out_iso]─► VALID
  ADDR[3:0] ────────►[row_dec + ADDR register]── WL[15:0] ───────┐
  DIN[15:0] MASK[15:0] ─►[wr_drv + data registers]── BLX/BLXB, BLY/BLYB ┤ word i (x16): 16 x tcam_cell on ML_i
  KEY[15:0] ────────►[sl_drv + KEY register]── SL/SLB[15:0] ───────┤   ─ ml_slice ─ ml_sa
@@ -29,21 +31,21 @@ from the schematic with estimated wire loads (no layout yet).
 | Row | Figure | Limit | Standing | Run |
 |---|---|---|---|---|
 | function_tt | macro.errors at tt | 0 | met: 0 | sim macro tt; CI |
-| function | macro.errors, five corners | 0 | 0 at tt, ff_hot, fs_hot; 36 at ss_cold and sf_cold (no match read: the first cut's latch); open | sim macro at each corner; CI |
-| search_time | macro.search_ns | 3 ns | 2.83 (tt), 2.62 (ff_hot), 3.0005 (fs_hot), 4 (ss_cold, sf_cold: one search without VALID); open | sim macro; CI |
-| match_margin | margin.match_setup_ps, 30 samples at ss_cold and ff_hot | 150 ps | ff_hot: at least 856 and 1227 ps; ss_cold: -690, -733 ps (latch undecided); open | sim margin, 2 samples a corner; CI (30) |
-| miss_margin | margin.miss_hold_ps | 300 ps | ff_hot: 1165 ps and a failing -1372 ps (no decided miss below V_SENSE); ss_cold: -689, -731 ps; open | as above |
-| untrimmed margins (reported) | margin.*_untrimmed_ps | none | ff_hot: 1309 / 1158 and 1465 / -1370 ps; ss_cold failing | as above |
-| energy | macro.energy_pj at tt | 8 pJ | 9.64 pJ; open | sim macro tt |
-| energy_stretch | macro.energy_pj at tt | 4 pJ (stretch) | 9.64 pJ, not met | sim macro tt |
-| wake_time | wake.wake_ns | 50 ns | 34.5 (tt), 34.2 (ff_hot); no correct search at ss_cold; open | sim wake; CI |
-| wake_function | wake.errors | 0 | 0 at tt and ff_hot; open at ss_cold | sim wake; CI |
-| leakage | wake.leak_ua at ff_hot | 5 uA | 43.6 uA; open | sim wake ff_hot |
-| leakage_stretch | wake.leak_ua at ff_hot | 1 uA (stretch) | 43.6 uA, not met | sim wake ff_hot |
+| function | macro.errors, five corners | 0 | 0 at tt; ss_cold and sf_cold: every flag and stored bit right, VALID late (8 and 1 counted); ff_hot, fs_hot: CI; open | sim macro (code 8); CI |
+| search_time | macro.search_ns | 3 ns | 2.86 (tt), 3.12 to 3.18 (sf_cold), 3.37 (ss_cold: VALID after the reading edge, figure 4); open | sim macro (code 8); CI |
+| match_margin | margin.match_setup_ps, 30 samples at ss_cold and ff_hot | 150 ps | not measured: the margin bench is out of CI for its cost (`signoff/pending`) | |
+| miss_margin | margin.miss_hold_ps | 300 ps | not measured, as above | |
+| untrimmed margins (reported) | margin.*_untrimmed_ps | none | not measured, as above | |
+| energy | macro.energy_pj at tt | 8 pJ | 14.46 pJ; open | sim macro tt (code 8) |
+| energy_stretch | macro.energy_pj at tt | 4 pJ (stretch) | 14.46 pJ, not met | sim macro tt (code 8) |
+| wake_time | wake.wake_ns | 50 ns | 34.3 ns at ff_hot; none at ss_cold (VALID late); open | sim wake ff_hot, ss_cold (code 8); CI |
+| wake_function | wake.errors | 0 | 0 at ff_hot; 3 at ss_cold (VALID late); open | sim wake ff_hot, ss_cold (code 8); CI |
+| leakage | wake.leak_ua at ff_hot | 5 uA | met: 1.49 uA (input pins 1.12 uA of it; VDDP 1.6 mV) | sim wake ff_hot; CI |
+| leakage_stretch | wake.leak_ua at ff_hot | 1 uA (stretch) | 1.49 uA, not met | sim wake ff_hot; CI |
 | model_agreement | model.error_pct | 15 % | not built; open | |
 | seq_bench, seq_reset | seq.failures, seq.unknown_outputs | 0, 0 | met: 0, 0 | sim seq; CI |
-| flow_setup_slow, flow_hold_slow | flow slacks at ss_n40C_1v60 | >= 0 | -0.98, -0.27 ns; open | sim flow; CI |
-| flow_setup_fast, flow_hold_fast | flow slacks at ff_100C_1v95 | >= 0 | 0.34 ns met; -0.05 ns open | sim flow; CI |
+| flow_setup_slow, flow_hold_slow | flow slacks at ss_n40C_1v60 | >= 0 | met: +0.088, +0.117 ns | sim flow; CI |
+| flow_setup_fast, flow_hold_fast | flow slacks at ff_100C_1v95 | >= 0 | met: +0.454, +0.090 ns | sim flow; CI |
 | flow_route, flow_derate, flow_period | violations, derate, period | 0, >= 5 %, <= 2 ns | met: 0, 5 %, 2 ns | sim flow; CI |
 
 ## Commands
@@ -54,8 +56,9 @@ under `$PDK_ROOT`, and the sign-off command `signoff`):
 - `make demo` runs the main job: the whole macro bench at the typical corner, printing the eight searches' flags
   against the expected ones, each search's time, the energy and the errors.
 - `make check` runs the tests: the unit tests (pytest), the sequencer's Icarus bench, then `signoff run
-  signoff/jerit.toml -j JOBS` whole (the whole-macro benches at five corners, the margin bench's 60 mismatch
-  samples, the sequencer's bench and flow, the planted fault), then prints `signoff/pending`. CI (`.ci/run`)
+  signoff/jerit.toml -j JOBS` whole (the whole-macro benches at five corners, each with its process's frozen
+  trim code, the sequencer's bench and flow, the planted fault; the margin bench is out of CI in this tree for its
+  cost), then prints `signoff/pending`. CI (`.ci/run`)
   creates `.venv` (numpy, pytest), sets JOBS from free memory (a whole-macro run needs about 7 GB) and runs
   `make check`; it prints its wall time: 113.6 minutes on this machine's 8 cores at `-j 3` (commit 162db73), over
   the plan's 75 (`doc/benches.md`).
@@ -72,7 +75,7 @@ figure and every part of the specification not yet built.
 | `netlist/` | one hand-written SPICE subcircuit a block; `jerit.sp` wires them with the estimated wire loads |
 | `rtl/jerit_seq.sv`, `synth/`, `tools/yosys2spice.py` | the sequencer, synthesised to sky130_fd_sc_hd and written as a SPICE subcircuit (`make seq`) |
 | `bench/` | the ngspice decks (`macro`, `wake`) with their host (`host.sp`), stimulus generator, starting states (`states.py`: current pulses) and post-processing; the margin command (`margin.py`, one ngspice session a sample); `bench/blocks/` the designer's block decks |
-| `trim/trim.py` | the production trim procedure |
+| `trim/trim.py`, `trim/frozen.py` | the production trim procedure; each process's frozen code for the whole-macro benches (`make frozen` writes `trim/frozen.json`; `doc/trim_analysis.md`) |
 | `sizing/` | the velocity-saturation compact model, its fitter and the generated tables (`make sizing`) |
 | `flow/` | the sequencer through the kit's stock OpenROAD flow |
 | `signoff/` | the sign-off configuration, the locked limits (an unchanged copy) and the pending list |

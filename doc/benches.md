@@ -6,9 +6,9 @@ by `/usr/bin/time -v signoff sim signoff/jerit.toml BENCH --corner C -j 1` unles
 
 | Bench | What it does | Figures (rows) | Budget (plan) | Measured |
 |---|---|---|---|---|
-| macro (deck, 5 corners) | whole macro on transistors; VDDA rises from 0 while current pulses set the sequencer awake, the registers at 0 and the array's states; two words written (one twice) from the complement of their data; eight searches and a refused request of tests/cases/macro_case.txt; 43.6 ns simulated, a 20 ps maximum step | errors, search_ns, energy_pj, energy_total_pj, vref_kick_mv | 9 min, 45 ns | tt: 12 min 8 s wall, 715 s CPU, 6.9 GB; ff_hot: 12 min 5 s, 713 s CPU |
-| wake (deck, 5 corners) | whole macro; starts awake as the macro does; power-down through the sequencer with CLK stopped after the accepting edge, IREF off, every input at 1; leakage in a 5 ns window; wake at t0 and searches until a correct VALID; every stored bit read; 67.6 ns simulated (65 ns from the first clock edge), 40 ps maximum step | leak_ua, inpin_ua, vddp_mv, wake_ns, errors | 11 min, 65 ns | tt: 11 min 37 s, 686 s CPU; ff_hot: 10 min 34 s, 624 s CPU; 6.7 GB |
-| margin (command, 30 samples at ss_cold and ff_hot) | one ngspice session and one expansion a mismatch sample: trim scan at 1.8 V, 27 C ending two codes after the first match, then the frozen and mid-scale codes at the corner and V_SENSE from the latch's own decisions | match_setup_ps, miss_hold_ps, untrimmed twins, trim_code, trim_rejected, V_SENSE bracket | 1 min a sample | 3.1 to 3.8 min of CPU and 1.35 GB a sample (`signoff sim -j 2 ... margin --samples 2` at tt, ff_hot, ss_cold) |
+| macro (command, 5 corners) | bench/corner_run.py writes the deck from bench/macro.sp with the frozen TRIM code of the corner's process (trim/frozen.json) and runs bench/macro_post.py; whole macro on transistors; VDDA rises from 0 while current pulses set the sequencer awake, the registers at 0 and the array's states; two words written (one twice) from the complement of their data; eight searches and a refused request of tests/cases/macro_case.txt; 43.6 ns simulated, a 20 ps maximum step; `.option rshunt=1e12` for the operating point at the cold corners | errors, search_ns, energy_pj, energy_total_pj, vref_kick_mv, trim_code | 9 min, 45 ns | second release (`signoff sim ... macro --corner C -j 1`): tt 14 min 15 s wall, 845 s CPU, 7.9 GB; ss_cold 16 to 17 min with its operating point (dynamic gmin stepping, about 3 min) |
+| wake (command, 5 corners) | as the macro, from bench/wake.sp (the TRIM lines held at 1 in power-down, the frozen code otherwise); whole macro; starts awake as the macro does; power-down through the sequencer with CLK stopped after the accepting edge, IREF off, every input at 1; leakage in a 5 ns window; wake at t0 and searches until a correct VALID; every stored bit read; 67.6 ns simulated (65 ns from the first clock edge), 40 ps maximum step | leak_ua, inpin_ua, vddp_mv, wake_ns, errors | 11 min, 65 ns | tt: 11 min 37 s, 686 s CPU; ff_hot: 10 min 34 s, 624 s CPU; 6.7 GB |
+| margin (command, 30 samples at ss_cold and ff_hot) | one ngspice session and one expansion a mismatch sample: trim scan at 1.8 V, 27 C ending two codes after the first match, then the frozen and mid-scale codes at the corner and V_SENSE from the latch's own decisions | match_setup_ps, miss_hold_ps, untrimmed twins, trim_code, trim_rejected, V_SENSE bracket | 1 min a sample | first release: 3.1 to 3.8 min of CPU and 1.35 GB a sample. Second release: a transient a TRIM code from its own operating point (a trim group turns on over 110 to 250 ns); the trim scan alone took 488 s wall (397 s of transient analysis for 240 ns) at tt, sample 1; **not in signoff/jerit.toml in this tree** for that cost (signoff/pending) |
 | seq (command) | Icarus: the sequencer's self-checking bench on the RTL and on the gate netlist's functional models | failures, unknown_outputs | 3 min | under 1 s |
 | flow (command) | the sequencer through the stock OpenROAD flow, sky130hd, slow and fast Liberty, 2 ns, 5 % derate | slacks, route_violations, derate_pct, period_ns | 3 min | about 2 min |
 | fault (function_tt at tt) | the macro bench on a copy with tests/faults/write_x_xor.patch | function_tt must fail | 9 min | as the macro at tt |

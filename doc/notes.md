@@ -227,7 +227,20 @@ misses by one bit through its SL stack and through its SLB stack.
   VBC decoupling, a start-up pull-down that releases once copies of the diode's unit carry current, and a
   start-up-gated pull-down on the TRIMB lines: 14 to 21 ns. Its cost: a trim-code change kicks VBP by 15 to 22 mV
   (the plan's budget is 10 mV; the code changes only during the trim scan) and VREF settles in 17 to 35 ns.
-- **The replica flipped at code 8 at tt with k = 3.7** (W 0.42 L 0.93): the frozen code at the slow process would
-  have been 4 (20 uA) and the matched line too slow at ss_cold. The trim window is set by the spread of the
-  replica's current over the processes at the tester (22 to 30 uA), not by the one-bit-miss bound, which is far
-  away (doc/trim_analysis.md). Fix: the replica's stack W 0.47 (k = 3.3 at tt).
+- **The trim rejected the nominal dies of three processes** (trim/frozen.py with the replica's stack at W 0.47
+  L 0.93, k = 3.3: first match at code 14 at tt and sf, 15 at ff, so the two codes that must follow do not exist).
+  Cause: the stack was sized from its current at V_SENSE alone, which put the first cut's flip near code 8; the
+  scans flip four to six codes higher, because near V_SENSE only the excess of I_ML over the stack's current
+  charges the replica's line within the cycle. Fix: the stack at W 0.42 L 1.06 (k = 4.1), sized from the scans
+  so that the ff process's die flips a code under the last the procedure accepts (doc/trim_analysis.md).
+- **Energy, attempt 1 of 3: 14.46 pJ at tt against 8 pJ** (sim macro at tt, code 8, the search that switches every
+  search-line pair; 9.64 pJ on the first cut with switched slices). The always-on slices take 17 x 26.7 uA x 1.8 V x
+  4 ns = 3.3 pJ, the bias 1.3 pJ (180 uA, bench/blocks/ml_bias_wake_tb.sp), the search-line drivers and KEY
+  register 3.7 pJ when all 16 pairs switch (bench/blocks/sl_drv_tb.sp), and the 17 sense latches about 5 pJ: 0.29
+  to 0.34 pJ a latch a search (bench/blocks/ml_sa_tb.sp), most of it the completion output (its W 6 driver, up to
+  15 fF of wire and the tree's NAND3 input), the local SAE buffer and the MATCH output. Changed in this attempt:
+  nothing aimed at energy (the integration itself); the latch's completion path and the bias are the next two.
+- **The current from VDDA into VDDPER's source in power-down (above, first release) is gone**: sim wake at ff_hot
+  on this release gives leak_ua 1.49 uA (input pins 1.12 uA, VDDP 1.6 mV). The path was never traced, so which of
+  this release's changes removed it (the bias's pin cascode and start-up, the array's L 0.25 pull-ups, the
+  sequencer's rework) is not known.

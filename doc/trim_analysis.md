@@ -33,30 +33,43 @@ gates at the supply) unless a run is named.
 ## What the trim can do
 
 The frozen current follows the replica's stack at the tester, which follows the process's nfet. At 1.8 V and
-27 C the stacks carry at 0.8 V:
+27 C the stacks carry at 0.8 V (stack_tb):
 
 | uA at 0.8 V | tt | ss | ff | sf | fs |
 |---|---|---|---|---|---|
 | cell's one-bit miss | 96.2 | 73.8 | 118.7 | 114.9 | 78.4 |
-| replica, W 0.42 L 0.93 (first cut) | 26.1 | 22.3 | 30.2 | 28.0 | 24.2 |
-| replica, W 0.47 L 0.93 (this cut) | 29.1 | 25.3 | 33.2 | 31.2 | 27.1 |
-| k (cell / replica, this cut) | 3.3 | 2.9 | 3.6 | 3.7 | 2.9 |
+| replica, W 0.42 L 0.93 (first cut, k 3.7 at tt) | 26.1 | 22.3 | 30.2 | 28.0 | 24.2 |
+| replica, W 0.47 L 0.93 (k 3.3) | 29.1 | 25.3 | 33.2 | 31.2 | 27.1 |
+| replica, W 0.42 L 1 (k 3.9) | 24.5 | 20.9 | 28.3 | 26.3 | 22.8 |
+| replica, W 0.42 L 1.06 (this cut, k 4.1) | 23.2 | 19.8 | 26.8 | 24.9 | 21.5 |
 
-The replica's current spreads by 1.31 over the processes (ss to ff), about five codes at 26 to 35 uA. With c_f
-at most 13 (35 uA) at the ff process, c_f at the ss process can be no higher than about 8 to 9: the window that
-the trim can place is set by this spread and by the top of the slice's range, not by the miss bound, which sits
-above the range. So:
+A first estimate put the flip where I_ML equals the replica's current at V_SENSE (about code 8 at tt for the
+first cut). The scans on the margin fixture (trim/frozen.py: each process's die without mismatch, 1.8 V, 27 C)
+flip four to six codes higher: the replica's line must reach V_SENSE within the cycle from MLPRE's fall to SAE,
+and near V_SENSE only the excess of I_ML over the stack's current charges it. First match c_f:
 
-- **k = 3.3** (W 0.47 L 0.93): the replica flips at about code 10 at tt, 8 to 9 at ss and 12 to 13 at ff without
-  mismatch, the highest placement that keeps the ff process's c_f at 13 or below. The first cut's k = 3.7 put
-  the ss process's frozen code at 4 (20 uA, a matched line about 30 % slower at ss_cold).
-- **g = 2** (unchanged): a real one-bit miss then settles at k times below the replica's level plus two codes,
-  far under V_SENSE at every corner (the table above); one code less of guard would buy 6 % of current at the
-  slow process. The guard is kept at 2 so that a replica read that a latch's offset or the VREF kick moves by a
-  code still leaves a code of margin.
+| replica | tt | ss | ff | sf | fs |
+|---|---|---|---|---|---|
+| W 0.47 L 0.93 | 14 (rejected) | 12 | 15 (rejected) | 14 (rejected) | 13 |
+| W 0.42 L 1 | 11 | 10 | 13 | 11 | 11 |
+| W 0.42 L 1.06 | 10 | 9 | 12 | 11 | 10 |
+
+Frozen codes (c_f - 2) of this cut: tt 8, ss 7, ff 10, sf 9, fs 8 (26.7, 25.0, 30.0, 28.3 and 26.7 uA).
+
+The flips spread by three codes from the ss to the ff process, and the trim takes c_f up to 13 only (two codes
+must follow it). So the window that the trim can place is set by this spread and by the top of the slice's range,
+not by the one-bit-miss bound, which lies above the range at every corner:
+
+- **k = 4.1** (W 0.42 L 1.06): the ff process's nominal die flips at code 12, one code under the last that the
+  procedure accepts, so that a die whose mismatch moves its flip by a code is not rejected; the ss process's die
+  flips at 9. W 0.42 L 1 (k 3.9) put the ff die at 13, the edge; W 0.47 L 0.93 (k 3.3) had three processes
+  rejected.
+- **g = 2** (unchanged): a real one-bit miss then settles far under V_SENSE at every corner (the table of the
+  cell's stack above); one code less of guard would buy 6 % of current at the slow process. The guard is kept at
+  2 so that a replica read that a latch's offset or the VREF kick moves by a code still leaves a code of margin.
 - A larger slice range (a fifth trim bit or a larger N0) would let the trim centre the current; the TRIM port is
   four bits wide in the specification's pin list.
 
-The frozen code of each process's nominal die is in trim/frozen.json, written by trim/frozen.py (`make frozen`)
-from the margin bench's own trim scan on the fixture at 1.8 V and 27 C; the macro and wake benches take it for
-the corner's process (bench/corner_run.py).
+The frozen code of each process's nominal die is in trim/frozen.json, written by trim/frozen.py (`make frozen`,
+about 8 minutes with five sessions side by side); the macro and wake benches take it for the corner's process
+(bench/corner_run.py).
