@@ -6,7 +6,7 @@
 #   make frozen     rewrite trim/frozen.json: the production trim of each process's nominal die (ngspice, minutes)
 PYTHON ?= .venv/bin/python
 BENCH := build/bench
-# benches signoff runs at once: a whole-macro ngspice run needs about 7 GB (.ci/run sets it from free memory)
+# benches signoff runs at once: a whole-macro ngspice run needs about 8 GB (.ci/run sets it from free memory)
 JOBS ?= 1
 
 .PHONY: all seq stim test signoff check demo sizing frozen clean

@@ -59,7 +59,7 @@ under `$PDK_ROOT`, and the sign-off command `signoff`):
   signoff/jerit.toml -j JOBS` whole (the whole-macro benches at five corners, each with its process's frozen
   trim code, the sequencer's bench and flow, the planted fault; the margin bench is out of CI in this tree for its
   cost), then prints `signoff/pending`. CI (`.ci/run`)
-  creates `.venv` (numpy, pytest), sets JOBS from free memory (a whole-macro run needs about 7 GB) and runs
+  creates `.venv` (numpy, pytest), sets JOBS from free memory (a whole-macro run needs about 8 GB) and runs
   `make check`; it prints its wall time: 113.6 minutes on this machine's 8 cores at `-j 3` (commit 162db73), over
   the plan's 75 (`doc/benches.md`).
 
