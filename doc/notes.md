@@ -244,3 +244,14 @@ misses by one bit through its SL stack and through its SLB stack.
   on this release gives leak_ua 1.49 uA (input pins 1.12 uA, VDDP 1.6 mV). The path was never traced, so which of
   this release's changes removed it (the bias's pin cascode and start-up, the array's L 0.25 pull-ups, the
   sequencer's rework) is not known.
+- **The margin bench's trim scan needs a transient a code** (branch r7-margin's bench on this release's blocks,
+  `bench/margin_settle.py 7 --first-edge 3.6` at tt): after a 7-to-8 step the replica reads 5.4 codes low for
+  30 ns and is within 0.1 code only after 150 ns, because ml_bias's TRIM inverters turn a group on over 110 to
+  250 ns (an L 16 nfet, chosen to keep the code change's kick on VBP small). Each code therefore runs from its
+  own operating point, and a sample costs 8.9 to 11.5 CPU-minutes against the plan's 1 (2 samples each at tt,
+  ss_cold and ff_hot); the bench is out of CI in this tree. Open: a faster turn-on (the kick is already over its
+  budget with the wake start-up) would let the scan step codes in one transient.
+- **The first search after an operating point reads high** (same bench, `--reference-only`): the replica by 9.8 mV
+  and word 0's line by 26 mV 1.5 ns into the race with the first edge at 3.6 ns, 2.5 mV and 0.1 mV at 12 ns; the
+  bench's first edge is at 12 ns. Back-to-back searches run about 1.5 % faster than after an idle cycle (VBC
+  moves 3 mV with traffic).
