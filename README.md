@@ -31,17 +31,17 @@ from the schematic with estimated wire loads (no layout yet).
 | Row | Figure | Limit | Standing | Run |
 |---|---|---|---|---|
 | function_tt | macro.errors at tt | 0 | met: 0 | sim macro tt; CI |
-| function | macro.errors, five corners | 0 | 0 at tt; ss_cold and sf_cold: every flag and stored bit right, VALID late (8 and 1 counted); ff_hot, fs_hot: CI; open | sim macro (code 8); CI |
-| search_time | macro.search_ns | 3 ns | 2.86 (tt), 3.12 to 3.18 (sf_cold), 3.37 (ss_cold: VALID after the reading edge, figure 4); open | sim macro (code 8); CI |
+| function | macro.errors, five corners | 0 | 0 at tt, ff_hot, fs_hot; ss_cold 8 and sf_cold 1: every flag and stored bit right, VALID late; open | CI (each process's frozen code) |
+| search_time | macro.search_ns | 3 ns | 2.88 (tt), 2.75 (ff_hot), 3.04 (fs_hot); ss_cold and sf_cold 4 (VALID after a reading edge; 3.37 ns at ss_cold in sim); open | CI; sim macro ss_cold |
 | match_margin | margin.match_setup_ps, 30 samples at ss_cold and ff_hot | 150 ps | not measured: the margin bench is out of CI for its cost (`signoff/pending`) | |
 | miss_margin | margin.miss_hold_ps | 300 ps | not measured, as above | |
 | untrimmed margins (reported) | margin.*_untrimmed_ps | none | not measured, as above | |
-| energy | macro.energy_pj at tt | 8 pJ | 14.46 pJ; open | sim macro tt (code 8) |
-| energy_stretch | macro.energy_pj at tt | 4 pJ (stretch) | 14.46 pJ, not met | sim macro tt (code 8) |
-| wake_time | wake.wake_ns | 50 ns | 34.3 ns at ff_hot; none at ss_cold (VALID late); open | sim wake ff_hot, ss_cold (code 8); CI |
-| wake_function | wake.errors | 0 | 0 at ff_hot; 3 at ss_cold (VALID late); open | sim wake ff_hot, ss_cold (code 8); CI |
-| leakage | wake.leak_ua at ff_hot | 5 uA | met: 1.49 uA (input pins 1.12 uA of it; VDDP 1.6 mV) | sim wake ff_hot; CI |
-| leakage_stretch | wake.leak_ua at ff_hot | 1 uA (stretch) | 1.49 uA, not met | sim wake ff_hot; CI |
+| energy | macro.energy_pj at tt | 8 pJ | 14.48 pJ; open | CI |
+| energy_stretch | macro.energy_pj at tt | 4 pJ (stretch) | 14.48 pJ, not met | CI |
+| wake_time | wake.wake_ns | 50 ns | 34.6 (tt), 34.3 (ff_hot), 34.8 (fs_hot); none at ss_cold and sf_cold (VALID late); open | CI |
+| wake_function | wake.errors | 0 | 0 at tt, ff_hot, fs_hot; 3 at ss_cold and sf_cold (VALID late); open | CI |
+| leakage | wake.leak_ua at ff_hot | 5 uA | met: 0.64 uA (input pins 0.27 uA; 1.49 uA in a sim run with code 8, doc/notes.md) | CI; sim wake ff_hot |
+| leakage_stretch | wake.leak_ua at ff_hot | 1 uA (stretch) | 0.64 uA in CI, 1.49 uA in sim: not settled | CI; sim wake ff_hot |
 | model_agreement | model.error_pct | 15 % | not built; open | |
 | seq_bench, seq_reset | seq.failures, seq.unknown_outputs | 0, 0 | met: 0, 0 | sim seq; CI |
 | flow_setup_slow, flow_hold_slow | flow slacks at ss_n40C_1v60 | >= 0 | met: +0.088, +0.117 ns | sim flow; CI |
@@ -60,8 +60,8 @@ under `$PDK_ROOT`, and the sign-off command `signoff`):
   trim code, the sequencer's bench and flow, the planted fault; the margin bench is out of CI in this tree for its
   cost), then prints `signoff/pending`. CI (`.ci/run`)
   creates `.venv` (numpy, pytest), sets JOBS from free memory (a whole-macro run needs about 8 GB) and runs
-  `make check`; it prints its wall time: 113.6 minutes on this machine's 8 cores at `-j 3` (commit 162db73), over
-  the plan's 75 (`doc/benches.md`).
+  `make check`; it prints its wall time: 78 min 29 s on this machine's 8 cores at `-j 2` (commit 31a1b8c, without
+  the margin bench), over the plan's 75 (`doc/benches.md`).
 
 `signoff` is the project's sign-off tool and a tool the project needs (it is installed on the machine, not part
 of this repository). Its last line is the verdict: only **SIGNOFF PASS** is signed off. SIGNOFF OPEN means that

@@ -21,6 +21,15 @@ search_ns of the same run at tt, in one loaded ngspice session (the transient's 
 largest step that moves search_ns by under 10 ps against a 10 ps step (7.6 ps); 40 ps moved it by 43 ps. The
 bench uses 20 ps. The wake bench keeps 40 ps: its figure (wake_ns) was not measured against 10 ps.
 
+## CI on the second release (commit 31a1b8c)
+
+`.ci/run` in a fresh clone with an empty HOME: exit 0, SIGNOFF OPEN (11 of 19 specification items passed, the
+faults check passed), 78 min 29 s on 8 cores at `-j 2`: JOBS now counts 8 GB a whole-macro run (7.9 GB measured;
+at 7 GB it would have started three at once on 21 GB free and run out of memory, as three runs did once while
+working). The spec check took 3,828 s (ten whole-macro runs, the sequencer's bench and flow) and the faults
+check 849 s (one macro run at tt on the patched copy). The margin bench is not in it: at 8.9 to 11.5 CPU-minutes
+a sample its 60 samples would add about 600 CPU-minutes (about 5 hours at -j 2).
+
 ## Over budget
 
 - The macro bench takes 12 minutes a corner against 9: about 2.7 minutes load the netlist (subcircuit and

@@ -255,3 +255,7 @@ misses by one bit through its SL stack and through its SLB stack.
   and word 0's line by 26 mV 1.5 ns into the race with the first edge at 3.6 ns, 2.5 mV and 0.1 mV at 12 ns; the
   bench's first edge is at 12 ns. Back-to-back searches run about 1.5 % faster than after an idle cycle (VBC
   moves 3 mV with traffic).
+- **leak_ua at ff_hot differs between two runs of the wake bench** (sim wake at ff_hot with code 8 and the
+  replica's earlier stack: 1.49 uA, of it 1.12 uA into the input pins; CI with the ff process's code 10: 0.64 uA,
+  0.27 uA into the pins). Both meet the 5 uA limit; the stretch (1 uA) depends on which holds. The cause of the
+  difference in the pins' current is not traced (open).
