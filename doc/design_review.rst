@@ -78,7 +78,9 @@ Findings of the first plan (R1 to R12)
    * - R12
      - Timing table below a flip-flop's clock-to-output.
      - The flow at ss_n40C_1v60 and ff_100C_1v95; search_ns at every corner.
-     - Open: slow-corner setup and hold, fast-corner hold negative (CI, flow rows).
+     - Flow rows met in CI (commit 31a1b8c): the sequencer's rework (reset synchroniser, hand-mapped next state,
+       no VALID output; ``doc/seq_timing.md``). The sequencer's CLK-to-SAE_I is 0.98 ns at ss_cold against the plan's
+       0.75 (``bench/blocks/seq_tb.sp``): search_time at ss_cold and sf_cold is open.
 
 Findings on the first cut (S1 to S14)
 -------------------------------------
@@ -115,14 +117,15 @@ Findings on the first cut (S1 to S14)
        ``bench/blocks/done_tb.sp`` (17 latches, the replica late: DONE 0.28 ns after the last completion at
        ss_cold; DONE falls 0.13 to 0.25 ns after SAE, before the flags); the macro bench counts a flag that moves
        after VALID as an error (none at tt, ss_cold, sf_cold in sim macro).
-     - Closed in structure; VALID's time at ss_cold and sf_cold is open under search_time.
+     - Closed in structure (CI: no flag moves after VALID at any corner); VALID's time at ss_cold and sf_cold is
+       open under search_time.
    * - S5
      - The array leaks about 12.5 uA at ff_hot.
      - The array's pull-ups at L 0.25 (``netlist/tcam_cell.sp``): one cell 0.42 nA at ff_hot against 15.8 nA at
        L 0.15 (``bench/blocks/cell_leak_tb.sp``); writes at sf_cold, fs_hot and ss_cold (``wr_drv_tb``, errors 0);
        the wake bench's leak_ua at ff_hot.
-     - Closed at ff_hot: sim wake ff_hot, leak_ua 1.49 uA (1.12 uA of it the input pins), against 43.6 uA before;
-       the 1 uA stretch is not met.
+     - Closed at ff_hot: CI, leak_ua 0.64 uA (sim wake ff_hot with code 8: 1.49 uA, the input pins' share
+       differing; ``doc/notes.md``), against 43.6 uA before.
    * - S6
      - The cascode slice collapses at ss_cold.
      - ``bench/blocks/ml_slice_tb.sp`` at ss_cold and sf_cold with the header's drop: source-unit margin 164 and
