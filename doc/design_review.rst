@@ -117,8 +117,8 @@ Findings on the first cut (S1 to S14)
        ``bench/blocks/done_tb.sp`` (17 latches, the replica late: DONE 0.28 ns after the last completion at
        ss_cold; DONE falls 0.13 to 0.25 ns after SAE, before the flags); the macro bench counts a flag that moves
        after VALID as an error (none at tt, ss_cold, sf_cold in sim macro).
-     - Closed in structure (CI: no flag moves after VALID at any corner); VALID's time at ss_cold and sf_cold is
-       open under search_time.
+     - Closed in structure (CI: no flag moved after VALID at tt, ff_hot and fs_hot); at ss_cold and sf_cold VALID
+       came after the reading edge, open under search_time.
    * - S5
      - The array leaks about 12.5 uA at ff_hot.
      - The array's pull-ups at L 0.25 (``netlist/tcam_cell.sp``): one cell 0.42 nA at ff_hot against 15.8 nA at
