@@ -194,8 +194,9 @@ def wake_schedule(path):
 def wake_sources(plan):
     """Sources of every host input of the wake bench. Awake and idle (every request input at 0, RST_N high) up
     to the power-down; PD high from 200 ps after the edge before its accepting edge (from the start when that is
-    the first edge); from 200 ps after the accepting edge every request input at 1, and the TRIM lines that the
-    IREF off, until t0 (the TRIM lines, held at 1 too, come with the die's code from trim_sources); CLK low from the accepting edge's falling edge to t0.
+    the first edge); from 200 ps after the accepting edge every request input at 1 and IREF off, until t0 (the
+    TRIM lines, held at 1 there too, come with the die's code from trim_sources); CLK low from the accepting
+    edge's falling edge to t0.
     From t0 the requests of the plan, each applied from 200 ps after the edge before its own, as in the macro
     bench."""
     hold, t0, k0 = plan["hold_from"], plan["t0"], plan["clock_from"]

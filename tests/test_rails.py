@@ -85,9 +85,12 @@ def bench_decks():
 def test_no_node_in_braces(path, tmp_path):
     listing = expanded_listing(open(path).read(), os.path.dirname(path), str(tmp_path))
     bad, read = braced_nodes(listing)
-    # at least as many elements as the deck writes at its top level (the expansion adds the subcircuits' devices)
-    written = len(re.findall(r"(?m)^[XxMmRrCcLlVvIiBbEeGgFfHh]\S*\s", re.sub(r"(?ims)^\.(subckt|control)\b.*?^\.(ends|endc)\b", "", open(path).read())))
-    assert read >= max(written, 1), f"only {read} elements expanded, the deck writes {written}"
+    # at least as many elements as the deck writes at its top level, and more than 20 for a deck that includes a
+    # netlist (the expansion adds the subcircuits' devices); a deck of its own devices only may be smaller
+    text = open(path).read()
+    written = len(re.findall(r"(?m)^[XxMmRrCcLlVvIiBbEeGgFfHh]\S*\s", re.sub(r"(?ims)^\.(subckt|control)\b.*?^\.(ends|endc)\b", "", text)))
+    least = 21 if re.search(r"(?im)^\s*\.include\b", text) else 1
+    assert read >= max(written, least), f"only {read} elements expanded, the deck writes {written}"
     assert not bad, f"{len(bad)} element(s) with a node in braces, first: {bad[:3]}"
 
 
