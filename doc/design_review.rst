@@ -2,11 +2,12 @@ Jerit review table
 ==================
 
 Every finding of the plan's design reviews (R1 to R12 on the first plan, S1 to S14 on the first cut, T1 to T5 on
-the revised plan) and every case from a second reading of the plan (C1 to C4), each with the test or run that
-shows where it stands in this tree. "Closed" is written only where that test or run was made and passed; what a
-run has not yet shown is written as open, with the reason. Runs named "sim" are ``signoff sim signoff/jerit.toml
-BENCH --corner C -j 1`` on this tree; "CI" is ``.ci/run`` (``signoff run signoff/jerit.toml`` whole), whose
-figures are in ``README.md`` and ``signoff/pending``. Design failures met on the way are in ``doc/notes.md``.
+the revised plan) and every case from a second reading of the plan (C1 to C4) or filed on an issue (I16), each with
+the test or run that shows where it stands in this tree. "Closed" is written only where that test or run was made
+and passed; what a run has not yet shown is written as open, with the reason. Runs named "sim" are ``signoff sim
+signoff/jerit.toml BENCH --corner C -j 1`` on this tree; "CI" is ``.ci/run`` (``signoff run signoff/jerit.toml``
+whole), whose figures are in ``README.md`` and ``signoff/pending``. Design failures met on the way are in
+``doc/notes.md``.
 
 Findings of the first plan (R1 to R12)
 --------------------------------------
@@ -250,3 +251,20 @@ Cases from a second reading of the plan (C1 to C4)
      - Samples that the trim rejects could drop out of the margin rows.
      - A rejected sample prints failing values for both trimmed rows (``tests/test_margin.py``).
      - Closed in the bench.
+
+Cases filed on issues
+---------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 40 24
+
+   * - Id
+     - Case
+     - Test or run
+     - Standing
+   * - I16
+     - No hold after a TRIM change was documented; the margin rows stood as unmeasured though the trim rejects ff
+       dies.
+     - ``trim/trim.py`` and README: each code held 250 ns (``doc/notes.md``); ``signoff/pending``.
+     - Documented; match_margin and miss_margin open at ff_hot.

@@ -1,11 +1,13 @@
 """The production trim procedure of Jerit's match-line current.
 
 Run once per die at the tester's condition (the die's process, 1.8 V, 27 C), after READY: TRIM steps upward
-from 0, one search per code, and REP_MATCH of the replica word (a one-bit miss k times weaker than a cell's)
-is read only with VALID. The replica reads as a miss while I_ML < V_SENSE/(k*R_miss) and as a match above
-it. The scan ends two codes after the first match, or at code 15 if no code matched. The procedure needs one
-clean miss-to-match transition at a code c_f >= GUARD that holds for the two codes after it, and picks
-c_f - GUARD; the code is then frozen in the die's fuses (R4, R5).
+from 0, one search per code, each code held at least 250 ns before the search that reads it (ml_bias turns a
+trim group on over 110 to 250 ns, so a search soon after a step sees I_ML codes below the new code's value;
+doc/notes.md), and REP_MATCH of the replica word (a one-bit miss k times weaker than a cell's) is read only
+with VALID. The replica reads as a miss while I_ML < V_SENSE/(k*R_miss) and as a match above it. The scan
+ends two codes after the first match, or at code 15 if no code matched. The procedure needs one clean
+miss-to-match transition at a code c_f >= GUARD that holds for the two codes after it, and picks c_f - GUARD;
+the code is then frozen in the die's fuses (R4, R5).
 
 A die is rejected, never given code 15, when: the replica never reads as a match (no transition); it reads
 as a match at a code below GUARD (the guard cannot be kept); a code after the transition reads as a miss

@@ -33,9 +33,9 @@ from the schematic with estimated wire loads (no layout yet).
 | function_tt | macro.errors at tt | 0 | met: 0 | sim macro tt; CI |
 | function | macro.errors, five corners | 0 | 0 at tt, ff_hot, fs_hot; ss_cold 8 and sf_cold 1: every flag and stored bit right, VALID late; open | CI (each process's frozen code) |
 | search_time | macro.search_ns | 3 ns | 2.88 (tt), 2.75 (ff_hot), 3.04 (fs_hot); ss_cold and sf_cold 4 (VALID after a reading edge; 3.37 ns at ss_cold in sim); open | CI; sim macro ss_cold |
-| match_margin | margin.match_setup_ps, 30 samples at ss_cold and ff_hot | 150 ps | not measured: the margin bench is out of CI for its cost (`signoff/pending`) | |
-| miss_margin | margin.miss_hold_ps | 300 ps | not measured, as above | |
-| untrimmed margins (reported) | margin.*_untrimmed_ps | none | not measured, as above | |
+| match_margin | margin.match_setup_ps, 30 samples at ss_cold and ff_hot | 150 ps | fails at ff_hot: the production trim rejects ff dies whose replica first matches at code 14 or later, a case seen failing, and a rejected die has no trimmed code. Cause: the replica's sizing puts the nominal ff die's first match at code 12, one under the last that the procedure accepts, so ordinary mismatch reaches code 14. Not measured in CI: the margin bench is out of CI for its cost (`signoff/pending`) | `make frozen` (`trim/frozen.json`: first match 12 at ff) |
+| miss_margin | margin.miss_hold_ps | 300 ps | fails at ff_hot, for the same rejected dies and cause as match_margin; not measured in CI | |
+| untrimmed margins (reported) | margin.*_untrimmed_ps | none | not measured: the margin bench is out of CI for its cost | |
 | energy | macro.energy_pj at tt | 8 pJ | 14.48 pJ; open | CI |
 | energy_stretch | macro.energy_pj at tt | 4 pJ (stretch) | 14.48 pJ, not met | CI |
 | wake_time | wake.wake_ns | 50 ns | 34.6 (tt), 34.3 (ff_hot), 34.8 (fs_hot); none at ss_cold and sf_cold (VALID late); open | CI |
@@ -75,7 +75,7 @@ figure and every part of the specification not yet built.
 | `netlist/` | one hand-written SPICE subcircuit a block; `jerit.sp` wires them with the estimated wire loads |
 | `rtl/jerit_seq.sv`, `synth/`, `tools/yosys2spice.py` | the sequencer, synthesised to sky130_fd_sc_hd and written as a SPICE subcircuit (`make seq`) |
 | `bench/` | the ngspice decks (`macro`, `wake`) with their host (`host.sp`), stimulus generator, starting states (`states.py`: current pulses) and post-processing; the margin command (`margin.py`, one ngspice session a sample); `bench/blocks/` the designer's block decks |
-| `trim/trim.py`, `trim/frozen.py` | the production trim procedure; each process's frozen code for the whole-macro benches (`make frozen` writes `trim/frozen.json`; `doc/trim_analysis.md`) |
+| `trim/trim.py`, `trim/frozen.py` | the production trim procedure (TRIM stepped up from 0, each code held at least 250 ns before the search that reads it: a trim group turns on over 110 to 250 ns); each process's frozen code for the whole-macro benches (`make frozen` writes `trim/frozen.json`; `doc/trim_analysis.md`) |
 | `sizing/` | the velocity-saturation compact model, its fitter and the generated tables (`make sizing`) |
 | `flow/` | the sequencer through the kit's stock OpenROAD flow |
 | `signoff/` | the sign-off configuration, the locked limits (an unchanged copy) and the pending list |
