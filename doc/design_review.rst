@@ -266,5 +266,5 @@ Cases filed on issues
    * - I16
      - No hold after a TRIM change was documented; the margin rows stood as unmeasured though the trim rejects ff
        dies.
-     - ``trim/trim.py`` and README: each code held 250 ns (``doc/notes.md``); ``signoff/pending``.
+     - ``trim/trim.py`` and README: each code held at least 250 ns (``doc/notes.md``); ``signoff/pending``.
      - Documented; match_margin and miss_margin open at ff_hot.
